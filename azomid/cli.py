@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from . import netlist
+from . import core_loop, netlist, waves
 from .design import SizingError
 
 
@@ -12,12 +12,17 @@ def main(argv=None):
     writer.add_argument("--sizing", default="design/bsamp.toml")
     writer.add_argument("--out", default="build/netlist")
     writer.add_argument("--cell", default="bsamp_core")
+    loop = commands.add_parser("core-loop", help="print the figures of the core loop bench from its waveforms")
+    loop.add_argument("folder")
+    loop.add_argument("--vdd", type=float, required=True)
     args = parser.parse_args(argv)
 
     try:
         if args.command == "netlist":
             print(netlist.write(args.sizing, args.out, args.cell))
-    except SizingError as error:
+        elif args.command == "core-loop":
+            print(core_loop.report(core_loop.figures(args.folder, args.vdd)))
+    except (SizingError, waves.WaveError) as error:
         print(f"azomid: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,93 @@
+"""Runs a bench deck on a schematic netlist at one corner, in a folder of its own."""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float = 1.0
+    res: str = "typ"
+    cap: str = "typ"
+
+
+# The specification's corners, by name
+CORNERS = {
+    "tt": Corner("tt", "tt", 27),
+    "ss_cold": Corner("ss_cold", "ss", -20, res="wcs", cap="wcs"),
+    "ss_hot": Corner("ss_hot", "ss", 85, res="wcs", cap="wcs"),
+    "ff_cold": Corner("ff_cold", "ff", -20, res="bcs", cap="bcs"),
+    "ff_hot": Corner("ff_hot", "ff", 85, res="bcs", cap="bcs"),
+    "ss_room": Corner("ss_room", "ss", 27, res="wcs", cap="wcs"),
+    "ff_room": Corner("ff_room", "ff", 27, res="bcs", cap="bcs"),
+    "sf_room": Corner("sf_room", "sf", 27),
+    "fs_room": Corner("fs_room", "fs", 27),
+}
+
+
+class SimulationError(Exception):
+    pass
+
+
+def kit_root(kit=KIT):
+    if kit != KIT:
+        raise SimulationError(f"kit {kit!r} is not one Azomid knows; it sizes for {KIT} only")
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, KIT).is_dir():
+        raise SimulationError(f"PDK_ROOT does not hold {KIT}")
+    return Path(root, KIT)
+
+
+def header(corner, kit=KIT):
+    models = kit_root(kit) / "libs.tech/ngspice/models"
+    return [
+        f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
+        f".lib {models}/cornerRES.lib res_{corner.res}",
+        f".lib {models}/cornerCAP.lib cap_{corner.cap}",
+        f".temp {corner.temp}",
+        f".param vdd={corner.vdd}",
+    ]
+
+
+_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|unable to open|could not find a valid modelname")
+
+
+def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800):
+    """Runs DECK with the cells in NETLISTS at CORNER in FOLDER, one thread. Returns the log text."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    deck, folder = Path(deck), Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+
+    lines = deck.read_text().split("\n")
+    body = [lines[0]] + header(corner, kit) + [f'.include "{Path(netlist).resolve()}"' for netlist in netlists]
+    body += [line for line in lines[1:] if line.strip().lower() != ".end"]
+    body += [f".param {name}={value}" for name, value in (params or {}).items()] + [".end"]
+    (folder / "deck.sp").write_text("\n".join(body) + "\n")
+
+    root = kit_root(kit)
+    osdi = sorted((root / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} at {corner.name}: ngspice ran past {timeout} s") from None
+    text = done.stdout + done.stderr
+    (folder / "run.log").write_text(text)
+    if done.returncode != 0 or _ERROR.search(text):
+        found = _ERROR.search(text)
+        raise SimulationError(f"{deck} at {corner.name}: ngspice failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {folder}/run.log")
+    return text
