@@ -1,0 +1,468 @@
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+sys.path[:0] = [str(ROOT), str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
+os.environ.setdefault("KLAYOUT_PATH", str(KIT))
+
+import klayout.db as db  # noqa: E402
+import pya  # noqa: E402,F401  the kit library imports it by this name
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+from azomid.design import load  # noqa: E402
+from azomid.topology import CELLS, CMIM, NMOS, PMOS, RHIGH  # noqa: E402
+
+CELL = "bsamp_core"
+SIZING = ROOT / "design" / "bsamp.toml"
+OUTPUT = ROOT / "build" / "gds" / f"{CELL}.gds"
+INNER_LABELS = ("VI", "VO", "VS", "VX")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
+}
+LABEL_TYPE = 25
+
+# ROUTING GRID, in nm
+PITCH = 480        # Metal3 columns and Metal4 tracks
+WIRE = 240         # width of both
+VIA = 190          # Via1 to Via4
+CAP = 145          # half a via plus its 50 nm endcap
+NMOS_TO_PMOS = 4   # empty columns between row groups
+WELL_TO_WELL = 8   # keeps nBuLay of two ntap strips 3.2 um apart (NBL.c)
+
+# MOS BLOCK, offsets from the active edges
+BAR_POLY = (-480, -180)
+BAR_CONT = (-410, -250)
+BAR_METAL = (-460, -200)
+GATE_VIA = -330
+SOURCE_PAD = (250, 540)
+DRAIN_PAD = (750, 1040)
+TAP_TOP = -800      # tap active top, clear of pSD.j and of the nBuLay rule NBL.f
+TAP_HEIGHT = 1000
+
+
+def um(nm):
+    return f"{nm / 1000:.3f}u"
+
+
+def snap(value, grid=10):
+    return int(round(value / grid)) * grid
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(int(min(x1, x2)), int(min(y1, y2)), int(max(x1, x2)), int(max(y1, y2)))
+
+
+def centred(x, y, width, height):
+    return box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
+class Canvas:
+    def __init__(self, layout, cell, dy=0):
+        self.layout, self.cell, self.dy = layout, cell, dy
+
+    def add(self, layer, shape):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape.moved(0, self.dy))
+
+    def place(self, child, x, y):
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(int(x), int(y + self.dy))))
+
+    def label(self, text, layer, x, y):
+        number = LAYERS[layer][0]
+        self.cell.shapes(self.layout.layer(number, LABEL_TYPE)).insert(db.Text(text, db.Trans(int(x), int(y + self.dy))))
+
+
+def via(canvas, layer, x, y):
+    canvas.add(layer, centred(x, y, VIA, VIA))
+
+
+def region(cell, layer):
+    layout = cell.layout()
+    return db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
+
+
+# PINS
+@dataclass
+class Pin:
+    net: str
+    low: int            # lowest x a column may take
+    high: int
+    y: int              # Metal3 starts here, on a via
+    upper: bool         # above the channel
+    draw: object        # draw(canvas, x) builds the stack up to Metal3
+    column: int = None
+
+    def choices(self):
+        first, last = math.ceil(self.low / PITCH), math.floor(self.high / PITCH)
+        middle = (self.low + self.high) / 2
+        return sorted(range(first, last + 1), key=lambda index: abs(index * PITCH - middle))
+
+
+def metal1_stack(pad_height=560):
+    def draw(canvas, x, y):
+        via(canvas, "Via1", x, y)
+        canvas.add("Metal2", centred(x, y, 260, pad_height))
+        via(canvas, "Via2", x, y)
+    return draw
+
+
+def bridge_stack(pad_x):
+    """Via1 on a fixed pad, Metal2 across to the column that the router gave."""
+    def draw(canvas, x, y):
+        if x == pad_x:
+            metal1_stack()(canvas, x, y)
+            return
+        via(canvas, "Via1", pad_x, y)
+        canvas.add("Metal2", box(min(x, pad_x) - 100, y - 145, max(x, pad_x) + 100, y + 145))
+        via(canvas, "Via2", x, y)
+    return draw
+
+
+def metal2_stack(canvas, x, y):
+    via(canvas, "Via2", x, y)
+
+
+def metal5_stack(canvas, x, y):
+    via(canvas, "Via4", x, y)
+    canvas.add("Metal4", centred(x, y, 290, 500))
+    via(canvas, "Via3", x, y)
+
+
+# MOS
+class Mos:
+    def __init__(self, layout, device, size):
+        self.device = device
+        kind = "pmos" if device.model == PMOS else "nmos"
+        self.cell = layout.create_cell(kind, "SG13_dev", {"w": um(size["w"] * 1000), "l": um(size["l"] * 1000), "ng": str(size["ng"])})
+        self.active = region(self.cell, "Activ").bbox()
+        if region(self.cell, "Cont").is_empty():
+            raise SystemExit(f"{device.name}: the PCell drew no contacts (w/ng = {size['w'] / size['ng']:g} um)")
+        self.strips = sorted((shape.bbox() for shape in region(self.cell, "Metal1").each()), key=lambda strip: strip.left)
+        self.gates = sorted((shape.bbox() for shape in region(self.cell, "GatPoly").each()), key=lambda gate: gate.left)
+        self.columns = max(3, math.ceil((self.active.width() - 430) / PITCH) + 1)
+
+    def place(self, first):
+        self.first, self.last = first, first + self.columns - 1
+        middle = (self.first + self.last) * PITCH / 2
+        self.x = snap(middle - self.active.center().x)
+        self.y = -self.active.bottom
+        self.span = (self.first * PITCH - CAP, self.last * PITCH + CAP)
+        self.top = self.active.height()
+
+    def pins(self):
+        drain, gate, source, _ = self.device.nets
+        low, high = self.first * PITCH, self.last * PITCH
+        return [Pin(gate, low, high, GATE_VIA, False, metal1_stack()),
+                Pin(source, low, high, self.top + sum(SOURCE_PAD) // 2, False, metal2_stack),
+                Pin(drain, low, high, self.top + sum(DRAIN_PAD) // 2, False, metal2_stack)]
+
+    def draw(self, canvas):
+        canvas.place(self.cell, self.x, self.y)
+        left, right = self.span
+        top = self.top
+
+        # gate bar under the fingers
+        gates = [gate.moved(self.x, self.y) for gate in self.gates]
+        poly_left, poly_right = gates[0].left, gates[-1].right
+        if poly_right - poly_left < 300:
+            middle = (poly_left + poly_right) // 2
+            poly_left, poly_right = middle - 150, middle + 150
+        canvas.add("GatPoly", box(poly_left, BAR_POLY[0], poly_right, BAR_POLY[1]))
+        count = (poly_right - poly_left - 140 + 180) // 340
+        start = (poly_left + poly_right) // 2 - (count * 340 - 180) // 2
+        for index in range(count):
+            x = start + index * 340
+            canvas.add("Cont", box(x, BAR_CONT[0], x + 160, BAR_CONT[1]))
+        canvas.add("Metal1", box(left, BAR_METAL[0], right, BAR_METAL[1]))
+
+        # source and drain straps above the active
+        for index, strip in enumerate(self.strips):
+            strip = strip.moved(self.x, self.y)
+            pad = SOURCE_PAD if index % 2 == 0 else DRAIN_PAD
+            middle = strip.center().x
+            canvas.add("Metal1", box(strip.left, top - 10, strip.right, top + pad[1]))
+            canvas.add("Metal1", box(middle - 145, top + pad[0], middle + 145, top + pad[1]))
+            via(canvas, "Via1", middle, top + sum(pad) // 2)
+        middles = [strip.center().x + self.x for strip in self.strips]
+        left, right = min(left, middles[0] - 145), max(right, middles[-1] + 145)
+        for pad in (SOURCE_PAD, DRAIN_PAD):
+            canvas.add("Metal2", box(left, top + pad[0], right, top + pad[1]))
+
+
+# SUBSTRATE AND WELL TIES
+class Tap:
+    def __init__(self, layout, kind, net, span):
+        self.net = net
+        length = snap(span[1] - span[0])
+        self.cell = layout.create_cell(kind, "SG13_dev", {"w": um(length), "l": um(TAP_HEIGHT)})
+        self.x, self.y = span[0], TAP_TOP - TAP_HEIGHT
+        self.metal = region(self.cell, "Metal1").bbox().moved(self.x, self.y)
+        self.well = region(self.cell, "NWell").bbox().moved(self.x, self.y)
+
+    def pins(self):
+        return [Pin(self.net, self.metal.left + CAP, self.metal.right - CAP, self.metal.center().y, False, metal1_stack())]
+
+    def draw(self, canvas):
+        canvas.place(self.cell, self.x, self.y)
+
+
+# RESISTORS
+class Resistors:
+    """Straight rhigh segments side by side, joined in series by Metal1 at alternate ends."""
+
+    STEP = 3 * PITCH
+
+    def __init__(self, layout, devices, sizes):
+        self.chains = []
+        for device in devices:
+            size = sizes[device.name]
+            cell = layout.create_cell("rhigh", "SG13_dev", {"w": um(size["w"] * 1000), "l": um(size["l"] * 1000)})
+            self.chains.append((device, size["segments"], cell))
+        self.count = sum(segments for _, segments, _ in self.chains)
+        first = self.chains[0][2]
+        self.body = region(first, "GatPoly").bbox()
+        self.width = (self.count - 1) * self.STEP + first.bbox().width()
+        self.height = max(cell.bbox().height() for _, _, cell in self.chains)
+        self.bottom = min(cell.bbox().bottom for _, _, cell in self.chains)
+
+    def place(self, left, base):
+        self.first = math.ceil((left + (self.body.center().x - self.chains[0][2].bbox().left)) / PITCH)
+        self.base = base - self.bottom
+        self.right = self.first * PITCH + (self.count - 1) * self.STEP + self.chains[0][2].bbox().right - self.body.center().x
+        self.top = self.base + max(cell.bbox().top for _, _, cell in self.chains)
+
+    def segments(self):
+        index = 0
+        for device, count, cell in self.chains:
+            pads = sorted((shape.bbox() for shape in region(cell, "Metal1").each()), key=lambda pad: pad.bottom)
+            for segment in range(count):
+                x = (self.first + 3 * index) * PITCH
+                yield device, count, segment, cell, x, [pad.moved(x - self.body.center().x, self.base) for pad in pads]
+                index += 1
+
+    def pins(self):
+        found = []
+        for device, count, segment, cell, x, pads in self.segments():
+            end_a, end_b, _ = device.nets
+            if segment == 0:
+                found.append(Pin(end_a, x - PITCH, x + PITCH, pads[0].center().y, True, bridge_stack(x)))
+            if segment == count - 1:
+                pad = pads[0] if count % 2 == 0 else pads[1]
+                found.append(Pin(end_b, x - PITCH, x + PITCH, pad.center().y, True, bridge_stack(x)))
+        return found
+
+    def draw(self, canvas):
+        previous = None
+        for device, count, segment, cell, x, pads in self.segments():
+            canvas.place(cell, x - self.body.center().x, self.base)
+            if segment > 0:
+                end = 1 if segment % 2 == 1 else 0
+                near, far = previous[end], pads[end]
+                canvas.add("Metal1", box(near.left, near.bottom, far.right, near.top))
+            previous = pads
+
+
+# MIM CAPACITORS
+class Capacitor:
+    DROP = 2155      # lowest stack metal below the MIM
+
+    def __init__(self, layout, device, size):
+        self.device = device
+        self.cell = layout.create_cell("cmim", "SG13_dev", {"w": um(size["w"] * 1000), "l": um(size["l"] * 1000)})
+        self.mim = region(self.cell, "MIM").bbox()
+        self.plate = region(self.cell, "Metal5").bbox()
+        self.roof = region(self.cell, "TopMetal1").bbox()
+        self.width = self.plate.width()
+        self.height = self.plate.top - self.mim.bottom + self.DROP
+
+    def place(self, left, base):
+        self.x = left - self.plate.left
+        self.y = base + self.DROP - self.mim.bottom
+        self.mim_placed = self.mim.moved(self.x, self.y)
+        self.plate_placed = self.plate.moved(self.x, self.y)
+        self.roof_placed = self.roof.moved(self.x, self.y)
+
+    def pins(self):
+        top, bottom = self.device.nets
+        middle = self.mim_placed.center().x
+        roof, plate, mim = self.roof_placed, self.plate_placed, self.mim_placed
+        island = plate.bottom - 250
+
+        def roof_stack(canvas, x, y):
+            canvas.add("TopMetal1", box(x - 820, island - 940, x + 820, roof.bottom + 500))
+            canvas.add("Metal5", box(x - 310, island - 1200, x + 310, island))
+            canvas.add("TopVia1", box(x - 210, island - 520, x + 210, island - 100))
+            metal5_stack(canvas, x, y)
+
+        return [Pin(bottom, plate.left + 300, min(middle - 1100, plate.right - 300), mim.bottom - 300, True, metal5_stack),
+                Pin(top, max(roof.left + 820, middle + 600), roof.right - 820, island - 1200 + 145, True, roof_stack)]
+
+    def draw(self, canvas):
+        canvas.place(self.cell, self.x, self.y)
+
+
+# ROUTER
+def assign_columns(pins):
+    """Every vertical gets a column of its own, so no two can touch whatever tracks they reach."""
+    owner = {}
+
+    def claim(pin, seen):
+        for column in pin.choices():
+            if column in seen:
+                continue
+            seen.add(column)
+            if column not in owner or claim(owner[column], seen):
+                owner[column] = pin
+                pin.column = column
+                return True
+        return False
+
+    for pin in sorted(pins, key=lambda pin: len(pin.choices())):
+        if not claim(pin, set()):
+            raise SystemExit(f"no free column for a pin of {pin.net} between x = {pin.low / 1000:g} and {pin.high / 1000:g} um")
+
+
+def assign_tracks(pins, labelled):
+    spans = {}
+    for pin in pins:
+        x = pin.column * PITCH
+        low, high = spans.get(pin.net, (x, x))
+        spans[pin.net] = (min(low, x), max(high, x))
+    for net, (low, high) in spans.items():
+        if net in labelled and high - low < 1200:
+            middle = (low + high) // 2
+            spans[net] = (middle - 600, middle + 600)
+    ends, tracks = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        for index, end in enumerate(ends):
+            if low - CAP > end + CAP + 300:
+                ends[index] = high
+                break
+        else:
+            index = len(ends)
+            ends.append(high)
+        tracks[net] = (index, low - CAP, high + CAP)
+    return tracks, len(ends)
+
+
+# BUILD
+def build():
+    ports, devices = CELLS[CELL]
+    sizes = load(SIZING, CELL)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell(CELL)
+
+    # row groups
+    substrate = {device.nets[3] for device in devices if device.model == NMOS}
+    if len(substrate) != 1:
+        raise SystemExit(f"NMOS bodies on {sorted(substrate)}: one ground only")
+    substrate = substrate.pop()
+    groups = {}
+    for device in devices:
+        if device.model in (NMOS, PMOS):
+            groups.setdefault((device.model, device.nets[3]), []).append(Mos(layout, device, sizes[device.name]))
+    order = sorted(groups, key=lambda key: key[0] == PMOS)
+
+    column, previous, rows, taps = 0, None, [], []
+    for key in order:
+        if previous is not None:
+            column += NMOS_TO_PMOS if previous[0] != key[0] else WELL_TO_WELL
+        members = groups[key]
+        for mos in members:
+            mos.place(column)
+            column = mos.last + 2
+        column -= 1
+        span = (members[0].span[0], members[-1].span[1])
+        taps.append(Tap(layout, "ptap1" if key[0] == NMOS else "ntap1", key[1], span))
+        rows.append((key, members, span))
+        previous = key
+    mos_all = [mos for _, members, _ in rows for mos in members]
+    row_top = max(mos.top + DRAIN_PAD[1] for mos in mos_all)
+    row_left = min(tap.x for tap in taps) - 400
+
+    # caps and resistors above the channel
+    capacitors = [Capacitor(layout, device, sizes[device.name]) for device in devices if device.model == CMIM]
+    resistor_devices = [device for device in devices if device.model == RHIGH]
+    resistors = Resistors(layout, resistor_devices, sizes) if resistor_devices else None
+    stacks = [[capacitor] for capacitor in capacitors]
+    if resistors:
+        tallest = max(capacitor.height for capacitor in capacitors)
+        lowest = min(stacks, key=lambda stack: stack[0].height)
+        if resistors.height + 400 + lowest[0].height <= tallest:
+            lowest.insert(0, resistors)
+        else:
+            stacks.append([resistors])
+    left = row_left
+    for stack in stacks:
+        base = 0
+        for item in stack:
+            item.place(left, base)
+            base = item.top + 400 if item is resistors else base + item.height
+        left = max(item.right if item is resistors else item.plate_placed.right for item in stack) + 1000
+
+    # routing
+    pins = [pin for mos in mos_all for pin in mos.pins()] + [pin for tap in taps for pin in tap.pins()]
+    upper = [pin for capacitor in capacitors for pin in capacitor.pins()] + (resistors.pins() if resistors else [])
+    assign_columns(pins + upper)
+    labelled = set(ports) | set(INNER_LABELS)
+    tracks, count = assign_tracks(pins + upper, labelled)
+    channel = row_top + 400
+    track_y = [channel + WIRE // 2 + index * PITCH for index in range(count)]
+    lift = channel + count * PITCH + 400
+
+    # drawing
+    lower_canvas, upper_canvas = Canvas(layout, top), Canvas(layout, top, lift)
+    for mos in mos_all:
+        mos.draw(lower_canvas)
+    for tap in taps:
+        tap.draw(lower_canvas)
+    for capacitor in capacitors:
+        capacitor.draw(upper_canvas)
+    if resistors:
+        resistors.draw(upper_canvas)
+    for pin in pins + upper:
+        x = pin.column * PITCH
+        canvas = upper_canvas if pin.upper else lower_canvas
+        pin.draw(canvas, x, pin.y)
+        y = pin.y + canvas.dy
+        level = track_y[tracks[pin.net][0]]
+        lower_canvas.add("Metal3", box(x - WIRE // 2, min(y, level) - CAP, x + WIRE // 2, max(y, level) + CAP))
+        via(lower_canvas, "Via3", x, level)
+    for net, (index, low, high) in tracks.items():
+        lower_canvas.add("Metal4", box(low, track_y[index] - WIRE // 2, high, track_y[index] + WIRE // 2))
+        if net in labelled:
+            lower_canvas.label(net, "Metal4", (low + high) // 2, track_y[index])
+    missing = sorted(labelled - set(tracks))
+    if missing:
+        raise SystemExit(f"nets to label but not drawn: {missing}")
+
+    # wells
+    for (model, net), members, span in rows:
+        if model != PMOS:
+            continue
+        tap = next(tap for tap in taps if tap.net == net and tap.x == span[0])
+        active_top = max(mos.top for mos in members)
+        lower_canvas.add("NWell", box(min(tap.well.left, span[0] - 310), tap.well.bottom, max(tap.well.right, span[1] + 310), active_top + 310))
+
+    return layout, top
+
+
+def main():
+    layout, top = build()
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    bbox = top.dbbox()
+    print(f"{OUTPUT.relative_to(ROOT)}: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
+
+
+if __name__ == "__main__":
+    main()
