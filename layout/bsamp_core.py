@@ -20,6 +20,7 @@ CELL = "bsamp_core"
 SIZING = ROOT / "design" / "bsamp.toml"
 OUTPUT = ROOT / "build" / "gds" / f"{CELL}.gds"
 INNER_LABELS = ("VI", "VO", "VS", "VX")
+REPLICA_ROOM = ("ma1n", "ma1p")   # MA1 gets a replica beside it later
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -175,6 +176,9 @@ class Mos:
             middle = (poly_left + poly_right) // 2
             poly_left, poly_right = middle - 150, middle + 150
         canvas.add("GatPoly", box(poly_left, BAR_POLY[0], poly_right, BAR_POLY[1]))
+        for gate in gates:
+            if gate.bottom > BAR_POLY[1]:
+                canvas.add("GatPoly", box(gate.left, BAR_POLY[1] - 10, gate.right, gate.bottom + 10))
         count = (poly_right - poly_left - 140 + 180) // 340
         start = (poly_left + poly_right) // 2 - (count * 340 - 180) // 2
         for index in range(count):
@@ -187,7 +191,7 @@ class Mos:
             strip = strip.moved(self.x, self.y)
             pad = SOURCE_PAD if index % 2 == 0 else DRAIN_PAD
             middle = strip.center().x
-            canvas.add("Metal1", box(strip.left, top - 10, strip.right, top + pad[1]))
+            canvas.add("Metal1", box(strip.left, strip.top - 10, strip.right, top + pad[1]))
             canvas.add("Metal1", box(middle - 145, top + pad[0], middle + 145, top + pad[1]))
             via(canvas, "Via1", middle, top + sum(pad) // 2)
         middles = [strip.center().x + self.x for strip in self.strips]
@@ -295,14 +299,34 @@ class Capacitor:
         roof, plate, mim = self.roof_placed, self.plate_placed, self.mim_placed
         island = plate.bottom - 250
 
-        def roof_stack(canvas, x, y):
-            canvas.add("TopMetal1", box(x - 820, island - 940, x + 820, roof.bottom + 500))
-            canvas.add("Metal5", box(x - 310, island - 1200, x + 310, island))
-            canvas.add("TopVia1", box(x - 210, island - 520, x + 210, island - 100))
-            metal5_stack(canvas, x, y)
+        # top plate tab, right of the middle where the cap is wide enough
+        low, high = max(roof.left + 820, middle + 600), roof.right - 820
+        if low > high:
+            low, high = roof.left + 820, roof.right - 820
+        if low > high:
+            raise SystemExit(f"{self.device.name}: top plate narrower than a TopMetal1 tab")
+        middle = (low + high) / 2
+        tab = round(middle / PITCH) * PITCH
+        if not low <= tab <= high:
+            tab = snap(middle)
 
-        return [Pin(bottom, plate.left + 300, min(middle - 1100, plate.right - 300), mim.bottom - 300, True, metal5_stack),
-                Pin(top, max(roof.left + 820, middle + 600), roof.right - 820, island - 1200 + 145, True, roof_stack)]
+        def roof_stack(canvas, x, y):
+            canvas.add("TopMetal1", box(tab - 820, island - 940, tab + 820, roof.bottom + 500))
+            canvas.add("Metal5", box(tab - 310, island - 1200, tab + 310, island))
+            canvas.add("TopVia1", box(tab - 210, island - 520, tab + 210, island - 100))
+            if x == tab:
+                metal5_stack(canvas, x, y)
+                return
+            via(canvas, "Via4", tab, y)
+            reach = max(100, 500 - abs(x - tab) - 100)  # keeps the bar above the Metal4 minimum area
+            if x > tab:
+                canvas.add("Metal4", box(tab - reach, y - 145, x + 100, y + 145))
+            else:
+                canvas.add("Metal4", box(x - 100, y - 145, tab + reach, y + 145))
+            via(canvas, "Via3", x, y)
+
+        return [Pin(bottom, plate.left + 300, plate.right - 300, mim.bottom - 300, True, metal5_stack),
+                Pin(top, tab - 2 * PITCH, tab + 2 * PITCH, island - 1200 + 145, True, roof_stack)]
 
     def draw(self, canvas):
         canvas.place(self.cell, self.x, self.y)
@@ -353,9 +377,9 @@ def assign_tracks(pins, labelled):
 
 
 # BUILD
-def build():
+def build(sizing):
     ports, devices = CELLS[CELL]
-    sizes = load(SIZING, CELL)
+    sizes = load(sizing, CELL)
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
@@ -380,6 +404,8 @@ def build():
         for mos in members:
             mos.place(column)
             column = mos.last + 2
+            if mos.device.name in REPLICA_ROOM:
+                column += mos.columns + 1
         column -= 1
         span = (members[0].span[0], members[-1].span[1])
         taps.append(Tap(layout, "ptap1" if key[0] == NMOS else "ntap1", key[1], span))
@@ -445,10 +471,13 @@ def build():
     if missing:
         raise SystemExit(f"nets to label but not drawn: {missing}")
 
-    # wells
+    # wells, and one pSD over each PMOS group so that unequal devices leave no pSD notch
     for (model, net), members, span in rows:
         if model != PMOS:
             continue
+        implants = [region(mos.cell, "pSD").bbox().moved(mos.x, mos.y) for mos in members]
+        lower_canvas.add("pSD", box(min(b.left for b in implants), min(b.bottom for b in implants),
+                                    max(b.right for b in implants), max(b.top for b in implants)))
         tap = next(tap for tap in taps if tap.net == net and tap.x == span[0])
         active_top = max(mos.top for mos in members)
         lower_canvas.add("NWell", box(min(tap.well.left, span[0] - 310), tap.well.bottom, max(tap.well.right, span[1] + 310), active_top + 310))
@@ -457,11 +486,13 @@ def build():
 
 
 def main():
-    layout, top = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
+    sizing = Path(sys.argv[1]) if len(sys.argv) > 1 else SIZING
+    output = Path(sys.argv[2]) if len(sys.argv) > 2 else OUTPUT
+    layout, top = build(sizing)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
     bbox = top.dbbox()
-    print(f"{OUTPUT.relative_to(ROOT)}: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
+    print(f"{output}: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
 
 
 if __name__ == "__main__":
