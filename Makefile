@@ -1,23 +1,35 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+LAYOUT ?= klayout -zz -r layout/bsamp_core.py
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all lock netlist layout signoff test clean
+.PHONY: all setup lock netlist layout extract signoff test clean
 
-all: netlist layout signoff
+all: signoff
+
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	$(PYTHON) -m pip install -q -e '.[test]'
+	mkdir -p build && touch $@
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-netlist:
+netlist: setup
 	$(PYTHON) -m azomid netlist
 
 layout: netlist
-	$(PYTHON) layout/bsamp_core.py
+	$(LAYOUT)
 
-signoff:
+extract: layout
+	$(SIGNOFF) extract signoff/bsamp.toml bsamp_core
+
+signoff: layout
 	$(SIGNOFF) run signoff/bsamp.toml
 
-test:
+test: extract
 	$(PYTHON) -m pytest -q tests
 
 clean:
