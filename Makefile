@@ -4,7 +4,7 @@ LAYOUT ?= klayout -zz -r layout/bsamp_core.py
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup lock netlist layout extract signoff test clean
+.PHONY: all setup lock netlist layout extract signoff test unit-time clean
 
 all: signoff
 
@@ -34,3 +34,6 @@ test: extract
 
 clean:
 	rm -rf build
+
+unit-time: extract
+	$(PYTHON) -m azomid unit-time build/extracted/bsamp_core.spice

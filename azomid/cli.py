@@ -1,7 +1,10 @@
 import argparse
 import sys
 
-from . import core_loop, netlist, waves
+import os
+import time
+
+from . import core_loop, netlist, ngspice, waves
 from .design import SizingError
 
 
@@ -15,6 +18,9 @@ def main(argv=None):
     loop = commands.add_parser("core-loop", help="print the figures of the core loop bench from its waveforms")
     loop.add_argument("folder")
     loop.add_argument("--vdd", type=float, required=True)
+    unit = commands.add_parser("unit-time", help="time one transient unit on a netlist of bsamp_core at tt, one thread")
+    unit.add_argument("cells")
+    unit.add_argument("--folder", default="build/unit_time")
     args = parser.parse_args(argv)
 
     try:
@@ -22,7 +28,12 @@ def main(argv=None):
             print(netlist.write(args.sizing, args.out, args.cell))
         elif args.command == "core-loop":
             print(core_loop.report(core_loop.figures(args.folder, args.vdd)))
-    except (SizingError, waves.WaveError) as error:
+        elif args.command == "unit-time":
+            start = time.perf_counter()
+            ngspice.run("benches/unit_time.sp", [args.cells], ngspice.CORNERS["tt"], args.folder)
+            print(f"unit_time_s = {time.perf_counter() - start:.2f}")
+            print(f"cores = {os.cpu_count()}")
+    except (SizingError, waves.WaveError, ngspice.SimulationError) as error:
         print(f"azomid: {error}", file=sys.stderr)
         return 1
     return 0
