@@ -21,6 +21,7 @@ SIZING = ROOT / "design" / "bsamp.toml"
 OUTPUT = ROOT / "build" / "gds" / f"{CELL}.gds"
 INNER_LABELS = ("VI", "VO", "VS", "VX")
 REPLICA_ROOM = ("ma1n", "ma1p")   # MA1 gets a replica beside it later
+QUIET = ("VI",)                   # its track has no neighbour on either side
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -221,39 +222,37 @@ class Tap:
 class Resistors:
     """Straight rhigh segments side by side, joined in series by Metal1 at alternate ends."""
 
-    STEP = 3 * PITCH
-
     def __init__(self, layout, devices, sizes):
         self.chains = []
         for device in devices:
             size = sizes[device.name]
             cell = layout.create_cell("rhigh", "SG13_dev", {"w": um(size["w"] * 1000), "l": um(size["l"] * 1000)})
-            self.chains.append((device, size["segments"], cell))
-        self.count = sum(segments for _, segments, _ in self.chains)
-        first = self.chains[0][2]
-        self.body = region(first, "GatPoly").bbox()
-        self.width = (self.count - 1) * self.STEP + first.bbox().width()
-        self.height = max(cell.bbox().height() for _, _, cell in self.chains)
-        self.bottom = min(cell.bbox().bottom for _, _, cell in self.chains)
+            middle = region(cell, "GatPoly").bbox().center().x
+            self.chains.append((device, size["segments"], cell, middle))
+        self.count = sum(segments for _, segments, _, _ in self.chains)
+        self.reach = max(max(middle - cell.bbox().left, cell.bbox().right - middle) for _, _, cell, middle in self.chains)
+        self.step = max(3, math.ceil((2 * self.reach + 600) / PITCH))  # columns from one segment to the next
+        self.bottom = min(cell.bbox().bottom for _, _, cell, _ in self.chains)
+        self.height = max(cell.bbox().top for _, _, cell, _ in self.chains) - self.bottom
 
     def place(self, left, base):
-        self.first = math.ceil((left + (self.body.center().x - self.chains[0][2].bbox().left)) / PITCH)
+        self.first = math.ceil((left + self.reach) / PITCH)
         self.base = base - self.bottom
-        self.right = self.first * PITCH + (self.count - 1) * self.STEP + self.chains[0][2].bbox().right - self.body.center().x
-        self.top = self.base + max(cell.bbox().top for _, _, cell in self.chains)
+        self.right = (self.first + (self.count - 1) * self.step) * PITCH + self.reach
+        self.top = base + self.height
 
     def segments(self):
         index = 0
-        for device, count, cell in self.chains:
+        for device, count, cell, middle in self.chains:
             pads = sorted((shape.bbox() for shape in region(cell, "Metal1").each()), key=lambda pad: pad.bottom)
             for segment in range(count):
-                x = (self.first + 3 * index) * PITCH
-                yield device, count, segment, cell, x, [pad.moved(x - self.body.center().x, self.base) for pad in pads]
+                x = (self.first + self.step * index) * PITCH
+                yield device, count, segment, cell, x, x - middle, [pad.moved(x - middle, self.base) for pad in pads]
                 index += 1
 
     def pins(self):
         found = []
-        for device, count, segment, cell, x, pads in self.segments():
+        for device, count, segment, _, x, _, pads in self.segments():
             end_a, end_b, _ = device.nets
             if segment == 0:
                 found.append(Pin(end_a, x - PITCH, x + PITCH, pads[0].center().y, True, bridge_stack(x)))
@@ -264,8 +263,8 @@ class Resistors:
 
     def draw(self, canvas):
         previous = None
-        for device, count, segment, cell, x, pads in self.segments():
-            canvas.place(cell, x - self.body.center().x, self.base)
+        for device, count, segment, cell, x, origin, pads in self.segments():
+            canvas.place(cell, origin, self.base)
             if segment > 0:
                 end = 1 if segment % 2 == 1 else 0
                 near, far = previous[end], pads[end]
@@ -364,6 +363,11 @@ def assign_tracks(pins, labelled):
             middle = (low + high) // 2
             spans[net] = (middle - 600, middle + 600)
     ends, tracks = [], {}
+    for net in QUIET:
+        if net in spans:
+            low, high = spans.pop(net)
+            ends += [math.inf, high, math.inf]
+            tracks[net] = (len(ends) - 2, low - CAP, high + CAP)
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         for index, end in enumerate(ends):
             if low - CAP > end + CAP + 300:
@@ -420,6 +424,10 @@ def build(sizing):
     resistor_devices = [device for device in devices if device.model == RHIGH]
     resistors = Resistors(layout, resistor_devices, sizes) if resistor_devices else None
     stacks = [[capacitor] for capacitor in capacitors]
+    for index in range(1, len(stacks)):
+        shared = set(stacks[index - 1][0].device.nets)
+        rest = sorted(stacks[index:], key=lambda stack: not shared & set(stack[0].device.nets))
+        stacks[index:] = rest
     if resistors:
         tallest = max(capacitor.height for capacitor in capacitors)
         lowest = min(stacks, key=lambda stack: stack[0].height)
