@@ -9,12 +9,12 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" 
 sys.path[:0] = [str(ROOT), str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
 os.environ.setdefault("KLAYOUT_PATH", str(KIT))
 
-import klayout.db as db  # noqa: E402
-import pya  # noqa: E402,F401  the kit library imports it by this name
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+import klayout.db as db
+import pya  # the kit library imports it by this name
+import sg13g2_pycell_lib  # registers SG13_dev
 
-from azomid.design import load  # noqa: E402
-from azomid.topology import CELLS, CMIM, NMOS, PMOS, RHIGH  # noqa: E402
+from azomid.design import load
+from azomid.topology import CELLS, CMIM, NMOS, PMOS, RHIGH
 
 CELL = "bsamp_core"
 SIZING = ROOT / "design" / "bsamp.toml"
@@ -98,7 +98,7 @@ class Pin:
     high: int
     y: int              # Metal3 starts here, on a via
     upper: bool         # above the channel
-    draw: object        # draw(canvas, x) builds the stack up to Metal3
+    draw: object        # draw(canvas, x, y) builds the stack up to Metal3
     column: int = None
 
     def choices(self):
@@ -107,19 +107,17 @@ class Pin:
         return sorted(range(first, last + 1), key=lambda index: abs(index * PITCH - middle))
 
 
-def metal1_stack(pad_height=560):
-    def draw(canvas, x, y):
-        via(canvas, "Via1", x, y)
-        canvas.add("Metal2", centred(x, y, 260, pad_height))
-        via(canvas, "Via2", x, y)
-    return draw
+def metal1_stack(canvas, x, y):
+    via(canvas, "Via1", x, y)
+    canvas.add("Metal2", centred(x, y, 260, 560))
+    via(canvas, "Via2", x, y)
 
 
 def bridge_stack(pad_x):
     """Via1 on a fixed pad, Metal2 across to the column that the router gave."""
     def draw(canvas, x, y):
         if x == pad_x:
-            metal1_stack()(canvas, x, y)
+            metal1_stack(canvas, x, y)
             return
         via(canvas, "Via1", pad_x, y)
         canvas.add("Metal2", box(min(x, pad_x) - 100, y - 145, max(x, pad_x) + 100, y + 145))
@@ -161,7 +159,7 @@ class Mos:
     def pins(self):
         drain, gate, source, _ = self.device.nets
         low, high = self.first * PITCH, self.last * PITCH
-        return [Pin(gate, low, high, GATE_VIA, False, metal1_stack()),
+        return [Pin(gate, low, high, GATE_VIA, False, metal1_stack),
                 Pin(source, low, high, self.top + sum(SOURCE_PAD) // 2, False, metal2_stack),
                 Pin(drain, low, high, self.top + sum(DRAIN_PAD) // 2, False, metal2_stack)]
 
@@ -212,7 +210,7 @@ class Tap:
         self.well = region(self.cell, "NWell").bbox().moved(self.x, self.y)
 
     def pins(self):
-        return [Pin(self.net, self.metal.left + CAP, self.metal.right - CAP, self.metal.center().y, False, metal1_stack())]
+        return [Pin(self.net, self.metal.left + CAP, self.metal.right - CAP, self.metal.center().y, False, metal1_stack)]
 
     def draw(self, canvas):
         canvas.place(self.cell, self.x, self.y)
@@ -394,6 +392,9 @@ def build(sizing):
     if len(substrate) != 1:
         raise SystemExit(f"NMOS bodies on {sorted(substrate)}: one ground only")
     substrate = substrate.pop()
+    floating = sorted(device.name for device in devices if device.model == RHIGH and device.nets[2] != substrate)
+    if floating:
+        raise SystemExit(f"{', '.join(floating)}: an rhigh body can only be the substrate, {substrate}")
     groups = {}
     for device in devices:
         if device.model in (NMOS, PMOS):
@@ -449,6 +450,9 @@ def build(sizing):
     assign_columns(pins + upper)
     labelled = set(ports) | set(INNER_LABELS)
     tracks, count = assign_tracks(pins + upper, labelled)
+    missing = sorted(labelled - set(tracks))
+    if missing:
+        raise SystemExit(f"nets to label but not drawn: {missing}")
     channel = row_top + 400
     track_y = [channel + WIRE // 2 + index * PITCH for index in range(count)]
     lift = channel + count * PITCH + 400
@@ -475,9 +479,6 @@ def build(sizing):
         lower_canvas.add("Metal4", box(low, track_y[index] - WIRE // 2, high, track_y[index] + WIRE // 2))
         if net in labelled:
             lower_canvas.label(net, "Metal4", (low + high) // 2, track_y[index])
-    missing = sorted(labelled - set(tracks))
-    if missing:
-        raise SystemExit(f"nets to label but not drawn: {missing}")
 
     # wells, and one pSD over each PMOS group so that unequal devices leave no pSD notch
     for (model, net), members, span in rows:
