@@ -330,6 +330,10 @@ class Capacitor:
 
 
 # ROUTER
+class Crowded(Exception):
+    pass
+
+
 def assign_columns(pins):
     """Every vertical gets a column of its own, so no two can touch whatever tracks they reach."""
     owner = {}
@@ -347,7 +351,7 @@ def assign_columns(pins):
 
     for pin in sorted(pins, key=lambda pin: len(pin.choices())):
         if not claim(pin, set()):
-            raise SystemExit(f"no free column for a pin of {pin.net} between x = {pin.low / 1000:g} and {pin.high / 1000:g} um")
+            raise Crowded(f"no free column for a pin of {pin.net} between x = {pin.low / 1000:g} and {pin.high / 1000:g} um")
 
 
 def assign_tracks(pins, labelled):
@@ -378,6 +382,46 @@ def assign_tracks(pins, labelled):
     return tracks, len(ends)
 
 
+def place_rows(layout, groups, order, spacing):
+    column, previous, rows, taps = 0, None, [], []
+    for key in order:
+        if previous is not None:
+            column += NMOS_TO_PMOS if previous[0] != key[0] else WELL_TO_WELL
+        members = groups[key]
+        for mos in members:
+            mos.place(column)
+            column = mos.last + 1 + spacing
+            if mos.device.name in REPLICA_ROOM:
+                column += mos.columns + spacing
+        column -= spacing
+        span = (members[0].span[0], members[-1].span[1])
+        taps.append(Tap(layout, "ptap1" if key[0] == NMOS else "ntap1", key[1], span))
+        rows.append((key, members, span))
+        previous = key
+    return rows, taps
+
+
+def place_upper(capacitors, resistors, left):
+    """MIM caps side by side, the resistors under the lowest cap when they fit there."""
+    stacks = [[capacitor] for capacitor in capacitors]
+    for index in range(1, len(stacks)):
+        shared = set(stacks[index - 1][0].device.nets)
+        stacks[index:] = sorted(stacks[index:], key=lambda stack: not shared & set(stack[0].device.nets))
+    if resistors:
+        tallest = max(capacitor.height for capacitor in capacitors)
+        lowest = min(stacks, key=lambda stack: stack[0].height)
+        if resistors.height + 400 + lowest[0].height <= tallest:
+            lowest.insert(0, resistors)
+        else:
+            stacks.append([resistors])
+    for stack in stacks:
+        base = 0
+        for item in stack:
+            item.place(left, base)
+            base = item.top + 400 if item is resistors else base + item.height
+        left = max(item.right if item is resistors else item.plate_placed.right for item in stack) + 1000
+
+
 # BUILD
 def build(sizing):
     ports, devices = CELLS[CELL]
@@ -401,54 +445,27 @@ def build(sizing):
             groups.setdefault((device.model, device.nets[3]), []).append(Mos(layout, device, sizes[device.name]))
     order = sorted(groups, key=lambda key: key[0] == PMOS)
 
-    column, previous, rows, taps = 0, None, [], []
-    for key in order:
-        if previous is not None:
-            column += NMOS_TO_PMOS if previous[0] != key[0] else WELL_TO_WELL
-        members = groups[key]
-        for mos in members:
-            mos.place(column)
-            column = mos.last + 2
-            if mos.device.name in REPLICA_ROOM:
-                column += mos.columns + 1
-        column -= 1
-        span = (members[0].span[0], members[-1].span[1])
-        taps.append(Tap(layout, "ptap1" if key[0] == NMOS else "ntap1", key[1], span))
-        rows.append((key, members, span))
-        previous = key
-    mos_all = [mos for _, members, _ in rows for mos in members]
-    row_top = max(mos.top + DRAIN_PAD[1] for mos in mos_all)
-    row_left = min(tap.x for tap in taps) - 400
-
-    # caps and resistors above the channel
     capacitors = [Capacitor(layout, device, sizes[device.name]) for device in devices if device.model == CMIM]
     resistor_devices = [device for device in devices if device.model == RHIGH]
     resistors = Resistors(layout, resistor_devices, sizes) if resistor_devices else None
-    stacks = [[capacitor] for capacitor in capacitors]
-    for index in range(1, len(stacks)):
-        shared = set(stacks[index - 1][0].device.nets)
-        rest = sorted(stacks[index:], key=lambda stack: not shared & set(stack[0].device.nets))
-        stacks[index:] = rest
-    if resistors:
-        tallest = max(capacitor.height for capacitor in capacitors)
-        lowest = min(stacks, key=lambda stack: stack[0].height)
-        if resistors.height + 400 + lowest[0].height <= tallest:
-            lowest.insert(0, resistors)
-        else:
-            stacks.append([resistors])
-    left = row_left
-    for stack in stacks:
-        base = 0
-        for item in stack:
-            item.place(left, base)
-            base = item.top + 400 if item is resistors else base + item.height
-        left = max(item.right if item is resistors else item.plate_placed.right for item in stack) + 1000
-
-    # routing
-    pins = [pin for mos in mos_all for pin in mos.pins()] + [pin for tap in taps for pin in tap.pins()]
-    upper = [pin for capacitor in capacitors for pin in capacitor.pins()] + (resistors.pins() if resistors else [])
-    assign_columns(pins + upper)
     labelled = set(ports) | set(INNER_LABELS)
+
+    # Devices start one empty column apart; where the verticals find too few columns the rows spread out.
+    for spacing in range(1, 6):
+        rows, taps = place_rows(layout, groups, order, spacing)
+        row_left = min(tap.x for tap in taps) - 400
+        place_upper(capacitors, resistors, row_left)
+        mos_all = [mos for _, members, _ in rows for mos in members]
+        pins = [pin for mos in mos_all for pin in mos.pins()] + [pin for tap in taps for pin in tap.pins()]
+        upper = [pin for capacitor in capacitors for pin in capacitor.pins()] + (resistors.pins() if resistors else [])
+        try:
+            assign_columns(pins + upper)
+            break
+        except Crowded as error:
+            crowded = error
+    else:
+        raise SystemExit(str(crowded))
+    row_top = max(mos.top + DRAIN_PAD[1] for mos in mos_all)
     tracks, count = assign_tracks(pins + upper, labelled)
     missing = sorted(labelled - set(tracks))
     if missing:
@@ -491,6 +508,10 @@ def build(sizing):
         active_top = max(mos.top for mos in members)
         lower_canvas.add("NWell", box(min(tap.well.left, span[0] - 310), tap.well.bottom, max(tap.well.right, span[1] + 310), active_top + 310))
 
+    # tap variants of the crowded tries
+    for cell in list(layout.top_cells()):
+        if cell.cell_index() != top.cell_index():
+            cell.prune_cell()
     return layout, top
 
 
