@@ -280,7 +280,6 @@ class Capacitor:
         self.mim = region(self.cell, "MIM").bbox()
         self.plate = region(self.cell, "Metal5").bbox()
         self.roof = region(self.cell, "TopMetal1").bbox()
-        self.width = self.plate.width()
         self.height = self.plate.top - self.mim.bottom + self.DROP
 
     def place(self, left, base):
