@@ -25,7 +25,7 @@ CORE_PORTS = ("VDD", "VDDH", "VSS", "VIN", "VOUT", "STBY", "STBY_N", "VH", "VL",
 
 CORE = (
     # INPUT
-    Device("cin", CMIM, ("VIN", "VI"), "input coupling capacitor CIN"),
+    Device("cin", CMIM, ("VI", "VIN"), "input coupling capacitor CIN, top plate on VI"),
     Device("mvpd", NMOS, ("VI", "STBY", "VSS", "VSS"), "pulls VI to VSS in standby"),
 
     # MAIN CHAIN ON VX
@@ -54,7 +54,7 @@ CORE = (
 
     # FEEDBACK
     Device("rfb", RHIGH, ("VS", "VI", "VSS"), "feedback resistor RFB"),
-    Device("cfb", CMIM, ("VS", "VI"), "feedback capacitor CFB"),
+    Device("cfb", CMIM, ("VI", "VS"), "feedback capacitor CFB, top plate on VI"),
 
     # OUTPUT BUFFER
     Device("mb1n", NMOS, ("VB1", "VO", "VSS", "VSS"), "buffer stage 1 NMOS"),
