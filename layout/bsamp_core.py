@@ -20,8 +20,34 @@ CELL = "bsamp_core"
 SIZING = ROOT / "design" / "bsamp.toml"
 OUTPUT = ROOT / "build" / "gds" / f"{CELL}.gds"
 INNER_LABELS = ("VI", "VO", "VS", "VX")
-REPLICA_ROOM = ("ma1n", "ma1p")   # MA1 gets a replica beside it later
-QUIET = ("VI",)                   # its track has no neighbour on either side
+
+# ROW, left to right
+# Each group is one diffusion island with its own tap. The inverter chain runs in stage order, so that every
+# chain net stays a short local wire; a stage's NMOS and PMOS meet across a well gap, never at one column pitch.
+ROW = (
+    ("mvpd", "room:ma1n"),
+    ("room:ma1p", "ma1p"),             # the room pair is for the later replica of MA1
+    ("ma1n", "ma2n"),
+    ("ma2p", "ma3p"),
+    ("ma3n", "msn", "mb1n"),
+    ("msp", "mb1p", "mb2p"),
+    ("mb2n", "mb2f", "mshc", "mslc"),
+    ("mph", "mpb"),
+    ("mpc", "mpcb"),
+)
+MIRRORED = ("msp", "mb2n", "mb2f")   # drain on the left, gate on the right
+
+# CHANNEL, Metal4 tracks from the rows up; the other nets pack above
+CHANNEL = (
+    ("N1", "VO", "VOUT"),
+    ("VSS",),
+    ("N2", "VB1"),
+    ("VX",),
+    (),
+    ("VI",),
+    (),
+    ("VDD",),
+)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
@@ -159,9 +185,11 @@ class Mos:
     def pins(self):
         drain, gate, source, _ = self.device.nets
         low, high = self.first * PITCH, self.last * PITCH
-        return [Pin(gate, low, high, GATE_VIA, False, metal1_stack),
-                Pin(source, low, high, self.top + sum(SOURCE_PAD) // 2, False, metal2_stack),
-                Pin(drain, low, high, self.top + sum(DRAIN_PAD) // 2, False, metal2_stack)]
+        if self.device.name in MIRRORED:
+            low, high = high, low
+        return [Pin(gate, low, low, GATE_VIA, False, metal1_stack),
+                Pin(source, self.first * PITCH + PITCH, self.last * PITCH - PITCH, self.top + sum(SOURCE_PAD) // 2, False, metal2_stack),
+                Pin(drain, high, high, self.top + sum(DRAIN_PAD) // 2, False, metal2_stack)]
 
     def draw(self, canvas):
         canvas.place(self.cell, self.x, self.y)
@@ -249,14 +277,14 @@ class Resistors:
                 index += 1
 
     def pins(self):
-        found = []
+        found, reach = [], self.step // 2 * PITCH   # bridges of neighbouring segments stay a column apart
         for device, count, segment, _, x, _, pads in self.segments():
             end_a, end_b, _ = device.nets
             if segment == 0:
-                found.append(Pin(end_a, x - PITCH, x + PITCH, pads[0].center().y, True, bridge_stack(x)))
+                found.append(Pin(end_a, x - reach, x + reach, pads[0].center().y, True, bridge_stack(x)))
             if segment == count - 1:
                 pad = pads[0] if count % 2 == 0 else pads[1]
-                found.append(Pin(end_b, x - PITCH, x + PITCH, pad.center().y, True, bridge_stack(x)))
+                found.append(Pin(end_b, x - reach, x + reach, pad.center().y, True, bridge_stack(x)))
         return found
 
     def draw(self, canvas):
@@ -333,13 +361,25 @@ class Crowded(Exception):
     pass
 
 
-def assign_columns(pins):
-    """Every vertical gets a column of its own, so no two can touch whatever tracks they reach."""
+def level(net):
+    return next((index for index, nets in enumerate(CHANNEL) if net in nets), None)
+
+
+def clears(lower, upper):
+    """A vertical from above may share a column with one from the rows when it stops two tracks higher."""
+    if lower.net == upper.net:
+        return True
+    bottom, top = level(lower.net), level(upper.net)
+    return bottom is not None and (len(CHANNEL) if top is None else top) >= bottom + 2
+
+
+def assign_columns(pins, below=None):
+    below = below or {}
     owner = {}
 
     def claim(pin, seen):
         for column in pin.choices():
-            if column in seen:
+            if column in seen or (column in below and not clears(below[column], pin)):
                 continue
             seen.add(column)
             if column not in owner or claim(owner[column], seen):
@@ -351,6 +391,7 @@ def assign_columns(pins):
     for pin in sorted(pins, key=lambda pin: len(pin.choices())):
         if not claim(pin, set()):
             raise Crowded(f"no free column for a pin of {pin.net} between x = {pin.low / 1000:g} and {pin.high / 1000:g} um")
+    return owner
 
 
 def assign_tracks(pins, labelled):
@@ -363,12 +404,16 @@ def assign_tracks(pins, labelled):
         if net in labelled and high - low < 1200:
             middle = (low + high) // 2
             spans[net] = (middle - 600, middle + 600)
-    ends, tracks = [], {}
-    for net in QUIET:
-        if net in spans:
+    tracks = {}
+    for index, level in enumerate(CHANNEL):
+        end = -math.inf
+        for net in sorted((net for net in level if net in spans), key=spans.get):
             low, high = spans.pop(net)
-            ends += [math.inf, high, math.inf]
-            tracks[net] = (len(ends) - 2, low - CAP, high + CAP)
+            if low - CAP <= end + CAP + 300:
+                raise SystemExit(f"{net} runs into another net on channel track {index}")
+            end = high
+            tracks[net] = (index, low - CAP, high + CAP)
+    ends = []
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         for index, end in enumerate(ends):
             if low - CAP > end + CAP + 300:
@@ -377,26 +422,29 @@ def assign_tracks(pins, labelled):
         else:
             index = len(ends)
             ends.append(high)
-        tracks[net] = (index, low - CAP, high + CAP)
-    return tracks, len(ends)
+        tracks[net] = (len(CHANNEL) + index, low - CAP, high + CAP)
+    return tracks, len(CHANNEL) + len(ends)
 
 
-def place_rows(layout, groups, order, spacing):
+def place_rows(layout, transistors, spacing):
     column, previous, rows, taps = 0, None, [], []
-    for key in order:
+    for group in ROW:
+        members = [transistors[name] for name in group if name in transistors]
+        model, body = members[0].device.model, members[0].device.nets[3]
         if previous is not None:
-            column += NMOS_TO_PMOS if previous[0] != key[0] else WELL_TO_WELL
-        members = groups[key]
-        for mos in members:
-            mos.place(column)
-            column = mos.last + 1 + spacing
-            if mos.device.name in REPLICA_ROOM:
-                column += mos.columns + spacing
+            column += NMOS_TO_PMOS if previous != model else WELL_TO_WELL
+        start = column
+        for name in group:
+            if name in transistors:
+                transistors[name].place(column)
+                column = transistors[name].last + 1 + spacing
+            else:
+                column += transistors[name.removeprefix("room:")].columns + spacing
         column -= spacing
-        span = (members[0].span[0], members[-1].span[1])
-        taps.append(Tap(layout, "ptap1" if key[0] == NMOS else "ntap1", key[1], span))
-        rows.append((key, members, span))
-        previous = key
+        span = (start * PITCH - CAP, (column - 1) * PITCH + CAP)
+        taps.append(Tap(layout, "ptap1" if model == NMOS else "ntap1", body, span))
+        rows.append(((model, body), members, span))
+        previous = model
     return rows, taps
 
 
@@ -438,11 +486,15 @@ def build(sizing):
     floating = sorted(device.name for device in devices if device.model == RHIGH and device.nets[2] != substrate)
     if floating:
         raise SystemExit(f"{', '.join(floating)}: an rhigh body can only be the substrate, {substrate}")
-    groups = {}
-    for device in devices:
-        if device.model in (NMOS, PMOS):
-            groups.setdefault((device.model, device.nets[3]), []).append(Mos(layout, device, sizes[device.name]))
-    order = sorted(groups, key=lambda key: key[0] == PMOS)
+    transistors = {device.name: Mos(layout, device, sizes[device.name]) for device in devices if device.model in (NMOS, PMOS)}
+    placed = [name for group in ROW for name in group if name in transistors]
+    rooms = [name.removeprefix("room:") for group in ROW for name in group if name not in transistors]
+    if sorted(placed) != sorted(transistors) or not set(rooms + list(MIRRORED)) <= set(transistors):
+        raise SystemExit(f"ROW places {sorted(placed)}, the topology has {sorted(transistors)}")
+    for group in ROW:
+        kinds = {(transistors[name].device.model, transistors[name].device.nets[3]) for name in group if name in transistors}
+        if len(kinds) != 1:
+            raise SystemExit(f"{', '.join(group)}: one model and one body to a group")
 
     capacitors = [Capacitor(layout, device, sizes[device.name]) for device in devices if device.model == CMIM]
     resistor_devices = [device for device in devices if device.model == RHIGH]
@@ -451,14 +503,14 @@ def build(sizing):
 
     # Devices start one empty column apart; where the verticals find too few columns the rows spread out.
     for spacing in range(1, 6):
-        rows, taps = place_rows(layout, groups, order, spacing)
+        rows, taps = place_rows(layout, transistors, spacing)
         row_left = min(tap.x for tap in taps) - 400
         place_upper(capacitors, resistors, row_left)
         mos_all = [mos for _, members, _ in rows for mos in members]
         pins = [pin for mos in mos_all for pin in mos.pins()] + [pin for tap in taps for pin in tap.pins()]
         upper = [pin for capacitor in capacitors for pin in capacitor.pins()] + (resistors.pins() if resistors else [])
         try:
-            assign_columns(pins + upper)
+            assign_columns(upper, assign_columns(pins))
             break
         except Crowded as error:
             crowded = error
@@ -504,8 +556,10 @@ def build(sizing):
         lower_canvas.add("pSD", box(min(b.left for b in implants), min(b.bottom for b in implants),
                                     max(b.right for b in implants), max(b.top for b in implants)))
         tap = next(tap for tap in taps if tap.net == net and tap.x == span[0])
+        wells = [region(mos.cell, "NWell").bbox().moved(mos.x, mos.y) for mos in members] + [tap.well]
         active_top = max(mos.top for mos in members)
-        lower_canvas.add("NWell", box(min(tap.well.left, span[0] - 310), tap.well.bottom, max(tap.well.right, span[1] + 310), active_top + 310))
+        lower_canvas.add("NWell", box(min(min(b.left for b in wells), span[0] - 310), tap.well.bottom,
+                                      max(max(b.right for b in wells), span[1] + 310), max(max(b.top for b in wells), active_top + 310)))
 
     # tap variants of the crowded tries
     for cell in list(layout.top_cells()):
