@@ -4,7 +4,7 @@ bsamp_core is sized by hand until the device tables, the equations and the yield
 
 ## Circuit
 
-The main chain MA1 to MA3 (8/16, 3/6 and 1.5/3 um NMOS/PMOS, L = 0.13 um) runs on the virtual rail VX. The header MPH (40/0.5 um) mirrors the bias reference, a diode PMOS MPB (5/0.5 um) over three rhigh segments of 0.5 x 10 um, so the mirror ratio is 8. Both have a cut-off PMOS on VDD (MPC, MPCB) with its gate on STBY and its n-well on VDDH. The sub amplifier (0.5/0.3 um) sits between VH and VL through two NMOS cut-off switches on STBY_N and drives RFB (one rhigh, 0.5 x 5 um) and CFB (7 x 7 um) back to VI. CIN is 26 x 26 um and CX is 36 x 36 um. The buffer has a first stage on VX (1/2 um) and a second on VDD (2/4 um) with an NMOS footer on STBY_N. In standby an NMOS on STBY pulls VI to VSS.
+The main chain MA1 to MA3 (8/16, 3/6 and 1.5/3 um NMOS/PMOS, L = 0.13 um) runs on the virtual rail VX. The header MPH (160/0.5 um in 32 fingers) mirrors the bias reference, a diode PMOS MPB (20/0.5 um in 4 fingers of the same width) over three rhigh segments of 0.5 x 10 um, so the mirror ratio is 8. Its cut-off PMOS MPC is 64/0.13 um. Both have a cut-off PMOS on VDD (MPC, MPCB) with its gate on STBY and its n-well on VDDH. The sub amplifier (0.5/0.3 um) sits between VH and VL through two NMOS cut-off switches on STBY_N and drives RFB (one rhigh, 0.5 x 5 um) and CFB (7 x 7 um) back to VI. CIN is 26 x 26 um and CX is 36 x 36 um. The buffer has a first stage on VX (1/2 um) and a second on VDD (2/4 um) with an NMOS footer on STBY_N. In standby an NMOS on STBY pulls VI to VSS.
 
 ## Switching point
 
@@ -12,9 +12,9 @@ A 1:2 inverter at L = 0.13 um switches at 0.51 of its rail (scratch dc sweep, 1/
 
 | Corner | VX (V) | 0.51 VX (V) | VM of the replica, ngspice (V) |
 |---|---|---|---|
-| tt | 0.927 | 0.473 | 0.467 |
-| ss_cold | 0.985 | 0.502 | 0.491 |
-| ff_hot | 0.832 | 0.424 | 0.421 |
+| tt | 0.947 | 0.483 | 0.479 |
+| ss_cold | 0.991 | 0.505 | 0.495 |
+| ff_hot | 0.821 | 0.419 | 0.415 |
 
 The replica's n-well is on VDD as MA1's is, so both see the same back bias. With the n-well on VX instead, VM rises by 6 mV at tt.
 
@@ -22,12 +22,13 @@ The replica's n-well is on VDD as MA1's is, so both see the same back bias. With
 
 The current of MA1 at VM is the current density of a 1 um NMOS with its gate and drain at VM, times 8 um.
 
-| Corner | density (uA/um) | hand sum (uA) | ngspice, MA1 at VM (uA) | ngspice, MA1 at rest in the low state (uA) |
-|---|---|---|---|---|
-| tt | 2.67 | 21 | 29 | 26 |
-| ff_hot | 5.91 | 47 | 65 | 54 |
+| Corner | density (uA/um) | hand sum (uA) | ngspice, MA1 with its input at VM (uA) |
+|---|---|---|---|
+| tt | 3.36 | 27 | 35 |
+| ss_cold | 0.60 | 4.8 | 6.9 |
+| ff_hot | 5.38 | 43 | 60 |
 
-The hand sum is low by about 30 % because MA1's drain sits near VX/2 plus the gain times the input offset, not at VM, and drain-induced barrier lowering adds current. The chain's whole current is set by the header at ff_hot, below.
+The hand sum is low by 25 to 30 % because MA1's drain sits above VM, where drain-induced barrier lowering adds current, and because the PMOS sets the same current at a slightly different drain voltage. The chain's whole current is set by the header at ff_hot, below.
 
 ## Header current from the reference
 
@@ -35,23 +36,25 @@ The reference current is (VDD - VSG)/R, with R = 3 (rsh l/(w - 0.04 um) + 2 x 80
 
 | Corner | R, hand (kohm) | R, ngspice (kohm) | VSG (V) | I_ref, hand (uA) | I_ref, ngspice (uA) | header limit, 8 I_ref (uA) | header, ngspice (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 89.6 | 98.1 | 0.46 | 6.0 | 5.4 | 48 | 33 (triode) |
-| ss_cold | 124 | 136 | 0.50 | 4.0 | 3.6 | 32 | 7.5 (triode) |
-| ff_hot | 59.1 | 64.5 | 0.42 | 9.8 | 8.8 | 79 | 68 (edge of saturation) |
+| tt | 89.6 | 98.0 | 0.39 | 6.8 | 6.1 | 54 | 41 (triode) |
+| ss_cold | 124 | 136 | 0.45 | 4.5 | 4.0 | 36 | 8.2 (triode) |
+| ff_hot | 59.1 | 64.5 | 0.33 | 11.3 | 10.2 | 91 | 91 (saturated, at the loop's middle point) |
 
-The simulated resistance is 9 % above the hand sum at every corner, so the end term of the model is larger than its 80 ohm um. At ff_hot the header limits the chain to 68 uA, against 65 uA that MA1 alone would draw at VM on VX, and VX falls to 0.83 V. At ss_cold the chain asks for 7.5 uA against a limit of 32 uA, so MPH is in triode with 14 mV across it and VX is 0.985 V.
+VSG is read from the operating point. The simulated resistance is 9 % above the hand sum at every corner, so the model's end term is larger than its 80 ohm um. At ff_hot MPH saturates and sets the chain's current, and VX falls to 0.82 V. At ss_cold the chain asks for 8 uA against a limit of 36 uA, so MPH is in triode with 9 mV across it and VX is 0.991 V.
+
+The header was first drawn at 40/0.5 um with MPB at 5/0.5 um. With it, VX fell by 41 mV once a 120 mV carrier ran at ss_cold, VM fell with it, and VI, which follows VH only through RFB and a weak sub amplifier, was left 33 mV above VM. The high state then needed 140 mV to toggle (schematic netlist). The four-times-wider header keeps the same ratio and brings the high state at ss_cold to 100 mV.
 
 ## Va at VI and the threshold at VIN
 
-VI shares the charge of CIN with CFB and the gate of MA1. CIN is 1.5 fF/um2 x 676 um2 plus 40 aF/um x 104 um, 1018 fF. CFB is 75 fF and MA1's gate capacitance at tt is 6.3 fF. With VS held, VI/VIN = 1018/(1018 + 75 + 6) = 0.93. The sub amplifier is weak at 433 MHz, so VS follows VI in part and CFB loads VI less.
+VI shares the charge of CIN with CFB and the gate of MA1. CIN is 1.5 fF/um2 x 676 um2 plus 40 aF/um x 104 um, 1018 fF. CFB is 75 fF and MA1's gate capacitance at tt is 6.7 fF. With VS held, VI/VIN = 1018/(1018 + 75 + 7) = 0.93. The sub amplifier is weak at 433 MHz, so VS follows VI in part and CFB loads VI less.
 
 | Corner | VI/VIN, ngspice (15 mV carrier, last 20 cycles) |
 |---|---|
-| tt | 0.917 |
-| ss_cold | 0.971 |
-| ff_hot | 0.894 |
+| tt | 0.908 |
+| ss_cold | 0.969 |
+| ff_hot | 0.889 |
 
-With Va = 15 mV at VI, the static threshold at VIN is 15/0.92 = 16 mV at tt. The threshold that the chain shows at 433 MHz is much higher, because the chain must also flip within a half period. The core loop bench gives the figures at the corners (doc/reports/core_first_silicon_view.md).
+With Va = 15 mV at VI, the static threshold at VIN is 15/0.91 = 16.5 mV at tt. The threshold that the chain shows at 433 MHz is much higher, because the chain must also flip within a half period. The core loop bench gives the figures at the corners (doc/reports/core_first_silicon_view.md).
 
 ## Output buffer
 
