@@ -25,7 +25,7 @@ INNER_LABELS = ("VI", "VO", "VS", "VX")
 # Each group is one diffusion island with its own tap. The inverter chain runs in stage order, so that every
 # chain net stays a short local wire; a stage's NMOS and PMOS meet across a well gap, never at one column pitch.
 ROW = (
-    ("mvpd", "room:ma1n"),
+    ("room:ma1n", "mvpd"),
     ("room:ma1p", "ma1p"),             # the room pair is for the later replica of MA1
     ("ma1n", "ma2n"),
     ("ma2p", "ma3p"),
@@ -37,9 +37,13 @@ ROW = (
 )
 MIRRORED = ("msp", "mb2n", "mb2f")   # drain on the left, gate on the right
 
+CHAIN = ("VI", "N1", "N2", "VO", "VB1", "VOUT")
+SUPPLIES = {"VSS", "VDD", "VDDH", "VX"}
+
 # CHANNEL, Metal4 tracks from the rows up; the other nets pack above
 CHANNEL = (
     ("N1", "VO", "VOUT"),
+    (),
     ("VSS",),
     ("N2", "VB1"),
     ("VX",),
@@ -172,29 +176,35 @@ class Mos:
             raise SystemExit(f"{device.name}: the PCell drew no contacts (w/ng = {size['w'] / size['ng']:g} um)")
         self.strips = sorted((shape.bbox() for shape in region(self.cell, "Metal1").each()), key=lambda strip: strip.left)
         self.gates = sorted((shape.bbox() for shape in region(self.cell, "GatPoly").each()), key=lambda gate: gate.left)
-        self.columns = max(3, math.ceil((self.active.width() - 430) / PITCH) + 1)
+        _, gate, source, _ = device.nets
+        self.guard = gate in CHAIN and source not in SUPPLIES   # an empty column between gate and source
+        self.columns = max(4 if self.guard else 3, math.ceil((self.active.width() - 430) / PITCH) + 1)
 
-    def place(self, first):
+    def place(self, first, base):
         self.first, self.last = first, first + self.columns - 1
         middle = (self.first + self.last) * PITCH / 2
         self.x = snap(middle - self.active.center().x)
-        self.y = -self.active.bottom
+        self.base = base
+        self.y = base - self.active.bottom
         self.span = (self.first * PITCH - CAP, self.last * PITCH + CAP)
-        self.top = self.active.height()
+        self.top = base + self.active.height()
 
     def pins(self):
         drain, gate, source, _ = self.device.nets
-        low, high = self.first * PITCH, self.last * PITCH
+        gate_column, drain_column = self.first, self.last
         if self.device.name in MIRRORED:
-            low, high = high, low
-        return [Pin(gate, low, low, GATE_VIA, False, metal1_stack),
-                Pin(source, self.first * PITCH + PITCH, self.last * PITCH - PITCH, self.top + sum(SOURCE_PAD) // 2, False, metal2_stack),
-                Pin(drain, high, high, self.top + sum(DRAIN_PAD) // 2, False, metal2_stack)]
+            gate_column, drain_column = drain_column, gate_column
+        step = 1 if drain_column > gate_column else -1
+        sources = range(gate_column + step * (2 if self.guard else 1), drain_column, step)
+        low, high = min(sources) * PITCH, max(sources) * PITCH
+        return [Pin(gate, gate_column * PITCH, gate_column * PITCH, self.base + GATE_VIA, False, metal1_stack),
+                Pin(source, low, high, self.top + sum(SOURCE_PAD) // 2, False, metal2_stack),
+                Pin(drain, drain_column * PITCH, drain_column * PITCH, self.top + sum(DRAIN_PAD) // 2, False, metal2_stack)]
 
     def draw(self, canvas):
         canvas.place(self.cell, self.x, self.y)
         left, right = self.span
-        top = self.top
+        top, base = self.top, self.base
 
         # gate bar under the fingers
         gates = [gate.moved(self.x, self.y) for gate in self.gates]
@@ -202,16 +212,16 @@ class Mos:
         if poly_right - poly_left < 300:
             middle = (poly_left + poly_right) // 2
             poly_left, poly_right = middle - 150, middle + 150
-        canvas.add("GatPoly", box(poly_left, BAR_POLY[0], poly_right, BAR_POLY[1]))
+        canvas.add("GatPoly", box(poly_left, base + BAR_POLY[0], poly_right, base + BAR_POLY[1]))
         for gate in gates:
-            if gate.bottom > BAR_POLY[1]:
-                canvas.add("GatPoly", box(gate.left, BAR_POLY[1] - 10, gate.right, gate.bottom + 10))
+            if gate.bottom > base + BAR_POLY[1]:
+                canvas.add("GatPoly", box(gate.left, base + BAR_POLY[1] - 10, gate.right, gate.bottom + 10))
         count = (poly_right - poly_left - 140 + 180) // 340
         start = (poly_left + poly_right) // 2 - (count * 340 - 180) // 2
         for index in range(count):
             x = start + index * 340
-            canvas.add("Cont", box(x, BAR_CONT[0], x + 160, BAR_CONT[1]))
-        canvas.add("Metal1", box(left, BAR_METAL[0], right, BAR_METAL[1]))
+            canvas.add("Cont", box(x, base + BAR_CONT[0], x + 160, base + BAR_CONT[1]))
+        canvas.add("Metal1", box(left, base + BAR_METAL[0], right, base + BAR_METAL[1]))
 
         # source and drain straps above the active
         for index, strip in enumerate(self.strips):
@@ -229,11 +239,11 @@ class Mos:
 
 # SUBSTRATE AND WELL TIES
 class Tap:
-    def __init__(self, layout, kind, net, span):
+    def __init__(self, layout, kind, net, span, base):
         self.net = net
         length = snap(span[1] - span[0])
         self.cell = layout.create_cell(kind, "SG13_dev", {"w": um(length), "l": um(TAP_HEIGHT)})
-        self.x, self.y = span[0], TAP_TOP - TAP_HEIGHT
+        self.x, self.y = span[0], base + TAP_TOP - TAP_HEIGHT
         self.metal = region(self.cell, "Metal1").bbox().moved(self.x, self.y)
         self.well = region(self.cell, "NWell").bbox().moved(self.x, self.y)
 
@@ -277,14 +287,16 @@ class Resistors:
                 index += 1
 
     def pins(self):
-        found, reach = [], self.step // 2 * PITCH   # bridges of neighbouring segments stay a column apart
+        # Each end leans to its own side, so the two verticals of a resistor seldom take neighbouring columns;
+        # bridges of neighbouring segments still stay a column apart.
+        found, reach = [], self.step // 2 * PITCH
         for device, count, segment, _, x, _, pads in self.segments():
             end_a, end_b, _ = device.nets
             if segment == 0:
-                found.append(Pin(end_a, x - reach, x + reach, pads[0].center().y, True, bridge_stack(x)))
+                found.append(Pin(end_a, x - reach, x, pads[0].center().y, True, bridge_stack(x)))
             if segment == count - 1:
                 pad = pads[0] if count % 2 == 0 else pads[1]
-                found.append(Pin(end_b, x - reach, x + reach, pad.center().y, True, bridge_stack(x)))
+                found.append(Pin(end_b, x, x + reach, pad.center().y, True, bridge_stack(x)))
         return found
 
     def draw(self, canvas):
@@ -349,7 +361,9 @@ class Capacitor:
                 canvas.add("Metal4", box(x - 100, y - 145, tab + reach, y + 145))
             via(canvas, "Via3", x, y)
 
-        return [Pin(bottom, plate.left + 300, plate.right - 300, mim.bottom - 300, True, metal5_stack),
+        # the bottom plate vertical keeps two columns clear of the tab, whose verticals run side by side otherwise
+        reach = tab - 4 * PITCH if tab - 4 * PITCH >= plate.left + 300 else plate.right - 300
+        return [Pin(bottom, plate.left + 300, reach, mim.bottom - 300, True, metal5_stack),
                 Pin(top, tab - 2 * PITCH, tab + 2 * PITCH, island - 1200 + 145, True, roof_stack)]
 
     def draw(self, canvas):
@@ -394,6 +408,22 @@ def assign_columns(pins, below=None):
     return owner
 
 
+def spread(owner, below):
+    """Moves a vertical from above off a column beside another signal's vertical where a free column allows."""
+    def beside(pin, column):
+        neighbours = (owner.get(column - 1), owner.get(column + 1))
+        return pin.net not in SUPPLIES and any(other and other is not pin and other.net not in SUPPLIES | {pin.net} for other in neighbours)
+
+    for pin in sorted(owner.values(), key=lambda pin: pin.column):
+        if not beside(pin, pin.column):
+            continue
+        for column in pin.choices():
+            if column not in owner and (column not in below or clears(below[column], pin)) and not beside(pin, column):
+                del owner[pin.column]
+                owner[column], pin.column = pin, column
+                break
+
+
 def assign_tracks(pins, labelled):
     spans = {}
     for pin in pins:
@@ -427,22 +457,25 @@ def assign_tracks(pins, labelled):
 
 
 def place_rows(layout, transistors, spacing):
+    """Groups hang from one top line, so the short chain devices reach the channel without long verticals."""
     column, previous, rows, taps = 0, None, [], []
+    ceiling = max(mos.active.height() for mos in transistors.values())
     for group in ROW:
         members = [transistors[name] for name in group if name in transistors]
         model, body = members[0].device.model, members[0].device.nets[3]
+        base = snap(ceiling - max(mos.active.height() for mos in members), 5)
         if previous is not None:
             column += NMOS_TO_PMOS if previous != model else WELL_TO_WELL
         start = column
         for name in group:
             if name in transistors:
-                transistors[name].place(column)
+                transistors[name].place(column, base)
                 column = transistors[name].last + 1 + spacing
             else:
                 column += transistors[name.removeprefix("room:")].columns + spacing
         column -= spacing
         span = (start * PITCH - CAP, (column - 1) * PITCH + CAP)
-        taps.append(Tap(layout, "ptap1" if model == NMOS else "ntap1", body, span))
+        taps.append(Tap(layout, "ptap1" if model == NMOS else "ntap1", body, span, base))
         rows.append(((model, body), members, span))
         previous = model
     return rows, taps
@@ -510,7 +543,8 @@ def build(sizing):
         pins = [pin for mos in mos_all for pin in mos.pins()] + [pin for tap in taps for pin in tap.pins()]
         upper = [pin for capacitor in capacitors for pin in capacitor.pins()] + (resistors.pins() if resistors else [])
         try:
-            assign_columns(upper, assign_columns(pins))
+            below = assign_columns(pins)
+            spread(assign_columns(upper, below), below)
             break
         except Crowded as error:
             crowded = error
