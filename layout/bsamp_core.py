@@ -32,9 +32,9 @@ ROW = (
     ("ma3n", "msn", "mb1n"),
     ("msp", "mb1p", "mb2p"),
     ("mb2n", "mb2f", "mshc", "mslc"),
-    ("mph", "mpb"),
-    ("mpc", "mpcb"),
 )
+HEADER = (("mph", "mpb"), ("mpc", "mpcb"))   # a row of its own under the caps, since the header is as wide as the chain
+HEADER_FLOOR = 2500                          # clears the channel with the tap wells of the header
 MIRRORED = ("msp", "mb2n", "mb2f")   # drain on the left, gate on the right
 
 CHAIN = ("VI", "N1", "N2", "VO", "VB1", "VOUT")
@@ -180,7 +180,8 @@ class Mos:
         self.guard = gate in CHAIN and source not in SUPPLIES   # an empty column between gate and source
         self.columns = max(4 if self.guard else 3, math.ceil((self.active.width() - 430) / PITCH) + 1)
 
-    def place(self, first, base):
+    def place(self, first, base, upper):
+        self.upper = upper
         self.first, self.last = first, first + self.columns - 1
         middle = (self.first + self.last) * PITCH / 2
         self.x = snap(middle - self.active.center().x)
@@ -191,15 +192,22 @@ class Mos:
 
     def pins(self):
         drain, gate, source, _ = self.device.nets
+        if gate not in CHAIN and drain not in CHAIN:
+            low, high = self.first * PITCH, self.last * PITCH
+            return [Pin(gate, low, high, self.base + GATE_VIA, self.upper, metal1_stack),
+                    Pin(source, low, high, self.top + sum(SOURCE_PAD) // 2, self.upper, metal2_stack),
+                    Pin(drain, low, high, self.top + sum(DRAIN_PAD) // 2, self.upper, metal2_stack)]
+
+        # chain devices: gate at one end, drain at the other, the source between as a shield
         gate_column, drain_column = self.first, self.last
         if self.device.name in MIRRORED:
             gate_column, drain_column = drain_column, gate_column
         step = 1 if drain_column > gate_column else -1
         sources = range(gate_column + step * (2 if self.guard else 1), drain_column, step)
         low, high = min(sources) * PITCH, max(sources) * PITCH
-        return [Pin(gate, gate_column * PITCH, gate_column * PITCH, self.base + GATE_VIA, False, metal1_stack),
-                Pin(source, low, high, self.top + sum(SOURCE_PAD) // 2, False, metal2_stack),
-                Pin(drain, drain_column * PITCH, drain_column * PITCH, self.top + sum(DRAIN_PAD) // 2, False, metal2_stack)]
+        return [Pin(gate, gate_column * PITCH, gate_column * PITCH, self.base + GATE_VIA, self.upper, metal1_stack),
+                Pin(source, low, high, self.top + sum(SOURCE_PAD) // 2, self.upper, metal2_stack),
+                Pin(drain, drain_column * PITCH, drain_column * PITCH, self.top + sum(DRAIN_PAD) // 2, self.upper, metal2_stack)]
 
     def draw(self, canvas):
         canvas.place(self.cell, self.x, self.y)
@@ -239,8 +247,8 @@ class Mos:
 
 # SUBSTRATE AND WELL TIES
 class Tap:
-    def __init__(self, layout, kind, net, span, base):
-        self.net = net
+    def __init__(self, layout, kind, net, span, base, upper):
+        self.net, self.upper = net, upper
         length = snap(span[1] - span[0])
         self.cell = layout.create_cell(kind, "SG13_dev", {"w": um(length), "l": um(TAP_HEIGHT)})
         self.x, self.y = span[0], base + TAP_TOP - TAP_HEIGHT
@@ -248,7 +256,7 @@ class Tap:
         self.well = region(self.cell, "NWell").bbox().moved(self.x, self.y)
 
     def pins(self):
-        return [Pin(self.net, self.metal.left + CAP, self.metal.right - CAP, self.metal.center().y, False, metal1_stack)]
+        return [Pin(self.net, self.metal.left + CAP, self.metal.right - CAP, self.metal.center().y, self.upper, metal1_stack)]
 
     def draw(self, canvas):
         canvas.place(self.cell, self.x, self.y)
@@ -456,32 +464,32 @@ def assign_tracks(pins, labelled):
     return tracks, len(CHANNEL) + len(ends)
 
 
-def place_rows(layout, transistors, spacing):
+def place_rows(layout, transistors, groups, spacing, floor=0, upper=False, column=0):
     """Groups hang from one top line, so the short chain devices reach the channel without long verticals."""
-    column, previous, rows, taps = 0, None, [], []
-    ceiling = max(mos.active.height() for mos in transistors.values())
-    for group in ROW:
+    previous, rows, taps = None, [], []
+    ceiling = max(transistors[name].active.height() for group in groups for name in group if name in transistors)
+    for group in groups:
         members = [transistors[name] for name in group if name in transistors]
         model, body = members[0].device.model, members[0].device.nets[3]
-        base = snap(ceiling - max(mos.active.height() for mos in members), 5)
+        base = floor + snap(ceiling - max(mos.active.height() for mos in members), 5)
         if previous is not None:
             column += NMOS_TO_PMOS if previous != model else WELL_TO_WELL
         start = column
         for name in group:
             if name in transistors:
-                transistors[name].place(column, base)
+                transistors[name].place(column, base, upper)
                 column = transistors[name].last + 1 + spacing
             else:
                 column += transistors[name.removeprefix("room:")].columns + spacing
         column -= spacing
         span = (start * PITCH - CAP, (column - 1) * PITCH + CAP)
-        taps.append(Tap(layout, "ptap1" if model == NMOS else "ntap1", body, span, base))
+        taps.append(Tap(layout, "ptap1" if model == NMOS else "ntap1", body, span, base, upper))
         rows.append(((model, body), members, span))
         previous = model
     return rows, taps
 
 
-def place_upper(capacitors, resistors, left):
+def place_upper(capacitors, resistors, left, floor):
     """MIM caps side by side, the resistors under the lowest cap when they fit there."""
     stacks = [[capacitor] for capacitor in capacitors]
     for index in range(1, len(stacks)):
@@ -495,7 +503,7 @@ def place_upper(capacitors, resistors, left):
         else:
             stacks.append([resistors])
     for stack in stacks:
-        base = 0
+        base = floor
         for item in stack:
             item.place(left, base)
             base = item.top + 400 if item is resistors else base + item.height
@@ -520,11 +528,11 @@ def build(sizing):
     if floating:
         raise SystemExit(f"{', '.join(floating)}: an rhigh body can only be the substrate, {substrate}")
     transistors = {device.name: Mos(layout, device, sizes[device.name]) for device in devices if device.model in (NMOS, PMOS)}
-    placed = [name for group in ROW for name in group if name in transistors]
-    rooms = [name.removeprefix("room:") for group in ROW for name in group if name not in transistors]
+    placed = [name for group in ROW + HEADER for name in group if name in transistors]
+    rooms = [name.removeprefix("room:") for group in ROW + HEADER for name in group if name not in transistors]
     if sorted(placed) != sorted(transistors) or not set(rooms + list(MIRRORED)) <= set(transistors):
         raise SystemExit(f"ROW places {sorted(placed)}, the topology has {sorted(transistors)}")
-    for group in ROW:
+    for group in ROW + HEADER:
         kinds = {(transistors[name].device.model, transistors[name].device.nets[3]) for name in group if name in transistors}
         if len(kinds) != 1:
             raise SystemExit(f"{', '.join(group)}: one model and one body to a group")
@@ -536,12 +544,18 @@ def build(sizing):
 
     # Devices start one empty column apart; where the verticals find too few columns the rows spread out.
     for spacing in range(1, 6):
-        rows, taps = place_rows(layout, transistors, spacing)
-        row_left = min(tap.x for tap in taps) - 400
-        place_upper(capacitors, resistors, row_left)
+        rows, taps = place_rows(layout, transistors, ROW, spacing)
+        header_rows, header_taps = place_rows(layout, transistors, HEADER, spacing, HEADER_FLOOR, True)
+        header = [mos for _, members, _ in header_rows for mos in members]
+        place_upper(capacitors, resistors, min(tap.x for tap in taps) - 400, max(mos.top + DRAIN_PAD[1] for mos in header) + 500)
+
+        # header to the right, clear of the feedback parts under the small cap
+        right = max(capacitor.plate_placed.right for capacitor in capacitors)
+        shift = max(0, (right - header_rows[-1][2][1]) // PITCH)
+        header_rows, header_taps = place_rows(layout, transistors, HEADER, spacing, HEADER_FLOOR, True, shift)
         mos_all = [mos for _, members, _ in rows for mos in members]
         pins = [pin for mos in mos_all for pin in mos.pins()] + [pin for tap in taps for pin in tap.pins()]
-        upper = [pin for capacitor in capacitors for pin in capacitor.pins()] + (resistors.pins() if resistors else [])
+        upper = [pin for item in header + header_taps + capacitors for pin in item.pins()] + (resistors.pins() if resistors else [])
         try:
             below = assign_columns(pins)
             spread(assign_columns(upper, below), below)
@@ -565,6 +579,8 @@ def build(sizing):
         mos.draw(lower_canvas)
     for tap in taps:
         tap.draw(lower_canvas)
+    for item in header + header_taps:
+        item.draw(upper_canvas)
     for capacitor in capacitors:
         capacitor.draw(upper_canvas)
     if resistors:
@@ -583,16 +599,17 @@ def build(sizing):
             lower_canvas.label(net, "Metal4", (low + high) // 2, track_y[index])
 
     # wells, and one pSD over each PMOS group so that unequal devices leave no pSD notch
-    for (model, net), members, span in rows:
+    groups = [row + (taps, lower_canvas) for row in rows] + [row + (header_taps, upper_canvas) for row in header_rows]
+    for (model, net), members, span, ties, canvas in groups:
         if model != PMOS:
             continue
         implants = [region(mos.cell, "pSD").bbox().moved(mos.x, mos.y) for mos in members]
-        lower_canvas.add("pSD", box(min(b.left for b in implants), min(b.bottom for b in implants),
+        canvas.add("pSD", box(min(b.left for b in implants), min(b.bottom for b in implants),
                                     max(b.right for b in implants), max(b.top for b in implants)))
-        tap = next(tap for tap in taps if tap.net == net and tap.x == span[0])
+        tap = next(tap for tap in ties if tap.net == net and tap.x == span[0])
         wells = [region(mos.cell, "NWell").bbox().moved(mos.x, mos.y) for mos in members] + [tap.well]
         active_top = max(mos.top for mos in members)
-        lower_canvas.add("NWell", box(min(min(b.left for b in wells), span[0] - 310), tap.well.bottom,
+        canvas.add("NWell", box(min(min(b.left for b in wells), span[0] - 310), tap.well.bottom,
                                       max(max(b.right for b in wells), span[1] + 310), max(max(b.top for b in wells), active_top + 310)))
 
     # tap variants of the crowded tries
