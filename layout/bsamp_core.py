@@ -32,9 +32,10 @@ ROW = (
     ("ma3n", "msn", "mb1n"),
     ("msp", "mb1p", "mb2p"),
     ("mb2n", "mb2f", "mshc", "mslc"),
+    ("mpc", "mpcb"),
 )
-HEADER = (("mph", "mpb"), ("mpc", "mpcb"))   # a row of its own under the caps, since the header is as wide as the chain
-HEADER_FLOOR = 2500                          # clears the channel with the tap wells of the header
+HEADER = (("mph", "mpb"),)   # a row of its own under the shorter caps, since MPH alone is half as wide as the chain
+HEADER_FLOOR = 2500          # clears the channel with the tap well of the header
 MIRRORED = ("msp", "mb2n", "mb2f")   # drain on the left, gate on the right
 
 CHAIN = ("VI", "N1", "N2", "VO", "VB1", "VOUT")
@@ -464,9 +465,9 @@ def assign_tracks(pins, labelled):
     return tracks, len(CHANNEL) + len(ends)
 
 
-def place_rows(layout, transistors, groups, spacing, floor=0, upper=False, column=0):
+def place_rows(layout, transistors, groups, spacing, floor=0, upper=False):
     """Groups hang from one top line, so the short chain devices reach the channel without long verticals."""
-    previous, rows, taps = None, [], []
+    column, previous, rows, taps = 0, None, [], []
     ceiling = max(transistors[name].active.height() for group in groups for name in group if name in transistors)
     for group in groups:
         members = [transistors[name] for name in group if name in transistors]
@@ -489,8 +490,8 @@ def place_rows(layout, transistors, groups, spacing, floor=0, upper=False, colum
     return rows, taps
 
 
-def place_upper(capacitors, resistors, left, floor):
-    """MIM caps side by side, the resistors under the lowest cap when they fit there."""
+def place_upper(capacitors, resistors, left, header):
+    """MIM caps side by side, the resistors under the lowest cap when they fit there, and a stack over the header above it."""
     stacks = [[capacitor] for capacitor in capacitors]
     for index in range(1, len(stacks)):
         shared = set(stacks[index - 1][0].device.nets)
@@ -502,12 +503,17 @@ def place_upper(capacitors, resistors, left, floor):
             lowest.insert(0, resistors)
         else:
             stacks.append([resistors])
+    low, high, floor = header
     for stack in stacks:
-        base = floor
-        for item in stack:
-            item.place(left, base)
-            base = item.top + 400 if item is resistors else base + item.height
-        left = max(item.right if item is resistors else item.plate_placed.right for item in stack) + 1000
+        for base in (0, floor):
+            start = left
+            for item in stack:
+                item.place(left, base)
+                base = item.top + 400 if item is resistors else base + item.height
+            right = max(item.right if item is resistors else item.plate_placed.right for item in stack)
+            if right + 500 < low or start - 500 > high:
+                break
+        left = right + 1000
 
 
 # BUILD
@@ -547,12 +553,9 @@ def build(sizing):
         rows, taps = place_rows(layout, transistors, ROW, spacing)
         header_rows, header_taps = place_rows(layout, transistors, HEADER, spacing, HEADER_FLOOR, True)
         header = [mos for _, members, _ in header_rows for mos in members]
-        place_upper(capacitors, resistors, min(tap.x for tap in taps) - 400, max(mos.top + DRAIN_PAD[1] for mos in header) + 500)
-
-        # header to the right, clear of the feedback parts under the small cap
-        right = max(capacitor.plate_placed.right for capacitor in capacitors)
-        shift = max(0, (right - header_rows[-1][2][1]) // PITCH)
-        header_rows, header_taps = place_rows(layout, transistors, HEADER, spacing, HEADER_FLOOR, True, shift)
+        wells = [region(tap.cell, "NWell").bbox().moved(tap.x, tap.y) for tap in header_taps]
+        reach = (min(well.left for well in wells), max(well.right for well in wells), max(mos.top + DRAIN_PAD[1] for mos in header) + 500)
+        place_upper(capacitors, resistors, min(tap.x for tap in taps) - 400, reach)
         mos_all = [mos for _, members, _ in rows for mos in members]
         pins = [pin for mos in mos_all for pin in mos.pins()] + [pin for tap in taps for pin in tap.pins()]
         upper = [pin for item in header + header_taps + capacitors for pin in item.pins()] + (resistors.pins() if resistors else [])
