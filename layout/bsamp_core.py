@@ -24,9 +24,10 @@ INNER_LABELS = ("VI", "VO", "VS", "VX")
 # ROW, left to right
 # Each group is one diffusion island with its own tap. The inverter chain runs in stage order, so that every
 # chain net stays a short local wire; a stage's NMOS and PMOS meet across a well gap, never at one column pitch.
+# room:NAME leaves a gap as wide as NAME; the two beside MA1 are for its later replica.
 ROW = (
     ("room:ma1n", "mvpd"),
-    ("room:ma1p", "ma1p"),             # the room pair is for the later replica of MA1
+    ("room:ma1p", "ma1p"),
     ("ma1n", "ma2n"),
     ("ma2p", "ma3p"),
     ("ma3n", "msn", "mb1n"),
@@ -42,6 +43,7 @@ CHAIN = ("VI", "N1", "N2", "VO", "VB1", "VOUT")
 SUPPLIES = {"VSS", "VDD", "VDDH", "VX"}
 
 # CHANNEL, Metal4 tracks from the rows up; the other nets pack above
+# Chain nets share a track only end to end, and a supply or an empty track lies between any two chain tracks.
 CHANNEL = (
     ("N1", "VO", "VOUT"),
     (),
@@ -371,8 +373,8 @@ class Capacitor:
             via(canvas, "Via3", x, y)
 
         # the bottom plate vertical keeps two columns clear of the tab, whose verticals run side by side otherwise
-        reach = tab - 4 * PITCH if tab - 4 * PITCH >= plate.left + 300 else plate.right - 300
-        return [Pin(bottom, plate.left + 300, reach, mim.bottom - 300, True, metal5_stack),
+        limit = tab - 4 * PITCH if tab - 4 * PITCH >= plate.left + 300 else plate.right - 300
+        return [Pin(bottom, plate.left + 300, limit, mim.bottom - 300, True, metal5_stack),
                 Pin(top, tab - 2 * PITCH, tab + 2 * PITCH, island - 1200 + 145, True, roof_stack)]
 
     def draw(self, canvas):
@@ -444,9 +446,9 @@ def assign_tracks(pins, labelled):
             middle = (low + high) // 2
             spans[net] = (middle - 600, middle + 600)
     tracks = {}
-    for index, level in enumerate(CHANNEL):
+    for index, nets in enumerate(CHANNEL):
         end = -math.inf
-        for net in sorted((net for net in level if net in spans), key=spans.get):
+        for net in sorted((net for net in nets if net in spans), key=spans.get):
             low, high = spans.pop(net)
             if low - CAP <= end + CAP + 300:
                 raise SystemExit(f"{net} runs into another net on channel track {index}")
@@ -491,7 +493,7 @@ def place_rows(layout, transistors, groups, spacing, floor=0, upper=False):
 
 
 def place_upper(capacitors, resistors, left, header):
-    """MIM caps side by side, the resistors under the lowest cap when they fit there, and a stack over the header above it."""
+    """MIM caps side by side, the resistors under the lowest cap when they fit there; a stack over the header sits on it."""
     stacks = [[capacitor] for capacitor in capacitors]
     for index in range(1, len(stacks)):
         shared = set(stacks[index - 1][0].device.nets)
@@ -535,9 +537,11 @@ def build(sizing):
         raise SystemExit(f"{', '.join(floating)}: an rhigh body can only be the substrate, {substrate}")
     transistors = {device.name: Mos(layout, device, sizes[device.name]) for device in devices if device.model in (NMOS, PMOS)}
     placed = [name for group in ROW + HEADER for name in group if name in transistors]
-    rooms = [name.removeprefix("room:") for group in ROW + HEADER for name in group if name not in transistors]
-    if sorted(placed) != sorted(transistors) or not set(rooms + list(MIRRORED)) <= set(transistors):
-        raise SystemExit(f"ROW places {sorted(placed)}, the topology has {sorted(transistors)}")
+    named = {name.removeprefix("room:") for group in ROW + HEADER for name in group} | set(MIRRORED)
+    missing, unknown = sorted(set(transistors) - set(placed)), sorted(named - set(transistors))
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    if missing or unknown or twice:
+        raise SystemExit(f"ROW and HEADER: not placed {missing}, unknown {unknown}, placed twice {twice}")
     for group in ROW + HEADER:
         kinds = {(transistors[name].device.model, transistors[name].device.nets[3]) for name in group if name in transistors}
         if len(kinds) != 1:
@@ -553,9 +557,9 @@ def build(sizing):
         rows, taps = place_rows(layout, transistors, ROW, spacing)
         header_rows, header_taps = place_rows(layout, transistors, HEADER, spacing, HEADER_FLOOR, True)
         header = [mos for _, members, _ in header_rows for mos in members]
-        wells = [region(tap.cell, "NWell").bbox().moved(tap.x, tap.y) for tap in header_taps]
-        reach = (min(well.left for well in wells), max(well.right for well in wells), max(mos.top + DRAIN_PAD[1] for mos in header) + 500)
-        place_upper(capacitors, resistors, min(tap.x for tap in taps) - 400, reach)
+        wells = [tap.well for tap in header_taps]
+        extent = (min(well.left for well in wells), max(well.right for well in wells), max(mos.top + DRAIN_PAD[1] for mos in header) + 500)
+        place_upper(capacitors, resistors, min(tap.x for tap in taps) - 400, extent)
         mos_all = [mos for _, members, _ in rows for mos in members]
         pins = [pin for mos in mos_all for pin in mos.pins()] + [pin for tap in taps for pin in tap.pins()]
         upper = [pin for item in header + header_taps + capacitors for pin in item.pins()] + (resistors.pins() if resistors else [])
@@ -608,12 +612,12 @@ def build(sizing):
             continue
         implants = [region(mos.cell, "pSD").bbox().moved(mos.x, mos.y) for mos in members]
         canvas.add("pSD", box(min(b.left for b in implants), min(b.bottom for b in implants),
-                                    max(b.right for b in implants), max(b.top for b in implants)))
+                              max(b.right for b in implants), max(b.top for b in implants)))
         tap = next(tap for tap in ties if tap.net == net and tap.x == span[0])
         wells = [region(mos.cell, "NWell").bbox().moved(mos.x, mos.y) for mos in members] + [tap.well]
         active_top = max(mos.top for mos in members)
         canvas.add("NWell", box(min(min(b.left for b in wells), span[0] - 310), tap.well.bottom,
-                                      max(max(b.right for b in wells), span[1] + 310), max(max(b.top for b in wells), active_top + 310)))
+                                max(max(b.right for b in wells), span[1] + 310), max(max(b.top for b in wells), active_top + 310)))
 
     # tap variants of the crowded tries
     for cell in list(layout.top_cells()):
@@ -625,7 +629,12 @@ def build(sizing):
 def main():
     sizing = Path(sys.argv[1]) if len(sys.argv) > 1 else SIZING
     output = Path(sys.argv[2]) if len(sys.argv) > 2 else OUTPUT
-    layout, top = build(sizing)
+    try:
+        layout, top = build(sizing)
+    except SystemExit as error:
+        # klayout -r ends with status 0 and prints nothing on a SystemExit that carries a message
+        print(f"{CELL}: {error}", file=sys.stderr)
+        sys.exit(1)
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
     bbox = top.dbbox()
