@@ -18,7 +18,11 @@ def farads(text):
 
 
 def base(node):
-    return "VSS" if node == "0" else node.split("__")[0].upper()
+    return "VSS" if node == "0" else node.split("__")[0].upper()   # ground is the substrate, VSS
+
+
+def pair(first, second):
+    return tuple(sorted((first, second)))
 
 
 def totals(path):
@@ -32,7 +36,7 @@ def totals(path):
         except (IndexError, ValueError) as error:
             raise SystemExit(f"{path}:{number}: no capacitor in '{line}' ({error})")
         if first != second:
-            pairs[tuple(sorted((first, second)))] += value * 1e15
+            pairs[pair(first, second)] += value * 1e15
     return pairs
 
 
@@ -44,13 +48,14 @@ def main():
 
     print("# CHAIN")
     for first, second in zip(CHAIN, CHAIN[1:]):
-        print(f"{first}-{second} {pairs.get(tuple(sorted((first, second))), 0.0):.2f}")
+        print(f"{first}-{second} {pairs.get(pair(first, second), 0.0):.2f}")
 
-    print("# NETS, fF to signal nets and to each supply")
+    print("# NETS, fF in all, to signal nets and to each supply")
     for net in CHAIN:
-        signal = sum(value for pair, value in pairs.items() if net in pair and not set(pair) & set(SUPPLIES))
-        supplies = " ".join(f"{supply} {pairs.get(tuple(sorted((net, supply))), 0.0):.2f}" for supply in SUPPLIES)
-        print(f"{net} signal {signal:.2f} {supplies}")
+        total = sum(value for nets, value in pairs.items() if net in nets)
+        signal = sum(value for nets, value in pairs.items() if net in nets and not set(nets) & set(SUPPLIES))
+        supplies = " ".join(f"{supply} {pairs.get(pair(net, supply), 0.0):.2f}" for supply in SUPPLIES)
+        print(f"{net} total {total:.2f} signal {signal:.2f} {supplies}")
 
     print("# PAIRS")
     for (first, second), value in sorted(pairs.items(), key=lambda item: -item[1]):
