@@ -32,7 +32,7 @@ VI rests 14.3 to 15.0 mV from VM in each state, as the hand sum gives, since no 
 
 At ss_cold the extracted core toggles at 80 mV from neither state. The schematic netlist toggled there from the low state and missed from the high state. The first layout ran the chain's nets side by side in a routing channel, with 8 to 10 fF between consecutive stages, and after extraction it toggled at no corner. Adding those capacitors to the schematic reproduced the loss, and 2 fF a pair was still harmless. The present layout keeps every pair of consecutive chain nets under 0.6 fF (layout/coupling.py on the extracted netlist), so what remains at ss_cold is the wiring and junction capacitance of each chain net to the supplies, about 6 to 9 fF, against stages whose own capacitance is of the same order.
 
-Scratch sweeps of the same deck with the carrier stepped in 10 mV steps from 20 to 100 mV (and in larger steps to 300 mV at ss_cold) give the smallest amplitude that toggled on every cycle. They were not committed, and the threshold bench of a later part replaces them.
+Scratch sweeps of the same deck with the carrier stepped from 20 to 80 mV in 10 mV steps and then 100 mV (and on to 300 mV at ss_cold) give the smallest amplitude that toggled on every cycle. They were not committed, and the threshold bench of a later part replaces them.
 
 | Corner | schematic, high | schematic, low | extracted, high | extracted, low |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Scratch sweeps of the same deck with the carrier stepped in 10 mV steps from 20 
 | ff_cold | 40 | 30 | 50 | 30 |
 | ff_hot | 30 | 20 or less | 30 | 20 or less |
 
-Amplitudes are in mV at VIN. Between 100 and 300 mV the steps were 100, 120, 140, 160, 200, 250 and 300 mV, so the extracted ss_cold figure lies between 160 and 200 mV.
+Amplitudes are in mV at VIN. Above 100 mV the steps at ss_cold were 120, 140, 160, 200, 250 and 300 mV, so its extracted figure lies between 160 and 200 mV.
 
 The window that the threshold row asks for, 25 to 60 mV at every corner, is therefore missed at both ends by this hand sizing: the fast corners toggle near 20 to 30 mV from the low state and ss_cold needs far more than 60 mV. Sizing the chain for ss_cold with the wiring load counted is the work of the equations and the yield loop.
 
