@@ -24,7 +24,7 @@ Findings of the first review
      - At ff_hot the header throttles, VX rises by 26 to 50 mV in the VL state, and the switching point moves by half of it, so the first flip needs 71 mV at VIN.
      - high
      - The replica's PMOS source hangs on the main VX, so VM follows VX in each state.
-     - The core loop bench prints VX and VM in both states (first view below). The equations test at ff_hot that compares both states with ngspice belongs to the equations part (azomid:equations).
+     - The core loop bench prints VX and VM in both states (doc/reports/core_first_silicon_view.md). The equations test at ff_hot that compares both states with ngspice belongs to the equations part (azomid:equations).
    * - 3
      - With a 20 mV offset a 15 mV input toggles from VH and not from VL, so the figure depends on which DC solution ngspice found.
      - high
@@ -64,12 +64,12 @@ Findings of the first review
      - About 560 transient units must fit 35 minutes on 2 cores, which had not been measured.
      - medium
      - The unit time is measured on the extracted bsamp_core and the line is count times unit time.
-     - The timing section of doc/reports/core_first_silicon_view.md and CI's own time.
+     - The unit time section of doc/reports/core_first_silicon_view.md: 19.4 s a unit on the extracted core, so the line is missed and listed (azomid:miss:ci_time). CI's own time is the other check.
    * - 11
      - A single inverter at ss -20 C cannot flip the loop at 433 MHz.
      - high
      - The main amplifier is an odd chain of inverters, three stages for now.
-     - The core loop bench at ss_cold. The three-stage core does not yet toggle at 80 mV from the high state there (first view below).
+     - The core loop bench at ss_cold. The extracted three-stage core does not yet toggle at 80 mV there from either state (doc/reports/core_first_silicon_view.md, azomid:miss:core_toggle_80:ss_cold).
 
 Cases of the second review
 --------------------------
@@ -84,7 +84,7 @@ Cases of the second review
      - State
    * - 1
      - Once toggling, the loop keeps toggling below the threshold measured from rest, since VI's mean moves to VM.
-     - The case holds. After 30 cycles at 80 mV, a 25 mV carrier kept VOUT toggling on every cycle from the low state at tt, and from both states at ff_hot (core loop bench, schematic netlist).
+     - The case holds. After 30 cycles at 80 mV, a 25 mV carrier kept VOUT toggling on every cycle from the low state at tt, and from both states at ff_hot (core loop bench, on the schematic and the extracted netlist alike).
      - The core loop bench prints release_25 from both states, held by the own row core_release_25, which is missed. The threshold bench, not built yet, must also step down from a toggling 80 mV carrier and print the release amplitude where it lies below 25 mV (azomid:case:threshold_release).
    * - 2
      - The detect bench calls a 15 mV carrier quiet when it flips the output and then holds, and passes a sample that has only one stable point.
