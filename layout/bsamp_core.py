@@ -6,7 +6,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 if not os.environ.get("PDK_ROOT"):
-    sys.exit("bsamp_core.py: PDK_ROOT must name the folder that holds ihp-sg13g2")
+    print("bsamp_core.py: PDK_ROOT must name the folder that holds ihp-sg13g2", file=sys.stderr)
+    sys.exit(1)
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 sys.path[:0] = [str(ROOT), str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
 os.environ.setdefault("KLAYOUT_PATH", str(KIT))
