@@ -1,7 +1,7 @@
 bsamp_core loop states and carrier response
 * VH and VL are bench sources around VM, which a scratch replica of MA1 on VX gives.
 * Each transient starts from one stable state, set with .ic on VI (no uic), settles for
-* tsettle with no carrier, then runs the carrier. benches/core_loop.py reads the waveforms.
+* tsettle with no carrier, then runs the carrier. `azomid core-loop` reads the waveforms.
 
 .param va=0.015
 .param fc=433e6
