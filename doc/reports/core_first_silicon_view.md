@@ -56,4 +56,4 @@ One transient unit, 60 carrier cycles at 433 MHz (138.6 ns), took 19.4 s on the 
 
 The full specification needs about 560 units (325 for the five corners, 80 for the 40-sample Monte Carlo, 155 for the faults). At 19.4 s a unit that is 3.0 hours of one core, 90 minutes on 2 cores, against 35 minutes for signoff in CI. The line is listed as missed. Ways to bring it back are fewer resistor pieces in the extraction, a looser reltol once its effect on the figures is measured, and fewer units through the equations' starting points.
 
-This run of `bash .ci/run` took 7 minutes on 8 cores, of which the tests took 3.6 minutes and the spec check 3.1 minutes.
+This run of `bash .ci/run` took 7 minutes on 8 cores, of which the tests took 3.6 minutes and the spec check 3.1 minutes. A second clean run held to two cores with taskset took 551 s, with 3.3 minutes of tests and 5.6 minutes of spec check.
