@@ -1,7 +1,6 @@
 import argparse
-import sys
-
 import os
+import sys
 import time
 
 from . import core_loop, netlist, ngspice, waves
@@ -30,7 +29,7 @@ def main(argv=None):
             print(core_loop.report(core_loop.figures(args.folder, args.vdd)))
         elif args.command == "unit-time":
             start = time.perf_counter()
-            ngspice.run("benches/unit_time.sp", [args.cells], ngspice.CORNERS["tt"], args.folder)
+            ngspice.run("benches/unit_time.sp", [args.cells], ngspice.corner("tt"), args.folder)
             print(f"unit_time_s = {time.perf_counter() - start:.2f}")
             print(f"cores = {os.cpu_count()}")
     except (SizingError, waves.WaveError, ngspice.SimulationError) as error:

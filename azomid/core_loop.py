@@ -4,8 +4,8 @@ from pathlib import Path
 
 from . import waves
 
-CARRIER = 433e6
-SETTLE = 150e-9
+CARRIER = 433e6    # fc of the deck
+SETTLE = 150e-9    # tsettle of the deck
 STATES = ("high", "low")
 COLUMNS = ("v(vout)", "v(xdut.vi)", "v(vx)", "v(vm)")
 

@@ -4,10 +4,12 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+LIMITS = Path(__file__).resolve().parents[1] / "signoff/bsamp.limits.toml"
 
 
 @dataclass(frozen=True)
@@ -15,27 +17,28 @@ class Corner:
     name: str
     process: str
     temp: float
-    vdd: float = 1.0
-    res: str = "typ"
-    cap: str = "typ"
-
-
-# The specification's corners, by name
-CORNERS = {
-    "tt": Corner("tt", "tt", 27),
-    "ss_cold": Corner("ss_cold", "ss", -20, res="wcs", cap="wcs"),
-    "ss_hot": Corner("ss_hot", "ss", 85, res="wcs", cap="wcs"),
-    "ff_cold": Corner("ff_cold", "ff", -20, res="bcs", cap="bcs"),
-    "ff_hot": Corner("ff_hot", "ff", 85, res="bcs", cap="bcs"),
-    "ss_room": Corner("ss_room", "ss", 27, res="wcs", cap="wcs"),
-    "ff_room": Corner("ff_room", "ff", 27, res="bcs", cap="bcs"),
-    "sf_room": Corner("sf_room", "sf", 27),
-    "fs_room": Corner("fs_room", "fs", 27),
-}
+    vdd: float
+    res: str
+    cap: str
 
 
 class SimulationError(Exception):
     pass
+
+
+def corner(name, limits=LIMITS):
+    """A corner of the specification, read from its limits file."""
+    try:
+        entries = tomllib.loads(Path(limits).read_text())["corner"]
+        found = {entry["name"]: entry for entry in entries}
+        entry = found[name]
+        return Corner(name, entry["process"], float(entry["temp"]), float(entry["vdd"]), entry.get("res", "typ"), entry.get("cap", "typ"))
+    except FileNotFoundError:
+        raise SimulationError(f"{limits}: no such limits file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"{limits}: not readable as TOML ({error})") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"{limits}: no usable corner {name!r} ({error})") from None
 
 
 def kit_root(kit=KIT):
@@ -58,7 +61,7 @@ def header(corner, kit=KIT):
     ]
 
 
-_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|unable to open|could not find a valid modelname")
+_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|ic on non-existent node|timestep too small|simulation\(s\) aborted|no such vector|unable to open|could not find a valid modelname")
 
 
 def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800):

@@ -13,7 +13,7 @@ VA_MV = 15.0  # the bench's va
 
 
 def run_bench(cells, folder):
-    ngspice.run(BENCH, [cells], ngspice.CORNERS["tt"], folder)
+    ngspice.run(BENCH, [cells], ngspice.corner("tt"), folder)
     return core_loop.figures(folder, 1.0)
 
 

@@ -1,0 +1,47 @@
+import pytest
+
+from azomid import ngspice
+
+
+def test_corner_from_limits():
+    cold = ngspice.corner("ss_cold")
+    assert (cold.process, cold.temp, cold.vdd, cold.res, cold.cap) == ("ss", -20.0, 1.0, "wcs", "wcs")
+    assert ngspice.corner("tt").res == "typ"
+
+
+def test_header_of_a_corner():
+    lines = ngspice.header(ngspice.corner("ff_hot"))
+    assert any(line.endswith("cornerMOSlv.lib mos_ff") for line in lines)
+    assert any(line.endswith("cornerRES.lib res_bcs") for line in lines)
+    assert any(line.endswith("cornerCAP.lib cap_bcs") for line in lines)
+    assert ".temp 85.0" in lines and ".param vdd=1.0" in lines
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ngspice.SimulationError, match="nocorner"):
+        ngspice.corner("nocorner")
+
+
+def test_missing_or_garbled_limits_fail(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no such limits file"):
+        ngspice.corner("tt", tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(ngspice.LIMITS.read_text().replace('temp = 27', 'temp = "warm"', 1))
+    with pytest.raises(ngspice.SimulationError, match="tt"):
+        ngspice.corner("tt", garbled)
+    broken = tmp_path / "broken.toml"
+    broken.write_text("[[corner]\n")
+    with pytest.raises(ngspice.SimulationError, match="TOML"):
+        ngspice.corner("tt", broken)
+
+
+def test_other_kit_fails():
+    with pytest.raises(ngspice.SimulationError, match="nokit"):
+        ngspice.header(ngspice.corner("tt"), kit="nokit")
+
+
+def test_initial_condition_on_a_missing_node_fails(tmp_path):
+    deck = tmp_path / "missing_node.sp"
+    deck.write_text("initial condition on a node that is not there\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.ic v(nowhere)=0.5\n.tran 1n 10n\n.end\n")
+    with pytest.raises(ngspice.SimulationError, match="(?i)non-existent"):
+        ngspice.run(deck, [], ngspice.corner("tt"), tmp_path / "run")
