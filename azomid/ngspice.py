@@ -10,6 +10,7 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff/bsamp.limits.toml"
+CONFIG = Path(__file__).resolve().parents[1] / "signoff/bsamp.toml"
 
 
 @dataclass(frozen=True)
@@ -41,6 +42,20 @@ def corner(name, limits=LIMITS):
         raise SimulationError(f"{limits}: no usable corner {name!r} ({error})") from None
 
 
+def spice_options(config=CONFIG):
+    """The solver options that signoff gives every simulation, so our own runs use the same."""
+    try:
+        spice = tomllib.loads(Path(config).read_text()).get("spice", {})
+    except FileNotFoundError:
+        raise SimulationError(f"{config}: no such sign-off configuration") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"{config}: not readable as TOML ({error})") from None
+    options = spice.get("options", "")
+    if not isinstance(options, str):
+        raise SimulationError(f"{config}: [spice] options must be a string")
+    return options
+
+
 def kit_root(kit=KIT):
     if kit != KIT:
         raise SimulationError(f"kit {kit!r} is not one Azomid knows; it sizes for {KIT} only")
@@ -64,8 +79,10 @@ def header(corner, kit=KIT):
 _ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|ic on non-existent node|timestep too small|simulation\(s\) aborted|no such vector|unable to open|could not find a valid modelname")
 
 
-def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800):
-    """Runs DECK with the cells in NETLISTS at CORNER in FOLDER, one thread. Returns the log text."""
+def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800, options=None):
+    """Runs DECK with the cells in NETLISTS at CORNER in FOLDER, one thread. Returns the log text.
+
+    OPTIONS go on an .options line; by default they are those of the sign-off configuration."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     deck, folder = Path(deck), Path(folder)
@@ -73,7 +90,9 @@ def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800):
     folder.mkdir(parents=True)
 
     lines = deck.read_text().split("\n")
-    body = [lines[0]] + header(corner, kit) + [f'.include "{Path(netlist).resolve()}"' for netlist in netlists]
+    options = spice_options() if options is None else options
+    body = [lines[0]] + header(corner, kit) + ([f".options {options}"] if options.strip() else [])
+    body += [f'.include "{Path(netlist).resolve()}"' for netlist in netlists]
     body += [line for line in lines[1:] if line.strip().lower() != ".end"]
     body += [f".param {name}={value}" for name, value in (params or {}).items()] + [".end"]
     (folder / "deck.sp").write_text("\n".join(body) + "\n")

@@ -45,3 +45,33 @@ def test_initial_condition_on_a_missing_node_fails(tmp_path):
     deck.write_text("initial condition on a node that is not there\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.ic v(nowhere)=0.5\n.tran 1n 10n\n.end\n")
     with pytest.raises(ngspice.SimulationError, match="(?i)non-existent"):
         ngspice.run(deck, [], ngspice.corner("tt"), tmp_path / "run")
+
+
+def test_options_from_the_signoff_configuration(tmp_path):
+    config = tmp_path / "bsamp.toml"
+    config.write_text('name = "bsamp"\n[spice]\noptions = "reltol=2e-3 method=gear"\n')
+    assert ngspice.spice_options(config) == "reltol=2e-3 method=gear"
+    config.write_text('name = "bsamp"\n')
+    assert ngspice.spice_options(config) == ""
+
+
+def test_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no such sign-off configuration"):
+        ngspice.spice_options(tmp_path / "absent.toml")
+    config = tmp_path / "bsamp.toml"
+    config.write_text("[spice\n")
+    with pytest.raises(ngspice.SimulationError, match="TOML"):
+        ngspice.spice_options(config)
+    config.write_text("[spice]\noptions = 3\n")
+    with pytest.raises(ngspice.SimulationError, match="must be a string"):
+        ngspice.spice_options(config)
+
+
+def test_options_reach_the_deck(tmp_path):
+    deck = tmp_path / "probe.sp"
+    deck.write_text("options probe\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    ngspice.run(deck, [], ngspice.corner("tt"), tmp_path / "run", options="reltol=2e-3")
+    lines = (tmp_path / "run/deck.sp").read_text().splitlines()
+    assert lines[0] == "options probe" and ".options reltol=2e-3" in lines
+    ngspice.run(deck, [], ngspice.corner("tt"), tmp_path / "plain", options="")
+    assert not any(line.startswith(".options") for line in (tmp_path / "plain/deck.sp").read_text().splitlines())
