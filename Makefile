@@ -4,7 +4,7 @@ LAYOUT ?= klayout -zz -r layout/bsamp_core.py
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup lock netlist layout extract signoff test unit-time clean
+.PHONY: all setup lock netlist layout extract signoff test unit-time solver-study clean
 
 all: signoff
 
@@ -37,3 +37,6 @@ clean:
 
 unit-time: extract
 	$(PYTHON) -m azomid unit-time build/extracted/bsamp_core.spice
+
+solver-study: extract
+	$(PYTHON) -m azomid solver-study build/extracted/bsamp_core.spice

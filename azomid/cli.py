@@ -1,9 +1,8 @@
 import argparse
 import os
 import sys
-import time
 
-from . import core_loop, netlist, ngspice, waves
+from . import core_loop, netlist, ngspice, solver, unit, waves
 from .design import SizingError
 
 
@@ -17,9 +16,13 @@ def main(argv=None):
     loop = commands.add_parser("core-loop", help="print the figures of the core loop bench from its waveforms")
     loop.add_argument("folder")
     loop.add_argument("--vdd", type=float, required=True)
-    unit = commands.add_parser("unit-time", help="time one transient unit on a netlist of bsamp_core at tt, one thread")
-    unit.add_argument("cells")
-    unit.add_argument("--folder", default="build/unit_time")
+    timing = commands.add_parser("unit-time", help="time one transient unit on a netlist of bsamp_core at tt, one thread")
+    timing.add_argument("cells")
+    timing.add_argument("--folder", default="build/unit_time")
+    settings = commands.add_parser("solver-study", help="hold the solver settings against the core figures on a netlist of bsamp_core")
+    settings.add_argument("cells")
+    settings.add_argument("--folder", default="build/solver_study")
+    settings.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     args = parser.parse_args(argv)
 
     try:
@@ -28,10 +31,15 @@ def main(argv=None):
         elif args.command == "core-loop":
             print(core_loop.report(core_loop.figures(args.folder, args.vdd)))
         elif args.command == "unit-time":
-            start = time.perf_counter()
-            ngspice.run("benches/unit_time.sp", [args.cells], ngspice.corner("tt"), args.folder)
-            print(f"unit_time_s = {time.perf_counter() - start:.2f}")
+            found = unit.measure(args.cells, args.folder)
+            print(f"unit_time_s = {found['unit_time_s']:.2f}")
+            print(f"mos = {found['mos']}")
+            print(f"resistors = {found['resistors']}")
+            print(f"rhigh = {found['rhigh']}")
+            print(f"capacitors = {found['capacitors']}")
             print(f"cores = {os.cpu_count()}")
+        elif args.command == "solver-study":
+            print(solver.study(args.cells, args.folder, args.jobs))
     except (SizingError, waves.WaveError, ngspice.SimulationError) as error:
         print(f"azomid: {error}", file=sys.stderr)
         return 1

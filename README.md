@@ -22,6 +22,8 @@ Both install the Python package and its test dependencies with pip first. CI run
 | extract | `signoff extract` writes build/extracted/bsamp_core.spice |
 | signoff | `signoff run signoff/bsamp.toml` |
 | lock | copies the locked specification from the shared folder |
+| unit-time | times one transient unit on the extracted core at tt and counts its devices |
+| solver-study | holds each solver setting against the core figures at tt, ss_cold and ff_hot |
 
 ## Tools the project needs
 
