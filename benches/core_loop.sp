@@ -5,12 +5,16 @@ bsamp_core loop states and carrier response
 
 .param va=0.015
 .param fc=433e6
+* Largest time step, 29 points a carrier period. At 160 ps the toggling amplitudes moved
+* (Transient unit time and the CI budget, Solver settings).
+.param tmax=80p
 .param tsettle=150n
 .param amp=0.08
 .param amp_after=0.08
 .param trelease=1
 .param vi0=0.6
 .csparam offset='va'
+.csparam maxstep='tmax'
 
 VDD vdd 0 {vdd}
 VDDH vddh 0 1.2
@@ -55,7 +59,7 @@ foreach state high low
     alterparam amp=$amplitude
     alterparam amp_after=$amplitude
     reset
-    tran 20p 288.6n
+    tran 20p 288.6n 0 $&maxstep
     wrdata core_{$state}_{$amplitude}.txt v(vout) v(xdut.vi) v(vx) v(vm)
   end
 
@@ -64,7 +68,7 @@ foreach state high low
   alterparam amp_after=0.025
   alterparam trelease=219.28n
   reset
-  tran 20p 311.7n
+  tran 20p 311.7n 0 $&maxstep
   wrdata core_{$state}_release.txt v(vout) v(xdut.vi) v(vx) v(vm)
 end
 .endc

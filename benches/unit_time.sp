@@ -3,7 +3,11 @@ bsamp_core transient unit: 60 carrier cycles at 433 MHz from the high state
 
 .param va=0.015
 .param fc=433e6
+* Largest time step, 29 points a carrier period. At 160 ps the toggling amplitudes moved
+* (Transient unit time and the CI budget, Solver settings).
+.param tmax=80p
 .param amp=0.08
+.csparam maxstep='tmax'
 
 VDD vdd 0 {vdd}
 VDDH vddh 0 1.2
@@ -22,6 +26,6 @@ BVL vl 0 v='v(vm) - va'
 .ic v(xdut.vi)=0.49
 
 .control
-tran 20p 138.57n
+tran 20p 138.57n 0 $&maxstep
 rusage time
 .endc
