@@ -36,11 +36,14 @@ ROW = (
     ("ma3n", "msn", "mb1n"),
     ("msp", "mb1p", "mb2p"),
     ("mb2n", "mb2f", "mshc", "mslc"),
-    ("mpc", "mpcb"),
 )
-HEADER = (("mph", "mpb"),)   # a row of its own under the shorter caps, since MPH alone is half as wide as the chain
-HEADER_FLOOR = 2500          # clears the channel with the tap well of the header
+HEADER = (("mph", "mpb"), ("mpc", "mpcb"))   # 16 and 20 um fingers, in a row of their own above the channel
+HEADER_FLOOR = 2500          # clears what the header stands on with its tap well
 MIRRORED = ("msp", "mb2n", "mb2f")   # drain on the left, gate on the right
+
+# UPPER, stacks left to right, each from the bottom up
+# The header under CIN would lift CIN far above CX. It stands on the resistors instead, and CFB fits under CIN.
+UPPER = (("cfb", "cin"), ("resistors", "header"), ("cx",))
 
 CHAIN = ("VI", "N1", "N2", "VO", "VB1", "VOUT")
 SUPPLIES = {"VSS", "VDD", "VDDH", "VX"}
@@ -76,6 +79,7 @@ VIA = 190          # Via1 to Via4
 CAP = 145          # half a via plus its 50 nm endcap
 NMOS_TO_PMOS = 4   # empty columns between row groups
 WELL_TO_WELL = 8   # keeps nBuLay of two ntap strips 3.2 um apart (NBL.c)
+WELL_MARGIN = 310  # NWell beyond a PMOS group's columns and active
 
 # MOS BLOCK, offsets from the active edges
 BAR_POLY = (-480, -180)
@@ -86,6 +90,8 @@ SOURCE_PAD = (250, 540)
 DRAIN_PAD = (750, 1040)
 TAP_TOP = -800      # tap active top, clear of pSD.j and of the nBuLay rule NBL.f
 TAP_HEIGHT = 1000
+TIE_REACH = 20000   # LU.a: all P+ active of a well within 20 um of its tie; taller groups get a second tap above
+TIE_GAP = 400       # second tap above the drain pads
 
 
 def um(nm):
@@ -255,11 +261,12 @@ class Mos:
 
 # SUBSTRATE AND WELL TIES
 class Tap:
-    def __init__(self, layout, kind, net, span, base, upper):
+    def __init__(self, layout, kind, net, span, bottom, upper):
         self.net, self.upper = net, upper
         length = snap(span[1] - span[0])
         self.cell = layout.create_cell(kind, "SG13_dev", {"w": um(length), "l": um(TAP_HEIGHT)})
-        self.x, self.y = span[0], base + TAP_TOP - TAP_HEIGHT
+        self.x, self.y = span[0], bottom
+        self.top = bottom + self.cell.bbox().top
         self.metal = region(self.cell, "Metal1").bbox().moved(self.x, self.y)
         self.well = region(self.cell, "NWell").bbox().moved(self.x, self.y)
 
@@ -344,6 +351,7 @@ class Capacitor:
         self.mim_placed = self.mim.moved(self.x, self.y)
         self.plate_placed = self.plate.moved(self.x, self.y)
         self.roof_placed = self.roof.moved(self.x, self.y)
+        self.right, self.top = self.plate_placed.right, base + self.height
 
     def pins(self):
         top, bottom = self.device.nets
@@ -472,9 +480,9 @@ def assign_tracks(pins, labelled):
     return tracks, len(CHANNEL) + len(ends)
 
 
-def place_rows(layout, transistors, groups, spacing, floor=0, upper=False):
+def place_rows(layout, transistors, groups, spacing, floor=0, upper=False, column=0):
     """Groups hang from one top line, so the short chain devices reach the channel without long verticals."""
-    column, previous, rows, taps = 0, None, [], []
+    previous, rows, taps = None, [], []
     ceiling = max(transistors[name].active.height() for group in groups for name in group if name in transistors)
     for group in groups:
         members = [transistors[name] for name in group if name in transistors]
@@ -491,35 +499,37 @@ def place_rows(layout, transistors, groups, spacing, floor=0, upper=False):
                 column += transistors[name.removeprefix("room:")].columns + spacing
         column -= spacing
         span = (start * PITCH - CAP, (column - 1) * PITCH + CAP)
-        taps.append(Tap(layout, "ptap1" if model == NMOS else "ntap1", body, span, base, upper))
+        kind, top = "ptap1" if model == NMOS else "ntap1", max(mos.top for mos in members)
+        taps.append(Tap(layout, kind, body, span, base + TAP_TOP - TAP_HEIGHT, upper))
+        if top - base - TAP_TOP > TIE_REACH:
+            taps.append(Tap(layout, kind, body, span, top + DRAIN_PAD[1] + TIE_GAP, upper))
         rows.append(((model, body), members, span))
         previous = model
     return rows, taps
 
 
-def place_upper(capacitors, resistors, left, header):
-    """MIM caps side by side, the resistors under the lowest cap when they fit there; a stack over the header sits on it."""
-    stacks = [[capacitor] for capacitor in capacitors]
-    for index in range(1, len(stacks)):
-        shared = set(stacks[index - 1][0].device.nets)
-        stacks[index:] = sorted(stacks[index:], key=lambda stack: not shared & set(stack[0].device.nets))
-    if resistors:
-        tallest = max(capacitor.height for capacitor in capacitors)
-        lowest = min(stacks, key=lambda stack: stack[0].height)
-        if resistors.height + 400 + lowest[0].height <= tallest:
-            lowest.insert(0, resistors)
-        else:
-            stacks.append([resistors])
-    low, high, floor = header
-    for stack in stacks:
-        for base in (0, floor):
-            start = left
-            for item in stack:
-                item.place(left, base)
-                base = item.top + 400 if item is resistors else base + item.height
-            right = max(item.right if item is resistors else item.plate_placed.right for item in stack)
-            if right + 500 < low or start - 500 > high:
-                break
+# HEADER ROW
+class Header:
+    def __init__(self, layout, transistors, spacing):
+        self.layout, self.transistors, self.spacing = layout, transistors, spacing
+
+    def place(self, left, base):
+        first = math.ceil((left + CAP + WELL_MARGIN) / PITCH)
+        self.rows, self.taps = place_rows(self.layout, self.transistors, HEADER, self.spacing, base + HEADER_FLOOR, True, first)
+        self.members = [mos for _, members, _ in self.rows for mos in members]
+        self.right = max(max(tap.well.right for tap in self.taps), max(span[1] for _, _, span in self.rows) + WELL_MARGIN)
+        self.top = max(max(mos.top + DRAIN_PAD[1] for mos in self.members), max(tap.top for tap in self.taps)) + 500
+
+
+def place_upper(items, left):
+    """UPPER stacks side by side, 1 um apart; whatever stands on the resistors keeps 400 nm off them."""
+    for stack in UPPER:
+        base, right = 0, left
+        for name in stack:
+            item = items[name]
+            item.place(left, base)
+            base = item.top + 400 if name == "resistors" else item.top
+            right = max(right, item.right)
         left = right + 1000
 
 
@@ -556,15 +566,18 @@ def build(sizing):
     resistor_devices = [device for device in devices if device.model == RHIGH]
     resistors = Resistors(layout, resistor_devices, sizes) if resistor_devices else None
     labelled = set(ports) | set(INNER_LABELS)
+    stacked = [name for stack in UPPER for name in stack]
+    wanted = [capacitor.device.name for capacitor in capacitors] + ["resistors"] * bool(resistors) + ["header"] * bool(HEADER)
+    if sorted(stacked) != sorted(wanted):
+        raise SystemExit(f"UPPER holds {sorted(stacked)}, the cell needs {sorted(wanted)}")
 
     # Devices start one empty column apart; where the verticals find too few columns the rows spread out.
     for spacing in range(1, 6):
         rows, taps = place_rows(layout, transistors, ROW, spacing)
-        header_rows, header_taps = place_rows(layout, transistors, HEADER, spacing, HEADER_FLOOR, True)
-        header = [mos for _, members, _ in header_rows for mos in members]
-        wells = [tap.well for tap in header_taps]
-        extent = (min(well.left for well in wells), max(well.right for well in wells), max(mos.top + DRAIN_PAD[1] for mos in header) + 500)
-        place_upper(capacitors, resistors, min(tap.x for tap in taps) - 400, extent)
+        block = Header(layout, transistors, spacing)
+        items = {capacitor.device.name: capacitor for capacitor in capacitors} | {"resistors": resistors, "header": block}
+        place_upper(items, min(tap.x for tap in taps) - 400)
+        header_rows, header_taps, header = block.rows, block.taps, block.members
         mos_all = [mos for _, members, _ in rows for mos in members]
         pins = [pin for mos in mos_all for pin in mos.pins()] + [pin for tap in taps for pin in tap.pins()]
         upper = [pin for item in header + header_taps + capacitors for pin in item.pins()] + (resistors.pins() if resistors else [])
@@ -576,7 +589,7 @@ def build(sizing):
             crowded = error
     else:
         raise SystemExit(str(crowded))
-    row_top = max(mos.top + DRAIN_PAD[1] for mos in mos_all)
+    row_top = max(max(mos.top + DRAIN_PAD[1] for mos in mos_all), max(tap.top for tap in taps))
     tracks, count = assign_tracks(pins + upper, labelled)
     missing = sorted(labelled - set(tracks))
     if missing:
@@ -618,11 +631,11 @@ def build(sizing):
         implants = [region(mos.cell, "pSD").bbox().moved(mos.x, mos.y) for mos in members]
         canvas.add("pSD", box(min(b.left for b in implants), min(b.bottom for b in implants),
                               max(b.right for b in implants), max(b.top for b in implants)))
-        tap = next(tap for tap in ties if tap.net == net and tap.x == span[0])
-        wells = [region(mos.cell, "NWell").bbox().moved(mos.x, mos.y) for mos in members] + [tap.well]
+        own = [tap.well for tap in ties if tap.net == net and tap.x == span[0]]
+        wells = [region(mos.cell, "NWell").bbox().moved(mos.x, mos.y) for mos in members] + own
         active_top = max(mos.top for mos in members)
-        canvas.add("NWell", box(min(min(b.left for b in wells), span[0] - 310), tap.well.bottom,
-                                max(max(b.right for b in wells), span[1] + 310), max(max(b.top for b in wells), active_top + 310)))
+        canvas.add("NWell", box(min(min(b.left for b in wells), span[0] - WELL_MARGIN), min(b.bottom for b in own),
+                                max(max(b.right for b in wells), span[1] + WELL_MARGIN), max(max(b.top for b in wells), active_top + WELL_MARGIN)))
 
     # tap variants of the crowded tries
     for cell in list(layout.top_cells()):

@@ -4,7 +4,7 @@ bsamp_core is sized by hand until the device tables, the equations and the yield
 
 ## Circuit
 
-The main chain MA1 to MA3 (8/16, 3/6 and 1.5/3 um NMOS/PMOS, L = 0.13 um) runs on the virtual rail VX. The header MPH (160/0.5 um in 32 fingers) mirrors the bias reference, a diode PMOS MPB (20/0.5 um in 4 fingers of the same width) over three rhigh segments of 0.5 x 10 um, so the mirror ratio is 8. Its cut-off PMOS MPC is 64/0.13 um. Both have a cut-off PMOS on VDD (MPC, MPCB) with its gate on STBY and its n-well on VDDH. The sub amplifier (0.5/0.3 um) sits between VH and VL through two NMOS cut-off switches on STBY_N and drives RFB (one rhigh, 0.5 x 5 um) and CFB (7 x 7 um) back to VI. CIN is 26 x 26 um and CX is 36 x 36 um. The buffer has a first stage on VX (1/2 um) and a second on VDD (2/4 um) with an NMOS footer on STBY_N. In standby an NMOS on STBY pulls VI to VSS.
+The main chain MA1 to MA3 (8/16, 3/6 and 1.5/3 um NMOS/PMOS, L = 0.13 um) runs on the virtual rail VX. The header MPH (160/0.5 um in 8 fingers of 20 um) mirrors the bias reference, a diode PMOS MPB (20/0.5 um, one finger of the same width) over three rhigh segments of 0.5 x 10 um, so the mirror ratio is 8. Its cut-off PMOS MPC is 64/0.13 um in 4 fingers. Both have a cut-off PMOS on VDD (MPC, MPCB) with its gate on STBY and its n-well on VDDH. The sub amplifier (0.5/0.3 um) sits between VH and VL through two NMOS cut-off switches on STBY_N and drives RFB (one rhigh, 0.5 x 5 um) and CFB (7 x 7 um) back to VI. CIN is 26 x 26 um and CX is 36 x 36 um. The buffer has a first stage on VX (1/2 um) and a second on VDD (2/4 um) with an NMOS footer on STBY_N. In standby an NMOS on STBY pulls VI to VSS.
 
 ## Switching point
 
