@@ -32,6 +32,8 @@ SETTINGS = (
     Setting("maxstep 80 ps, reltol 3e-3", "reltol=3e-3", "80p"),
     Setting("maxstep 80 ps, method gear", "method=gear", "80p"),
     Setting("maxstep 80 ps, trtol 10", "trtol=10", "80p"),
+    Setting("maxstep 40 ps, reltol 3e-3", "reltol=3e-3", "40p"),
+    Setting("maxstep 40 ps, trtol 10", "trtol=10", "40p"),
 )
 
 

@@ -5,9 +5,9 @@ bsamp_core loop states and carrier response
 
 .param va=0.015
 .param fc=433e6
-* Largest time step, 29 points a carrier period. At 160 ps the toggling amplitudes moved
-* (Transient unit time and the CI budget, Solver settings).
-.param tmax=80p
+* Largest time step, 58 points a carrier period. At 80 ps the toggling amplitudes at ss_cold
+* and the release at ff_hot moved (Transient unit time and the CI budget, Solver settings).
+.param tmax=40p
 .param tsettle=150n
 .param amp=0.08
 .param amp_after=0.08
