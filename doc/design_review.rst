@@ -24,7 +24,7 @@ Findings of the first review
      - At ff_hot the header throttles, VX rises by 26 to 50 mV in the VL state, and the switching point moves by half of it, so the first flip needs 71 mV at VIN.
      - high
      - The replica's PMOS source hangs on the main VX, so VM follows VX in each state.
-     - The core loop bench prints VX and VM in both states (doc/reports/core_first_silicon_view.md). The equations test at ff_hot that compares both states with ngspice belongs to the equations part (azomid:equations).
+     - The core loop bench prints VX and VM in both states (First view of bsamp_core after extraction). The equations test at ff_hot that compares both states with ngspice belongs to the equations part (azomid:equations).
    * - 3
      - With a 20 mV offset a 15 mV input toggles from VH and not from VL, so the figure depends on which DC solution ngspice found.
      - high
@@ -64,12 +64,12 @@ Findings of the first review
      - About 560 transient units must fit 35 minutes on 2 cores, which had not been measured.
      - medium
      - The unit time is measured on the extracted bsamp_core and the line is count times unit time.
-     - The unit time section of doc/reports/core_first_silicon_view.md: 19.4 s a unit on the extracted core, so the line is missed and listed (azomid:miss:ci_time). CI's own time is the other check.
+     - First measured at 19.4 s a unit on the extracted core, so the line was missed (First view of bsamp_core after extraction). The repair caps the time step at 40 ps, which a solver study on the core figures at tt, ss_cold and ff_hot showed to move nothing, and cuts the header's fingers. The unit now takes 5.34 s (median of 13 runs) against 705 units counted bench by bench, 31.4 minutes on 2 cores (Transient unit time and the CI budget, `make unit-time`, `make solver-study`). CI's own time is the other check.
    * - 11
      - A single inverter at ss -20 C cannot flip the loop at 433 MHz.
      - high
      - The main amplifier is an odd chain of inverters, three stages for now.
-     - The core loop bench at ss_cold. The extracted three-stage core does not yet toggle at 80 mV there from either state (doc/reports/core_first_silicon_view.md, azomid:miss:core_toggle_80:ss_cold).
+     - The core loop bench at ss_cold. The extracted three-stage core does not yet toggle at 80 mV there from either state (First view of bsamp_core after extraction, azomid:miss:core_toggle_80:ss_cold).
 
 Cases of the second review
 --------------------------

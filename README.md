@@ -37,7 +37,7 @@ Both install the Python package and its test dependencies with pip first. CI run
 | Path | Contents |
 |---|---|
 | azomid/ | the Python package and its command line |
-| design/bsamp.toml | the sizing (hand sums for now, in doc/reports/core_hand_sizing.md) |
+| design/bsamp.toml | the sizing (hand sums for now, in the report Hand sizing of bsamp_core) |
 | layout/ | KLayout Python layout scripts |
 | benches/ | ngspice decks |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |

@@ -1,6 +1,6 @@
 # First view of bsamp_core after extraction
 
-bsamp_core is the hand-sized core of doc/reports/core_hand_sizing.md, drawn by layout/bsamp_core.py. Its layout is 74.60 x 55.27 um (4124 um2) and carries 248 fF of wiring in the extraction. drc, lvs and pex pass in `signoff run signoff/bsamp.toml`.
+bsamp_core is the hand-sized core (Hand sizing of bsamp_core), drawn by layout/bsamp_core.py. This view is of the layout as first drawn (commit b38bddd), 74.60 x 55.27 um (4124 um2) with 248 fF of wiring in the extraction, and drc, lvs and pex passed in `signoff run signoff/bsamp.toml`. The header's fingers were cut later to shorten the transient unit, which moved some of the figures below (Transient unit time and the CI budget, Effect on the core figures).
 
 The figures below come from one run of `bash .ci/run` on a clean clone of main with an empty HOME (signoff 1.6c, ngspice 45, 8 cores), which ended SIGNOFF OPEN. The core loop bench (benches/core_loop.sp) ran on the extracted netlist with parasitics "rc", with VH and VL from bench sources at VM ± 15 mV and VM from a 2/4 um replica of MA1 on VX.
 
@@ -54,6 +54,6 @@ After an 80 mV burst, a 25 mV carrier kept VOUT toggling on every cycle at tt fr
 
 One transient unit, 60 carrier cycles at 433 MHz (138.6 ns), took 19.4 s on the extracted bsamp_core at tt with one ngspice thread (`make unit-time`, benches/unit_time.sp, on the 8-core machine of this run, 19.6 s on a second run). The first layout's extraction had 182 wiring resistors and took 9.9 s. The present one has 353.
 
-The full specification needs about 560 units (325 for the five corners, 80 for the 40-sample Monte Carlo, 155 for the faults). At 19.4 s a unit that is 3.0 hours of one core, 90 minutes on 2 cores, against 35 minutes for signoff in CI. The line is listed as missed. Ways to bring it back are fewer resistor pieces in the extraction, a looser reltol once its effect on the figures is measured, and fewer units through the equations' starting points.
+The full specification was then expected to need about 560 units (325 for the five corners, 80 for the 40-sample Monte Carlo, 155 for the faults). At 19.4 s a unit that is 3.0 hours of one core, 90 minutes on 2 cores, against 35 minutes for signoff in CI, so the line was listed as missed. The unit was brought back within the budget by a larger time-step cap and fewer header fingers, and the units were counted again bench by bench (Transient unit time and the CI budget).
 
 This run of `bash .ci/run` took 7 minutes on 8 cores, of which the tests took 3.6 minutes and the spec check 3.1 minutes. A second clean run held to two cores with taskset took 551 s, with 3.3 minutes of tests and 5.6 minutes of spec check.

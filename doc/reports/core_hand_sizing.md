@@ -44,6 +44,19 @@ VSG is read from the operating point. The simulated resistance is 9 % above the 
 
 The header was first drawn at 40/0.5 um with MPB at 5/0.5 um. With it, VX fell by 41 mV once a 120 mV carrier ran at ss_cold, VM fell with it, and VI, which follows VH only through RFB and a weak sub amplifier, was left 33 mV above VM. The high state then needed 140 mV to toggle (schematic netlist). The four-times-wider header keeps the same ratio and brings the high state at ss_cold to 100 mV.
 
+## Finger counts
+
+Magic extracts every finger as a device of its own, and each finger adds wire pieces where it joins its net, so the DC devices are drawn with the fewest fingers that their layout and matching allow. The chain, the sub amplifier and the buffer keep the fingers that their speed and their short chain wires need.
+
+| Device | Size (um) | Fingers | Why |
+|---|---|---|---|
+| MPB | 20/0.5 | 1 | the unit of the header mirror, one 20 um finger |
+| MPH | 160/0.5 | 8 | eight fingers equal to MPB's, so the 8:1 mirror is built of equal units |
+| MPC | 64/0.13 | 4 | a switch with no matching need; 16 um fingers are the fewest that stand in the 20 um header row, since three would be 21.33 um |
+| MPCB | 2/0.13 | 1 | already one finger |
+
+With 32, 16 and 4 fingers on MPH, MPC and MPB the extracted core held 82 MOS devices and 353 wiring resistors. With the counts above it holds 43 and 228 (Transient unit time and the CI budget). A PMOS group 20 um tall puts the far end of its P+ active more than 20 um from a tie below it (LU.a), so the header row gets a second n-well tie above its drain pads.
+
 ## Va at VI and the threshold at VIN
 
 VI shares the charge of CIN with CFB and the gate of MA1. CIN is 1.5 fF/um2 x 676 um2 plus 40 aF/um x 104 um, 1018 fF. CFB is 75 fF and MA1's gate capacitance at tt is 6.7 fF. With VS held, VI/VIN = 1018/(1018 + 75 + 7) = 0.93. The sub amplifier is weak at 433 MHz, so VS follows VI in part and CFB loads VI less.
@@ -54,7 +67,7 @@ VI shares the charge of CIN with CFB and the gate of MA1. CIN is 1.5 fF/um2 x 67
 | ss_cold | 0.969 |
 | ff_hot | 0.889 |
 
-With Va = 15 mV at VI, the static threshold at VIN is 15/0.91 = 16.5 mV at tt. The threshold that the chain shows at 433 MHz is much higher, because the chain must also flip within a half period. The core loop bench gives the figures at the corners (doc/reports/core_first_silicon_view.md).
+With Va = 15 mV at VI, the static threshold at VIN is 15/0.91 = 16.5 mV at tt. The threshold that the chain shows at 433 MHz is much higher, because the chain must also flip within a half period. The core loop bench gives the figures at the corners (First view of bsamp_core after extraction).
 
 ## Output buffer
 

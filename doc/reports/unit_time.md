@@ -1,0 +1,151 @@
+# Transient unit time and the CI budget
+
+Sign-off in CI is budgeted in transient units. One unit is 60 carrier cycles at 433 MHz (138.6 ns) from the high state on the extracted bsamp_core at tt, with one ngspice thread (benches/unit_time.sp, `make unit-time`). Sign-off must fit 35 minutes on 2 cores, which is 4200 core-seconds, so the count of units times the unit time must stay below that.
+
+The first extracted core took 19.4 s a unit, and about 560 units were expected, so the line was missed by a factor of 2.6 (First view of bsamp_core after extraction, Time of one transient unit). Two changes bring it back:
+
+- The core decks cap the time step at 40 ps, where they had let ngspice cap it at 20 ps.
+- The header's DC devices are drawn with fewer fingers, so the extraction holds 43 MOS devices and 228 wiring resistors instead of 82 and 353.
+
+The unit now takes 5.34 s (median of 13 runs, last section), against 4200 s / 705 units = 5.96 s allowed by the count in the last section.
+
+## Where the time went
+
+The decks ran `tran 20p` with no maximum step. ngspice then takes the smaller of the output step and a fiftieth of the run as its largest step, so every run was held to 20 ps. A unit gave 6937 time points, which is the run length over 20 ps, so nearly every step was set by the cap and not by the truncation error. With the cap at 40 ps a unit gives 3473 points, and at 80 ps 1777. The decks now take the cap from a parameter (tmax, passed to `tran` as its fourth argument), so a study can change it without editing them.
+
+## Solver settings
+
+`make solver-study` (`azomid solver-study` on the extracted core) holds each setting against the reference, the first row, which is the decks as they were. For each setting it runs the core loop bench at tt, ss_cold and ff_hot, and the smallest amplitude that toggles VOUT on every one of the last 20 cycles, in 10 mV steps from each state (benches/core_step.sp, one transient per amplitude). The reference is swept from 10 mV up, and the other settings are run at the reference's step and at the step below. A setting is kept when every rest voltage (VI, VM and VX in each state) lies within 1 mV of the reference and the toggle, quiet and release results and the smallest amplitudes are all unchanged. Each unit time is the median of three runs at tt, taken one at a time after the figure runs.
+
+No setting moved a rest voltage by more than 0.01 mV, because the rest voltages are read before the carrier starts. The toggling results are the figures that tell the settings apart.
+
+On the layout as first drawn (extraction of commit b38bddd, run of 24 December 2026, 4 jobs on 8 cores, shared with a layout run):
+
+| Setting | Options | Maxstep | Unit at tt (s) | Ratio | Rest move (mV) | Changed | Kept |
+|---|---|---|---|---|---|---|---|
+| maxstep 20 ps (as before) | none | 20p | 13.34 | 1.00 | 0.00 | none | yes |
+| maxstep 40 ps | none | 40p | 9.41 | 0.71 | 0.00 | none | yes |
+| maxstep 80 ps | none | 80p | 4.45 | 0.33 | 0.00 | none | yes |
+| maxstep 160 ps | none | 160p | 3.29 | 0.25 | 0.00 | least_high at tt: 60 -> over 60; least_high at ss_cold: 200 -> over 200; least_low at ss_cold: 170 -> over 170 | no |
+| reltol 3e-3 | reltol=3e-3 | 20p | 13.19 | 0.99 | 0.00 | none | yes |
+| method gear | method=gear | 20p | 14.36 | 1.08 | 0.00 | none | yes |
+| maxstep 80 ps, reltol 3e-3 | reltol=3e-3 | 80p | 4.03 | 0.30 | 0.00 | none | yes |
+| maxstep 80 ps, method gear | method=gear | 80p | 5.84 | 0.44 | 0.00 | least_high at tt: 60 -> over 60; least_high at ss_cold: 200 -> over 200; least_low at ss_cold: 170 -> over 170 | no |
+| maxstep 80 ps, trtol 10 | trtol=10 | 80p | 4.33 | 0.32 | 0.00 | none | yes |
+
+Smallest toggling amplitude of the reference, high/low state (mV): tt 60/40, ss_cold 200/170, ff_hot 40/20
+
+On the present layout (run of 24 December 2026, 7 jobs on 8 cores, shared with other simulations during part of the figure runs):
+
+| Setting | Options | Maxstep | Unit at tt (s) | Ratio | Rest move (mV) | Changed | Kept |
+|---|---|---|---|---|---|---|---|
+| maxstep 20 ps (as before) | none | 20p | 8.19 | 1.00 | 0.00 | none | yes |
+| maxstep 40 ps | none | 40p | 5.22 | 0.64 | 0.00 | none | yes |
+| maxstep 80 ps | none | 80p | 2.93 | 0.36 | 0.00 | least_high at ss_cold: 250 -> over 250; least_low at ss_cold: 230 -> over 230; release_25_high at ff_hot: 0 -> 1 | no |
+| maxstep 160 ps | none | 160p | 2.41 | 0.29 | 0.00 | toggle_80_high at tt: 1 -> 0; least_high at ss_cold: 250 -> over 250; least_low at ss_cold: 230 -> over 230; release_25_high at ff_hot: 0 -> 1 | no |
+| reltol 3e-3 | reltol=3e-3 | 20p | 8.65 | 1.06 | 0.00 | none | yes |
+| method gear | method=gear | 20p | 8.42 | 1.03 | 0.00 | none | yes |
+| maxstep 80 ps, reltol 3e-3 | reltol=3e-3 | 80p | 2.86 | 0.35 | 0.00 | least_high at ss_cold: 250 -> over 250; least_low at ss_cold: 230 -> over 230; release_25_high at ff_hot: 0 -> 1 | no |
+| maxstep 80 ps, method gear | method=gear | 80p | 3.69 | 0.45 | 0.00 | least_high at ss_cold: 250 -> over 250; least_low at ss_cold: 230 -> over 230; release_25_high at ff_hot: 0 -> 1 | no |
+| maxstep 80 ps, trtol 10 | trtol=10 | 80p | 2.74 | 0.33 | 0.00 | least_high at ss_cold: 250 -> over 250; least_low at ss_cold: 230 -> over 230 | no |
+| maxstep 40 ps, reltol 3e-3 | reltol=3e-3 | 40p | 5.58 | 0.68 | 0.00 | none | yes |
+| maxstep 40 ps, trtol 10 | trtol=10 | 40p | 5.34 | 0.65 | 0.00 | none | yes |
+
+Smallest toggling amplitude of the reference, high/low state (mV): tt 70/40, ss_cold 250/230, ff_hot 40/20
+
+A cap of 80 ps kept every figure on the first layout but not on the present one, where ss_cold no longer toggled at the reference's amplitudes and the release at ff_hot went from a miss to a pass. Every setting with the cap at 80 ps or 160 ps fails there. We keep 40 ps, half the step at which a figure moved, and the kit's default options. reltol 3e-3 and trtol 10 gained less than the noise of these timings once the cap was 40 ps, and the gear method was slower at 20 ps and moved figures at 80 ps. signoff/bsamp.toml therefore has no [spice] options, and our own runs read that section too, so that both see the same solver.
+
+## Devices and wire pieces
+
+Magic extracts every finger as a device of its own. The header MPH (160/0.5 um), its cut-off MPC (64/0.13 um) and the reference diode MPB (20/0.5 um) had 32, 16 and 4 fingers, 52 of the 82 MOS devices. They now have 8, 4 and 1 (Hand sizing of bsamp_core, Finger counts).
+
+| | First layout | Present layout |
+|---|---|---|
+| MOS devices (all instances) | 82 (89) | 43 (50) |
+| Wiring resistors | 353 | 228 |
+| of which VSS, VX, VC, VDD | 98, 69, 60, 43 | 82, 33, 11, 23 |
+| Chain pairs VI-N1, N1-N2, N2-VO, VO-VB1, VB1-VOUT (fF) | 0.59, 0.28, 0.33, 0.28, 0.21 | 0.58, 0.27, 0.30, 0.25, 0.20 |
+| Chain nets VI, N1, N2, VO, VB1, VOUT in all (fF) | 22.60, 9.89, 9.21, 9.49, 7.45, 2.90 | 20.30, 10.17, 8.48, 9.01, 7.47, 2.88 |
+| Size | 74.60 x 55.27 um, 4124 um2 | 85.76 x 53.80 um, 4613 um2 |
+| Wiring capacitance (pex) | 248 fF | 240 fF |
+| Unit at 20 ps, reference row of each study | 13.34 s | 8.55 s |
+
+The counts come from `make unit-time`, the chain figures from layout/coupling.py, and size and wiring from `make layout` and signoff's pex check. Timed in turn on the same machine with the cap at 80 ps, the present layout's unit took 0.74 of the first layout's (median of five pairs, 0.61 to 0.89).
+
+The header row now holds MPC beside MPH, and it stands on the bias resistors between CIN and CX. A 20 um PMOS finger puts the far end of its P+ active more than 20 um from a well tie below it (LU.a), so that row has a second n-well tie above its drain pads.
+
+Wider supply straps were tried to cut the wire pieces, each with a full extraction, and none is kept:
+
+| Change | Resistors | Chain nets |
+|---|---|---|
+| Metal4 tracks of VSS, VDD, VX, VDDH, VC and VBP at 600 nm | 228 | VI +0.8 fF |
+| the same at 1200 nm | 228 | VI +2.3 fF, 5087 um2 |
+| the same at 2400 nm | 241 | VI +5.4 fF, 5704 um2 |
+| Metal3 verticals of the supplies at 400 nm | 230 | N1 +0.7, N2 +1.9, VO +1.7 fF |
+| VSS and VX tracks at 720 nm | not counted | N1 +0.3, N2 +0.7, VO +0.5, VB1 +1.0 fF, no toggle at ss_cold up to 250 mV |
+
+The extraction turns every strip between two vias into resistors whatever its width, and signoff then joins every terminal of a net to every other, so the count follows the device terminals and not the width. Width only added capacitance to the chain nets.
+
+## Effect on the core figures
+
+The four core rows keep their results at tt, ss_cold and ff_hot: toggle at 80 mV, quiet at 15 mV and two states as before, and the 25 mV release missed at tt from the low state and at ff_hot from both states. The rest voltages and the smallest toggling amplitudes moved (reference rows of the two studies, cap at 20 ps):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VX at rest, high/low state (mV), first layout | 945.0 / 942.6 | 990.4 / 990.0 | 857.2 / 854.6 |
+| VX at rest, high/low state (mV), present layout | 940.5 / 937.9 | 989.6 / 989.1 | 848.0 / 844.3 |
+| VM at rest, high state (mV), first / present | 478.1 / 475.5 | 494.3 / 493.8 | 435.8 / 430.5 |
+| Smallest toggling amplitude, high/low state (mV), first layout | 60 / 40 | 200 / 170 | 40 / 20 |
+| Smallest toggling amplitude, high/low state (mV), present layout | 70 / 40 | 250 / 230 | 40 / 20 |
+
+VX fell because the header's mirror now has 20 um fingers. In the kit's model a 20 um PMOS finger needs more gate drive than a 5 um one, so the diode MPB settles at a VSG 30 mV higher (VBP 601 to 571 mV at tt, 656 to 626 mV at ff_hot, operating points of the two extractions), the reference current falls by 5 %, and the header, which mirrors it 8 to 1, passes less. VX falls by 4.7 mV at tt and 6.7 mV at ff_hot, and VM by half of that. Cutting MPC from 16 fingers to 4 moved VX by under 0.4 mV on the schematic. With rref shortened to 9.5 um in a copy of the present extraction, which brings the reference current back, the smallest amplitude from the high state at tt fell from between 64 and 66 mV to between 60 and 62 mV (2 mV steps, 40 ps cap), against 58 to 60 mV on the first layout. So most of the 10 mV step at tt is the reference current. The schematic netlist gives 50 / 30 mV at tt with either finger count.
+
+At ss_cold VX, VM and VI's mean during a burst lie within 2 mV of the first layout's at 170 and 200 mV (reference runs of the two studies), so the header is not the cause there. Copies of the two extractions, run with the 40 ps cap at 170, 200, 230 and 250 mV, point at the supply wiring and at how sensitive the slow corner is:
+
+| Netlist | High state toggles from (mV) | Low state toggles from (mV) |
+|---|---|---|
+| first layout | 200 | 170 |
+| present layout | 250 | 230 |
+| present layout, every wiring resistor of VX, VSS, VDD and VC set to 1 mOhm | 200 | 170 |
+| present layout, those of VX and VC only | 230 | 200 |
+| present layout, those of VX and VSS only | 250 | 230 |
+| first layout with 1 fF more on N1 | 230 | 200 |
+
+So the shift comes from the supply wiring as a whole and no one net carries it. These amplitudes lie far above the 60 mV top of the threshold window either way, and the second cut replaces the header and its reference, so we keep the finger counts and record the shift here. The second cut's layout should count its supply wiring at ss_cold from the start.
+
+## Units of the full specification
+
+The count assumes the plan of the later benches: 30 carrier cycles of settling after the state is set (0.5 unit; the first core settled within 62 ns at every corner and state), a threshold bisection from a bracket of 20 % around the prediction to 1 mV, the detect bench's 15 mV and 80 mV cases in one stepped transient per state, the gain sweep and the four SELV codes in one transient each, and faults that run only the row they must fail. Runs of another length count by their simulated time.
+
+| Bench | Row | Runs | Units a corner or sample | Corners or samples | Units |
+|---|---|---|---|---|---|
+| threshold | threshold | each state: 2 bracket ends and 4 bisection steps of 60 cycles, and a release run of 30 cycles at 80 mV then 40 below | 21.3 | 5 | 107 |
+| gain | gain, gain_peak | each state: one run of 5 amplitude steps of 60 cycles (30 to 80 mV) | 11.0 | 5 | 55 |
+| selv | selv_monotonic | each state: one run of 4 codes, each a 90-cycle amplitude ramp | 13.0 | 5 | 65 |
+| freq | f3db | each state: one run of 4 frequencies above 433 MHz, 60 cycles each | 9.0 | 5 | 45 |
+| ook | ook_flag | each state: one 1 us Manchester symbol | 15.4 | 5 | 77 |
+| wakeup | wakeup | one run of 1.05 us from standby | 7.6 | 5 | 38 |
+| supply | active_current | each state: settling only | 1.0 | 5 | 5 |
+| standby | standby, standby_power | settling in standby | 0.5 | 5 | 3 |
+| dcbias | bistable | operating points and a DC sweep | 0.2 | 5 | 1 |
+| vgen | generator_power | operating points at 4 codes | 0.1 | 5 | 1 |
+| detect | detect_mc | each state: 40 cycles at 15 mV, then 20 at 80 mV | 3.0 | 40 | 120 |
+| core_loop | the four core rows, until bsamp exists | each state: 2 runs of 288.6 ns and one of 311.7 ns | 12.8 | 3 | 39 |
+| fault rfb_short | threshold | each state: 2 bracket ends and the release run | 9.3 | 5 | 47 |
+| fault vh_vl_short_threshold | threshold | the same | 9.3 | 5 | 47 |
+| fault main_nmos_half | gain | as the gain bench | 11.0 | 5 | 55 |
+| fault cutoff_pmos_removed | standby | as the standby bench | 0.5 | 5 | 3 |
+| in all | | | | | 705 |
+
+The other faults run no transient (vh_vl_short_lvs is judged by LVS, gain_sign_flip by the prediction check on cached figures).
+
+## CI estimate on 2 cores
+
+| | |
+|---|---|
+| Unit on the extracted core, tt, one thread, 40 ps cap | 5.34 s |
+| Units that 35 minutes on 2 cores allow at that time | 786 |
+| Units counted above | 705 |
+| Sign-off simulations on 2 cores | 705 x 5.34 s / 2 = 31.4 minutes |
+
+The unit was timed on an 8-core machine with nothing else of ours running, in 13 runs of `azomid unit-time` on the extracted core, one after another, which took 4.67 to 7.67 s (median 5.34 s). The machine is shared, and its speed drifted by half within minutes, so the paired figure is the steadier one: run in turn against the decks and layout as they were (20 ps cap, first layout), the unit took 0.47 of the old one's time (median of seven pairs, 0.38 to 0.55), and the old one took 14.8 s in the same pairs. The estimate assumes the 2-core machine runs a core as fast as this one, and the margin to 35 minutes is only 10 %. bsamp adds the generator to the core, so its unit will be longer, and the second cut measures it on the extracted bsamp. The largest items left are the detect Monte Carlo and the threshold bench. The OOK and wake-up benches can end their run at the flag, which would save about 100 units if the margin shrinks.
