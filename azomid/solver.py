@@ -96,6 +96,10 @@ def study(netlist, folder, jobs=4, settings=SETTINGS):
     """A markdown table: each setting's unit time, rest voltage move and changed results against the first."""
     folder = Path(folder)
     reference = core_figures(netlist, settings[0], folder / "0", jobs)
+    for name in CORNERS:
+        for state in core_loop.STATES:
+            if reference[name][f"least_{state}"] is None:
+                raise ngspice.SimulationError(f"the reference toggled at no amplitude up to {sweep.STOP_MV} mV at {name} from the {state} state, so no setting can be held against it")
     rows = ["| Setting | Options | Maxstep | Unit at tt (s) | Ratio | Rest move (mV) | Changed | Kept |", "|---|---|---|---|---|---|---|---|"]
     base = None
     for index, setting in enumerate(settings):

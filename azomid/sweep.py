@@ -8,6 +8,7 @@ from .core_loop import CARRIER, STATES
 
 DECK = Path(__file__).resolve().parents[1] / "benches/core_step.sp"
 STEP_MV = 10
+STOP_MV = 300
 
 
 def toggles(folder, vdd):
@@ -25,7 +26,7 @@ def run_step(netlist, corner, amplitude_mv, folder, params=None, options=None):
     return toggles(folder, corner.vdd)
 
 
-def smallest(netlist, corner, folder, start_mv=10, stop_mv=300, jobs=1, params=None, options=None):
+def smallest(netlist, corner, folder, start_mv=10, stop_mv=STOP_MV, jobs=1, params=None, options=None):
     """The first amplitude of the ascending 10 mV steps that toggles, for each state; None past STOP_MV.
 
     Amplitudes run JOBS at a time, each in its own folder, and the sweep ends once both states have toggled."""

@@ -103,3 +103,10 @@ def test_held_step_against_the_reference(monkeypatch, tmp_path, high, low, expec
     found = solver.core_figures("cells.spice", solver.SETTINGS[1], tmp_path, 2, reference)
     for name in solver.CORNERS:
         assert (found[name]["least_high"], found[name]["least_low"]) == expected
+
+
+def test_study_without_a_reference_amplitude_fails(monkeypatch, tmp_path):
+    fake_steps(monkeypatch, 40, 1000)
+    monkeypatch.setattr(solver, "loop_figures", lambda *args: {})
+    with pytest.raises(ngspice.SimulationError, match="toggled at no amplitude up to 300 mV at tt from the low state"):
+        solver.study("cells.spice", tmp_path, jobs=4)
