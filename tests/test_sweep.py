@@ -110,3 +110,16 @@ def test_study_without_a_reference_amplitude_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(solver, "loop_figures", lambda *args: {})
     with pytest.raises(ngspice.SimulationError, match="toggled at no amplitude up to 300 mV at tt from the low state"):
         solver.study("cells.spice", tmp_path, jobs=4)
+
+
+def test_step_deck_agrees_with_the_core_loop_bench(tmp_path):
+    # A second simulation of the same carrier: the core loop bench's 80 mV runs toggle from both states
+    # at tt on the schematic, and its first view found 50 and 30 mV the smallest toggling steps there
+    from azomid import core_loop, netlist
+    cells = netlist.write("design/bsamp.toml", tmp_path / "netlist")
+    corner = ngspice.corner("tt")
+    ngspice.run(solver.BENCH, [cells], corner, tmp_path / "loop")
+    loop = core_loop.figures(tmp_path / "loop", 1.0)
+    assert sweep.run_step(cells, corner, 80, tmp_path / "80mV") == {"high": bool(loop["toggle_80_high"]), "low": bool(loop["toggle_80_low"])}
+    assert sweep.run_step(cells, corner, 40, tmp_path / "40mV") == {"high": False, "low": True}
+    assert sweep.run_step(cells, corner, 50, tmp_path / "50mV") == {"high": True, "low": True}
