@@ -1,5 +1,6 @@
 """Runs a bench deck on a schematic netlist at one corner, in a folder of its own."""
 
+import hashlib
 import os
 import re
 import shutil
@@ -113,3 +114,61 @@ def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800, opti
         found = _ERROR.search(text)
         raise SimulationError(f"{deck} at {corner.name}: ngspice failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {folder}/run.log")
     return text
+
+
+def run_control(folder, circuit, control, kit=KIT, timeout=600):
+    """Runs CONTROL, an ngspice control script that sources circuit.cir, in FOLDER beside the kit's own .spiceinit.
+
+    The thread count is set before the circuit is sourced, since ngspice fixes it when a circuit loads
+    and otherwise takes two."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    root = kit_root(kit)
+    init = root / "libs.tech/ngspice/.spiceinit"
+    if not init.is_file():
+        raise SimulationError(f"{init}: the kit has no .spiceinit")
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(init, folder / ".spiceinit")
+    (folder / "circuit.cir").write_text(circuit.rstrip("\n") + "\n.end\n")
+    script = [circuit.split("\n", 1)[0], ".control", "set num_threads=1", "source circuit.cir"]
+    script += control.strip("\n").split("\n") + ["quit", ".endc", ".end"]
+    (folder / "run.sp").write_text("\n".join(script) + "\n")
+
+    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
+    environment.pop("SPICE_USERINIT_DIR", None)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{folder}: ngspice ran past {timeout} s") from None
+    text = done.stdout + done.stderr
+    (folder / "run.log").write_text(text)
+    found = _ERROR.search(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{folder}: ngspice failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {folder}/run.log")
+    return text
+
+
+def kit_version(kit=KIT):
+    """The tool versions that the kit's versions file names, as one line."""
+    path = kit_root(kit) / "versions.txt"
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise SimulationError(f"{path}: the kit has no versions file") from None
+    if not lines or any(len(line.split()) < 2 for line in lines):
+        raise SimulationError(f"{path}: not a list of tool versions")
+    return ", ".join(lines)
+
+
+def kit_stamp(files, kit=KIT):
+    """A line naming the kit's version and a digest of the kit files that a generated file was read from."""
+    root = kit_root(kit)
+    digest = hashlib.sha256()
+    for name in files:
+        path = root / name
+        if not path.is_file():
+            raise SimulationError(f"{path}: no such kit file")
+        digest.update(path.read_bytes())
+    return f"{kit} (versions file: {kit_version(kit)}), sha256 {digest.hexdigest()[:12]} of {len(files)} model files"

@@ -75,3 +75,43 @@ def test_options_reach_the_deck(tmp_path):
     assert lines[0] == "options probe" and ".options reltol=2e-3" in lines
     ngspice.run(deck, [], ngspice.corner("tt"), tmp_path / "plain", options="")
     assert not any(line.startswith(".options") for line in (tmp_path / "plain/deck.sp").read_text().splitlines())
+
+
+CIRCUIT = """* one nmos
+.lib cornerMOSlv.lib mos_tt
+vg g 0 0.6
+vd d 0 0.5
+vm d d1 0
+xm1 d1 g 0 0 sg13_lv_nmos w=1u l=0.13u ng=1"""
+
+
+def test_control_run_beside_the_kit_init(tmp_path):
+    text = ngspice.run_control(tmp_path / "run", CIRCUIT, "op\nprint i(vm)\necho threads $num_threads")
+    init = ngspice.kit_root() / "libs.tech/ngspice/.spiceinit"
+    assert (tmp_path / "run/.spiceinit").read_text() == init.read_text()
+    assert "threads 1" in text
+    current = float(text.split("i(vm) = ")[1].split()[0])
+    assert 5e-6 < current < 5e-5
+
+
+def test_control_run_that_fails_raises(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
+        ngspice.run_control(tmp_path / "run", CIRCUIT.replace("sg13_lv_nmos", "sg13_lv_nothing"), "op\nprint i(vm)")
+    with pytest.raises(ngspice.SimulationError, match="nokit"):
+        ngspice.run_control(tmp_path / "other", CIRCUIT, "op", kit="nokit")
+
+
+def test_kit_version_and_stamp(tmp_path, monkeypatch):
+    stamp = ngspice.kit_stamp(["libs.tech/ngspice/models/cornerMOSlv.lib"])
+    assert stamp.startswith("ihp-sg13g2 (versions file: ") and "ngspice" in stamp
+    with pytest.raises(ngspice.SimulationError, match="no such kit file"):
+        ngspice.kit_stamp(["libs.tech/ngspice/models/absent.lib"])
+
+    fake = tmp_path / "ihp-sg13g2"
+    fake.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="no versions file"):
+        ngspice.kit_version()
+    (fake / "versions.txt").write_text("ngspice\n")
+    with pytest.raises(ngspice.SimulationError, match="not a list"):
+        ngspice.kit_version()
