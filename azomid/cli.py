@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import core_loop, netlist, ngspice, solver, unit, waves
+from . import core_loop, netlist, ngspice, solver, tables, unit, waves
 from .design import SizingError
 
 
@@ -23,6 +23,14 @@ def main(argv=None):
     settings.add_argument("cells")
     settings.add_argument("--folder", default="build/solver_study")
     settings.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
+    table = commands.add_parser("tables", help="run the device sweeps at the corners and write the tables")
+    table.add_argument("--kit", default=ngspice.KIT)
+    table.add_argument("--out", default="tables")
+    table.add_argument("--build", default="build/tables")
+    table.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    plots = commands.add_parser("figures", help="plot the device tables into doc/figures")
+    plots.add_argument("--tables", default="tables")
+    plots.add_argument("--out", default="doc/figures")
     args = parser.parse_args(argv)
 
     try:
@@ -40,7 +48,14 @@ def main(argv=None):
             print(f"cores = {os.cpu_count()}")
         elif args.command == "solver-study":
             print(solver.study(args.cells, args.folder, args.jobs))
-    except (SizingError, waves.WaveError, ngspice.SimulationError) as error:
+        elif args.command == "tables":
+            for path in tables.build(jobs=args.jobs, build_folder=args.build, folder=args.out, kit=args.kit):
+                print(path)
+        elif args.command == "figures":
+            from . import figures
+            for path in figures.plot_all(args.tables, args.out):
+                print(path)
+    except (SizingError, waves.WaveError, ngspice.SimulationError, tables.TableError) as error:
         print(f"azomid: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,234 @@
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from azomid import ngspice, tables
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+
+
+@pytest.fixture(scope="module")
+def nmos_tt():
+    return tables.load(NMOS, "tt")
+
+
+# TABLES ON FILE
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+@pytest.mark.parametrize("corner", tables.CORNERS)
+def test_every_table_reads_and_names_this_kit(device, corner):
+    table = tables.load(device, corner)
+    stamp = ngspice.kit_stamp(tables.KIT_FILES)
+    assert table.head.startswith(tables.MADE_BY + stamp), "the table was made from another kit; run `make tables`"
+    assert f"{device} at {corner} " in table.head
+
+
+def test_grid_point_returns_the_table_value(nmos_tt):
+    row = tables.LENGTHS.index(0.26)
+    column = tables.VDS.index(0.75)
+    for quantity in tables.QUANTITIES:
+        expected = nmos_tt.grid[quantity][row, column, 45]
+        assert nmos_tt.at(quantity, 0.26, 0.75, 0.45) == pytest.approx(expected, rel=1e-9)
+
+
+def test_pmos_is_tabulated_as_magnitudes():
+    table = tables.load(PMOS, "tt")
+    assert np.all(table.grid["id_ua_um"] > 0) and np.all(table.grid["gm_id_v"] > 0)
+    assert table.at("id_ua_um", 0.13, 1.0, 1.2) > 100 * table.at("id_ua_um", 0.13, 1.0, 0.2)
+
+
+@pytest.mark.parametrize("where", [
+    (0.13, 0.5, -0.001), (0.13, 0.5, 1.201),
+    (0.129, 0.5, 0.6), (1.001, 0.5, 0.6),
+    (0.13, 0.049, 0.6), (0.13, 1.001, 0.6),
+])
+def test_just_past_each_edge_raises(nmos_tt, where):
+    with pytest.raises(tables.TableError, match="outside the table"):
+        nmos_tt.at("gm_id_v", *where)
+
+
+def test_edges_themselves_answer(nmos_tt):
+    for where in ((0.13, 0.05, 0.0), (1.0, 1.0, 1.2)):
+        assert nmos_tt.at("gm_gds", *where) > 0
+
+
+def test_unknown_quantity_raises(nmos_tt):
+    with pytest.raises(tables.TableError, match="unknown quantity"):
+        nmos_tt.at("vth", 0.13, 0.5, 0.6)
+
+
+def test_lookup_at_gm_id(nmos_tt):
+    row, column = tables.LENGTHS.index(0.5), tables.VDS.index(0.5)
+    gm_id = nmos_tt.grid["gm_id_v"][row, column, 70]
+    assert nmos_tt.vgs_at_gm_id(gm_id, 0.5, 0.5) == pytest.approx(0.70, abs=1e-4)
+    assert nmos_tt.at_gm_id("id_ua_um", gm_id, 0.5, 0.5) == pytest.approx(nmos_tt.grid["id_ua_um"][row, column, 70], rel=1e-3)
+    low = nmos_tt.grid["gm_id_v"][row, column, -1]
+    with pytest.raises(tables.TableError, match="outside the table"):
+        nmos_tt.at_gm_id("gm_gds", low * 0.99, 0.5, 0.5)
+    with pytest.raises(tables.TableError, match="outside the table"):
+        nmos_tt.at_gm_id("gm_gds", 40.0, 0.5, 0.5)
+
+
+def test_gm_against_the_slope_of_the_tabulated_current(nmos_tt):
+    row, column = tables.LENGTHS.index(0.18), tables.VDS.index(0.5)
+    current = nmos_tt.grid["id_ua_um"][row, column]
+    slope = (current[61] - current[59]) / 0.02
+    assert nmos_tt.grid["gm_id_v"][row, column, 60] * current[60] == pytest.approx(slope, rel=0.01)
+
+
+# FAILURES
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(tables.TableError, match="no such table"):
+        tables.load(NMOS, "tt", tmp_path)
+
+
+def test_garbled_row_fails(tmp_path):
+    text = tables.table_path(NMOS, "tt").read_text().split("\n")
+    text[500] = text[500].replace(",", ",x", 1)
+    (tmp_path / f"{NMOS}_tt.csv").write_text("\n".join(text))
+    with pytest.raises(tables.TableError, match="line 501 is garbled"):
+        tables.load(NMOS, "tt", tmp_path)
+
+
+def test_short_or_foreign_table_fails(tmp_path):
+    text = tables.table_path(NMOS, "tt").read_text().split("\n")
+    (tmp_path / f"{NMOS}_tt.csv").write_text("\n".join(text[:-10]))
+    with pytest.raises(tables.TableError, match="do not cover the grid"):
+        tables.load(NMOS, "tt", tmp_path)
+    (tmp_path / f"{NMOS}_tt.csv").write_text("\n".join(["# made by hand"] + text[1:]))
+    with pytest.raises(tables.TableError, match="first line"):
+        tables.load(NMOS, "tt", tmp_path)
+
+
+def test_unknown_corner_and_device_fail():
+    with pytest.raises(tables.TableError, match="unknown corner 'nocorner'"):
+        tables.load(NMOS, "nocorner")
+    with pytest.raises(tables.TableError, match="unknown device"):
+        tables.load("sg13_hv_nmos", "tt")
+
+
+def test_kit_nokit_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="nokit"):
+        tables.build(corners=("tt",), devices=(NMOS,), build_folder=tmp_path / "build", folder=tmp_path, kit="nokit")
+    assert not list(tmp_path.glob("*.csv"))
+
+
+def test_deck_that_fails_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "circuit", lambda device, corner, kit: f"* broken\n.lib cornerMOSlv.lib mos_nocorner\nvg g 0 0\nvd d 0 0")
+    with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
+        tables.build(corners=("tt",), devices=(NMOS,), build_folder=tmp_path / "build", folder=tmp_path)
+    assert not list(tmp_path.glob("*.csv"))
+
+
+def test_short_sweep_file_fails(tmp_path):
+    folder = tmp_path / "run"
+    tables.run(NMOS, "tt", build=tmp_path)
+    shutil.copytree(tmp_path / f"{NMOS}_tt", folder)
+    lines = (folder / "vds_2.txt").read_text().split("\n")
+    (folder / "vds_2.txt").write_text("\n".join(lines[:-5]))
+    with pytest.raises(tables.TableError, match="expected 121 rows"):
+        tables.rows_of_run(folder, NMOS)
+    (folder / "vds_2.txt").write_text("\n".join(lines).replace("e-", "q-", 1))
+    with pytest.raises(tables.TableError):
+        tables.rows_of_run(folder, NMOS)
+
+
+def test_rerun_reproduces_the_table(tmp_path):
+    rows = tables.run(PMOS, "ss_cold", build=tmp_path / "build")
+    path = tables.write(PMOS, "ss_cold", rows, tmp_path)
+    assert path.read_text() == tables.table_path(PMOS, "ss_cold").read_text()
+
+
+# SECOND SIMULATIONS
+
+SCALING_MISS = {
+    (NMOS, "id_ua_um"), (NMOS, "gm_id_v"), (NMOS, "cgg_ff_um"),
+    (PMOS, "id_ua_um"), (PMOS, "gm_gds"), (PMOS, "cgg_ff_um"),
+}
+
+
+def _scaling_cases():
+    for device in tables.DEVICES:
+        for quantity in ("id_ua_um", "gm_id_v", "gm_gds", "cgg_ff_um"):
+            marks = []
+            if (device, quantity) in SCALING_MISS:
+                marks = [pytest.mark.xfail(strict=True, reason=f"listed miss azomid:miss:table_scaling:{device}")]
+            yield pytest.param(device, quantity, marks=marks, id=f"{device}-{quantity}")
+
+
+@pytest.fixture(scope="module")
+def four_in_two(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("point")
+    return {device: tables.device_point(device, "tt", 4.0, 2, folder=folder / device) for device in tables.DEVICES}
+
+
+@pytest.mark.parametrize("device, quantity", list(_scaling_cases()))
+def test_four_um_in_two_fingers_scaled(four_in_two, device, quantity):
+    table = tables.load(device, "tt")
+    assert four_in_two[device][quantity] == pytest.approx(table.at(quantity, *tables.POINT), rel=0.02)
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_four_um_in_one_micron_fingers_scaled(tmp_path, device):
+    table = tables.load(device, "tt")
+    found = tables.device_point(device, "tt", 4.0, 4, folder=tmp_path)
+    for quantity in ("id_ua_um", "gm_id_v", "gm_gds"):
+        assert found[quantity] == pytest.approx(table.at(quantity, *tables.POINT), rel=0.02)
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_gate_capacitance_against_an_ac_run(tmp_path, device):
+    sign = 1 if device == NMOS else -1
+    text = ngspice.run_control(tmp_path, "\n".join([
+        "* gate capacitance",
+        ".lib cornerMOSlv.lib mos_tt",
+        f"vg g 0 dc {sign * 0.6} ac 1",
+        f"vd d 0 {sign * 0.5}",
+        f"xm1 d g 0 0 {device} w=1u l=0.13u ng=1",
+    ]), "ac lin 1 1e6 1e6\nprint -imag(i(vg))/(2*pi*1e6)")
+    found = float(re.search(r"= (\S+)", text.split("-imag(i(vg))")[-1])[1]) * 1e15
+    assert found == pytest.approx(tables.load(device, "tt").at("cgg_ff_um", *tables.POINT), rel=0.01)
+
+
+def _inverter(folder, corner_name, fingers_n, fingers_p):
+    corner = ngspice.corner(corner_name)
+    text = ngspice.run_control(folder, "\n".join([
+        "* inverter of 10/20 um at L = 0.13 um",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        "vdd vdd 0 1.0",
+        "vin in 0 0.5",
+        f"xp out in vdd vdd {PMOS} w=20u l=0.13u ng={fingers_p}",
+        f"xn out in 0 0 {NMOS} w=10u l=0.13u ng={fingers_n}",
+    ]), "dc vin 0 1 0.0005\nlet diff = v(out) - v(in)\nlet supply = -i(vdd)\nmeas dc vm when diff=0\nmeas dc crowbar find supply when diff=0")
+    return float(re.search(r"^vm\s*=\s*(\S+)", text, re.M)[1]), float(re.search(r"^crowbar\s*=\s*(\S+)", text, re.M)[1])
+
+
+def _from_tables(corner_name):
+    return tables.switching_point(tables.load(NMOS, corner_name), tables.load(PMOS, corner_name), 10.0, 20.0, 0.13, 1.0)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_inverter_of_one_micron_fingers(tmp_path, corner):
+    vm, crowbar = _from_tables(corner)
+    swept_vm, swept_crowbar = _inverter(tmp_path, corner, 10, 20)
+    assert vm == pytest.approx(swept_vm, abs=0.005)
+    assert crowbar == pytest.approx(swept_crowbar, rel=0.10)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss azomid:miss:table_inverter_single_finger")
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_inverter_of_single_fingers(tmp_path, corner):
+    vm, crowbar = _from_tables(corner)
+    swept_vm, swept_crowbar = _inverter(tmp_path, corner, 1, 1)
+    assert vm == pytest.approx(swept_vm, abs=0.005)
+    assert crowbar == pytest.approx(swept_crowbar, rel=0.10)
+
+
+def test_switching_point_without_a_crossing_fails(nmos_tt):
+    pmos = tables.load(PMOS, "tt")
+    with pytest.raises(tables.TableError, match="no switching point"):
+        tables.switching_point(nmos_tt, pmos, 1e5, 1e-3, 0.13, 1.0)
