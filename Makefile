@@ -4,7 +4,7 @@ LAYOUT ?= klayout -zz -r layout/bsamp_core.py
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup lock netlist layout extract signoff test unit-time solver-study clean
+.PHONY: all setup lock netlist layout extract signoff test unit-time solver-study tables figures mismatch clean
 
 all: signoff
 
@@ -40,3 +40,9 @@ unit-time: extract
 
 solver-study: extract
 	$(PYTHON) -m azomid solver-study build/extracted/bsamp_core.spice
+
+tables: setup
+	$(PYTHON) -m azomid tables
+
+figures: setup
+	$(PYTHON) -m azomid figures

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import core_loop, netlist, ngspice, solver, tables, unit, waves
+from . import core_loop, netlist, ngspice, passives, solver, tables, unit, waves
 from .design import SizingError
 
 
@@ -51,6 +51,8 @@ def main(argv=None):
         elif args.command == "tables":
             for path in tables.build(jobs=args.jobs, build_folder=args.build, folder=args.out, kit=args.kit):
                 print(path)
+            passives.write(os.path.join(args.out, "passives.csv"), kit=args.kit)
+            print(os.path.join(args.out, "passives.csv"))
         elif args.command == "figures":
             from . import figures
             for path in figures.plot_all(args.tables, args.out):
