@@ -136,10 +136,11 @@ def test_short_sweep_file_fails(tmp_path):
         tables.rows_of_run(folder, NMOS)
 
 
-def test_rerun_reproduces_the_table(tmp_path):
-    rows = tables.run(PMOS, "ss_cold", build=tmp_path / "build")
-    path = tables.write(PMOS, "ss_cold", rows, tmp_path)
-    assert path.read_text() == tables.table_path(PMOS, "ss_cold").read_text()
+def test_rebuild_reproduces_every_table(tmp_path):
+    written = tables.build(jobs=2, build_folder=tmp_path / "build", folder=tmp_path)
+    assert len(written) == len(tables.DEVICES) * len(tables.CORNERS)
+    for path in written:
+        assert path.read_text() == (tables.TABLES / path.name).read_text(), f"{path.name} differs from the kit's; run `make tables`"
 
 
 # SECOND SIMULATIONS
