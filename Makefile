@@ -46,3 +46,6 @@ tables: setup
 
 figures: setup
 	$(PYTHON) -m azomid figures
+
+mismatch: setup
+	$(PYTHON) -m azomid mismatch --jobs 3

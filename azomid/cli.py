@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import core_loop, netlist, ngspice, passives, solver, tables, unit, waves
+from . import core_loop, mismatch, netlist, ngspice, passives, solver, tables, unit, waves
 from .design import SizingError
 
 
@@ -31,6 +31,9 @@ def main(argv=None):
     plots = commands.add_parser("figures", help="plot the device tables into doc/figures")
     plots.add_argument("--tables", default="tables")
     plots.add_argument("--out", default="doc/figures")
+    pairs = commands.add_parser("mismatch", help="hold the kit's lv MOS mismatch coefficients against a Monte Carlo of device pairs")
+    pairs.add_argument("--folder", default="build/mismatch")
+    pairs.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
 
     try:
@@ -53,6 +56,11 @@ def main(argv=None):
                 print(path)
             passives.write(os.path.join(args.out, "passives.csv"), kit=args.kit)
             print(os.path.join(args.out, "passives.csv"))
+        elif args.command == "mismatch":
+            text = mismatch.study(args.folder, args.jobs, command=f"azomid mismatch --jobs {args.jobs}")
+            print(text)
+            if mismatch.FAILED in text:
+                return 1
         elif args.command == "figures":
             from . import figures
             for path in figures.plot_all(args.tables, args.out):

@@ -1,9 +1,7 @@
 """Mismatch coefficients of the lv MOS devices, held against a Monte Carlo of device pairs."""
 
-import argparse
 import math
 import re
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import astuple, dataclass
@@ -769,21 +767,3 @@ def write_report(samples, found, instances, stamp, command, figure_seeds, seed, 
     out.append("")
     return "\n".join(out)
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m azomid.mismatch", description="hold the kit's lv MOS mismatch coefficients against a Monte Carlo of device pairs")
-    parser.add_argument("--folder", default="build/mismatch")
-    parser.add_argument("--jobs", type=int, default=3)
-    args = parser.parse_args(argv)
-    command = " ".join(["python3 -m azomid.mismatch"] + list(sys.argv[1:] if argv is None else argv))
-    try:
-        text = study(args.folder, args.jobs, command)
-    except ngspice.SimulationError as error:
-        print(f"azomid: {error}", file=sys.stderr)
-        return 1
-    print(text)
-    return 1 if FAILED in text else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

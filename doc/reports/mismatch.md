@@ -129,10 +129,10 @@ The factuo, w and l terms raise the predicted offset above the delvto term by 0.
 
 ## Run
 
-- Command: `python3 -m azomid.mismatch --jobs 3`
+- Command: `azomid mismatch --jobs 3`
 - Seeds 17, 18, 19, 20 for the figure runs in the order of the tables, and the seeds in the table of seed checks, with 100 pairs (200 devices) in every run
 - Kit: ihp-sg13g2 (versions file: Python 3.10.12, openvaf 23.5.0, ngspice 43, Xyce 7.8-opensource, xschem 3.4.6, qucs-s s25.2.0, klayout 0.30.3, openEMS v0.0.35-108-gc651cce, magic 8.3.589), sha256 9e5e76ab3535 of 4 model files
 - Simulator: ngspice-45, one thread per run
-- 9 runs in build/mismatch, at most 3 at once, in 9.3 s all told
+- 9 runs in build/mismatch, at most 3 at once, in 8.6 s all told
 
 Only the typical mismatch section at 27 C was run, with single-finger devices (ng=1, m=1), VSB = 0 and |VDS| = 50 mV. Other corners and temperatures, the hv devices, the saturation region and multi-finger devices were not run.
