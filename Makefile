@@ -4,7 +4,7 @@ LAYOUT ?= klayout -zz -r layout/bsamp_core.py
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup lock netlist layout extract signoff test unit-time solver-study tables figures mismatch clean
+.PHONY: all setup lock netlist layout extract signoff test unit-time solver-study tables figures mismatch finger-study clean
 
 all: signoff
 
@@ -49,3 +49,6 @@ figures: setup
 
 mismatch: setup
 	$(PYTHON) -m azomid mismatch --jobs 3
+
+finger-study: setup
+	$(PYTHON) -m azomid finger-study

@@ -27,13 +27,15 @@ def main(argv=None):
     table.add_argument("--kit", default=ngspice.KIT)
     table.add_argument("--out", default="tables")
     table.add_argument("--build", default="build/tables")
-    table.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    table.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     plots = commands.add_parser("figures", help="plot the device tables into doc/figures")
     plots.add_argument("--tables", default="tables")
     plots.add_argument("--out", default="doc/figures")
     pairs = commands.add_parser("mismatch", help="hold the kit's lv MOS mismatch coefficients against a Monte Carlo of device pairs")
     pairs.add_argument("--folder", default="build/mismatch")
     pairs.add_argument("--jobs", type=int, default=3)
+    fingers = commands.add_parser("finger-study", help="hold devices of other finger widths and counts against the tables at tt")
+    fingers.add_argument("--folder", default="build/finger_study")
     args = parser.parse_args(argv)
 
     try:
@@ -61,6 +63,8 @@ def main(argv=None):
             print(text)
             if mismatch.FAILED in text:
                 return 1
+        elif args.command == "finger-study":
+            print(tables.finger_study(args.folder))
         elif args.command == "figures":
             from . import figures
             for path in figures.plot_all(args.tables, args.out):

@@ -157,7 +157,7 @@ def build(devices=DEVICES, corners=CORNERS, jobs=None, build_folder="build/table
     for device in devices:
         for corner_name in corners:
             _check(device, corner_name)
-    jobs = jobs or max(1, os.cpu_count() or 1)
+    jobs = jobs or len(os.sched_getaffinity(0))
     pairs = [(device, corner_name) for device in devices for corner_name in corners]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(lambda pair: run(*pair, build=build_folder, kit=kit), pairs))
@@ -298,3 +298,56 @@ def device_point(device, corner_name, w_um, ng, point=POINT, folder="build/table
     current, gm, gds = abs(values["i(vm)"]), abs(values[f"{name}[gm]"]), abs(values[f"{name}[gds]"])
     gate = abs(values[f"{name}[cgg]"] + values[f"{name}[cgsol]"] + values[f"{name}[cgdol]"])
     return {"id_ua_um": current * 1e6 / w_um, "gm_id_v": gm / current, "gm_gds": gm / gds, "cgg_ff_um": gate * 1e15 / w_um}
+
+
+def inverter_sweep(folder, corner_name, wn_um, wp_um, fingers_n, fingers_p, l_um=0.13, vdd=1.0, kit=ngspice.KIT):
+    """Switching point and crowbar current of an inverter from a direct dc sweep, 0.5 mV steps."""
+    corner = ngspice.corner(corner_name)
+    text = ngspice.run_control(folder, "\n".join([
+        f"* inverter of {wn_um:g}/{wp_um:g} um at L = {l_um:g} um",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f"vdd vdd 0 {vdd:g}",
+        "vin in 0 0",
+        f"xp out in vdd vdd sg13_lv_pmos w={wp_um:g}u l={l_um:g}u ng={fingers_p}",
+        f"xn out in 0 0 sg13_lv_nmos w={wn_um:g}u l={l_um:g}u ng={fingers_n}",
+    ]), f"dc vin 0 {vdd:g} 0.0005\nlet diff = v(out) - v(in)\nlet supply = -i(vdd)\n"
+        "meas dc vm when diff=0\nmeas dc crowbar find supply when diff=0", kit=kit)
+    found = {}
+    for name in ("vm", "crowbar"):
+        lines = [line for line in text.splitlines() if line.split("=")[0].strip() == name]
+        if len(lines) != 1:
+            raise TableError(f"{folder}: ngspice measured no single {name}")
+        found[name] = float(lines[0].split("=")[1].split()[0])
+    return found["vm"], found["crowbar"]
+
+
+# W um, fingers; the first is the table's own device
+FINGERINGS = ((1.0, 1), (0.5, 1), (2.0, 1), (4.0, 1), (10.0, 1), (4.0, 2), (4.0, 4))
+INVERTER_FINGERS = ((10, 20), (5, 10), (1, 1))
+
+
+def finger_study(folder="build/finger_study", corner_name="tt"):
+    """How far devices of other finger widths and counts, and an inverter, stray from the tables."""
+    folder = Path(folder)
+    lines = [f"Devices at {corner_name}, L = {POINT[0]:g} um, |VDS| = {POINT[1]:g} V, |VGS| = {POINT[2]:g} V, "
+             "per um of width, with the difference from the table in %:", "",
+             "| Device | W (um) | Fingers | Finger width (um) | ID/W (uA/um) | gm/ID (1/V) | gm/gds | Cgg/W (fF/um) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for device in DEVICES:
+        table = load(device, corner_name)
+        reference = {quantity: table.at(quantity, *POINT) for quantity in ("id_ua_um", "gm_id_v", "gm_gds", "cgg_ff_um")}
+        for w_um, fingers in FINGERINGS:
+            found = device_point(device, corner_name, w_um, fingers, folder=folder / f"{device}_{w_um:g}_{fingers}")
+            cells = [f"{found[name]:.4g} ({100 * (found[name] / reference[name] - 1):+.1f})" for name in reference]
+            lines.append(f"| {device} | {w_um:g} | {fingers} | {w_um / fingers:g} | " + " | ".join(cells) + " |")
+
+    lines += ["", "Inverter of 10/20 um at L = 0.13 um and 1.0 V, from the tables and from a direct dc sweep:", "",
+              "| Corner | Fingers N/P | Finger width (um) | VM tables (V) | VM sweep (V) | Crowbar tables (uA) | Crowbar sweep (uA) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        vm, crowbar = switching_point(load(DEVICES[0], corner), load(DEVICES[1], corner), 10.0, 20.0, 0.13, 1.0)
+        for fingers_n, fingers_p in INVERTER_FINGERS:
+            swept_vm, swept = inverter_sweep(folder / f"inverter_{corner}_{fingers_n}", corner, 10.0, 20.0, fingers_n, fingers_p)
+            lines.append(f"| {corner} | {fingers_n}/{fingers_p} | {10 / fingers_n:g} | {vm:.4f} | {swept_vm:.4f} | {crowbar * 1e6:.1f} | {swept * 1e6:.1f} |")
+    return "\n".join(lines)

@@ -180,32 +180,50 @@ def test_four_um_in_one_micron_fingers_scaled(tmp_path, device):
         assert found[quantity] == pytest.approx(table.at(quantity, *tables.POINT), rel=0.02)
 
 
-@pytest.mark.parametrize("device", tables.DEVICES)
-def test_gate_capacitance_against_an_ac_run(tmp_path, device):
+def _ac_capacitances(folder, device):
+    """Cgg from a run that drives the gate, and Cgd and Cdd from one that drives the drain, in fF."""
     sign = 1 if device == NMOS else -1
-    text = ngspice.run_control(tmp_path, "\n".join([
-        "* gate capacitance",
-        ".lib cornerMOSlv.lib mos_tt",
-        f"vg g 0 dc {sign * 0.6} ac 1",
-        f"vd d 0 {sign * 0.5}",
-        f"xm1 d g 0 0 {device} w=1u l=0.13u ng=1",
-    ]), "ac lin 1 1e6 1e6\nprint -imag(i(vg))/(2*pi*1e6)")
-    found = float(re.search(r"= (\S+)", text.split("-imag(i(vg))")[-1])[1]) * 1e15
-    assert found == pytest.approx(tables.load(device, "tt").at("cgg_ff_um", *tables.POINT), rel=0.01)
-
-
-def _inverter(folder, corner_name, fingers_n, fingers_p):
-    corner = ngspice.corner(corner_name)
     text = ngspice.run_control(folder, "\n".join([
-        "* inverter of 10/20 um at L = 0.13 um",
-        f".lib cornerMOSlv.lib mos_{corner.process}",
-        f".temp {corner.temp:g}",
-        "vdd vdd 0 1.0",
-        "vin in 0 0.5",
-        f"xp out in vdd vdd {PMOS} w=20u l=0.13u ng={fingers_p}",
-        f"xn out in 0 0 {NMOS} w=10u l=0.13u ng={fingers_n}",
-    ]), "dc vin 0 1 0.0005\nlet diff = v(out) - v(in)\nlet supply = -i(vdd)\nmeas dc vm when diff=0\nmeas dc crowbar find supply when diff=0")
-    return float(re.search(r"^vm\s*=\s*(\S+)", text, re.M)[1]), float(re.search(r"^crowbar\s*=\s*(\S+)", text, re.M)[1])
+        "* capacitances of one device",
+        ".lib cornerMOSlv.lib mos_tt",
+        f"vg g 0 dc {sign * 0.6} ac 0",
+        f"vd d 0 dc {sign * 0.5} ac 0",
+        f"xm1 d g 0 0 {device} w=1u l=0.13u ng=1",
+    ]), "\n".join([
+        "alter vg ac = 1", "ac lin 1 1e6 1e6", "print -imag(i(vg))/(2*pi*1e6)",
+        "alter vg ac = 0", "alter vd ac = 1", "ac lin 1 1e6 1e6", "print imag(i(vg))/(2*pi*1e6)", "print -imag(i(vd))/(2*pi*1e6)",
+    ]))
+    values = [float(value) * 1e15 for value in re.findall(r"^\S*imag\S* = (\S+)", text, re.M)]
+    assert len(values) == 3, text[-500:]
+    return dict(zip(("cgg_ff_um", "cgd_ff_um", "cdd_ff_um"), values))
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_capacitances_against_ac_runs(tmp_path, device):
+    found = _ac_capacitances(tmp_path, device)
+    table = tables.load(device, "tt")
+    for quantity, value in found.items():
+        assert value == pytest.approx(table.at(quantity, *tables.POINT), rel=0.02), quantity
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_output_conductance_against_a_drain_sweep(tmp_path, device):
+    sign = 1 if device == NMOS else -1
+    l_um, vds, vgs = tables.POINT
+    text = ngspice.run_control(tmp_path, "\n".join([
+        "* output conductance of one device",
+        ".lib cornerMOSlv.lib mos_tt",
+        f"vg g 0 {sign * vgs}",
+        f"vd d 0 {sign * vds}",
+        "vm d d1 0",
+        f"xm1 d1 g 0 0 {device} w=1u l={l_um}u ng=1",
+    ]), f"dc vd {sign * (vds - 0.005)} {sign * (vds + 0.005)} {sign * 0.005}\nprint i(vm)")
+    currents = [abs(float(value)) for value in re.findall(r"^\d+\s+\S+\s+(\S+)", text, re.M)]
+    assert len(currents) == 3, text[-500:]
+    gds = (currents[2] - currents[0]) / 0.01
+    table = tables.load(device, "tt")
+    gm = table.at("gm_id_v", *tables.POINT) * currents[1]
+    assert gm / gds == pytest.approx(table.at("gm_gds", *tables.POINT), rel=0.02)
 
 
 def _from_tables(corner_name):
@@ -215,7 +233,7 @@ def _from_tables(corner_name):
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_inverter_of_one_micron_fingers(tmp_path, corner):
     vm, crowbar = _from_tables(corner)
-    swept_vm, swept_crowbar = _inverter(tmp_path, corner, 10, 20)
+    swept_vm, swept_crowbar = tables.inverter_sweep(tmp_path, corner, 10.0, 20.0, 10, 20)
     assert vm == pytest.approx(swept_vm, abs=0.005)
     assert crowbar == pytest.approx(swept_crowbar, rel=0.10)
 
@@ -224,7 +242,7 @@ def test_inverter_of_one_micron_fingers(tmp_path, corner):
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
 def test_inverter_of_single_fingers(tmp_path, corner):
     vm, crowbar = _from_tables(corner)
-    swept_vm, swept_crowbar = _inverter(tmp_path, corner, 1, 1)
+    swept_vm, swept_crowbar = tables.inverter_sweep(tmp_path, corner, 10.0, 20.0, 1, 1)
     assert vm == pytest.approx(swept_vm, abs=0.005)
     assert crowbar == pytest.approx(swept_crowbar, rel=0.10)
 
