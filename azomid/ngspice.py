@@ -104,15 +104,20 @@ def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800, opti
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK=KIT, OMP_NUM_THREADS="1")
+    return _batch(folder, "deck.sp", environment, timeout, f"{deck} at {corner.name}")
+
+
+def _batch(folder, deck, environment, timeout, what):
+    """Runs ngspice -b on DECK in FOLDER, keeps its log, and raises on a time-out, an exit code or an error line."""
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{deck} at {corner.name}: ngspice ran past {timeout} s") from None
+        raise SimulationError(f"{what}: ngspice ran past {timeout} s") from None
     text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    if done.returncode != 0 or _ERROR.search(text):
-        found = _ERROR.search(text)
-        raise SimulationError(f"{deck} at {corner.name}: ngspice failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {folder}/run.log")
+    (Path(folder) / "run.log").write_text(text)
+    found = _ERROR.search(text)
+    if done.returncode != 0 or found:
+        raise SimulationError(f"{what}: ngspice failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {folder}/run.log")
     return text
 
 
@@ -138,16 +143,7 @@ def run_control(folder, circuit, control, kit=KIT, timeout=600):
 
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1")
     environment.pop("SPICE_USERINIT_DIR", None)
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{folder}: ngspice ran past {timeout} s") from None
-    text = done.stdout + done.stderr
-    (folder / "run.log").write_text(text)
-    found = _ERROR.search(text)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"{folder}: ngspice failed ({found[0] if found else 'exit ' + str(done.returncode)}); see {folder}/run.log")
-    return text
+    return _batch(folder, "run.sp", environment, timeout, str(folder))
 
 
 def kit_version(kit=KIT):

@@ -144,7 +144,9 @@ def write(device, corner_name, rows, folder=TABLES, kit=ngspice.KIT):
     path = table_path(device, corner_name, folder)
     path.parent.mkdir(parents=True, exist_ok=True)
     head = (f"{MADE_BY}{ngspice.kit_stamp(KIT_FILES, kit)}; {device} at {corner_name} "
-            f"(mos_{corner.process}, {corner.temp:g} C), W = 1 um, ng = 1, VSB = 0, PMOS as magnitudes")
+            f"(mos_{corner.process}, {corner.temp:g} C), W = 1 um, ng = 1, VSB = 0")
+    if device.endswith("pmos"):
+        head += ", VGS, VDS and ID as magnitudes"
     lines = [head, ",".join(COLUMNS)]
     lines += [f"{row[0]:g},{row[1]:g},{row[2]:.2f}," + ",".join(f"{value:.5g}" for value in row[3:]) for row in rows]
     path.write_text("\n".join(lines) + "\n")

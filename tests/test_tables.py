@@ -230,19 +230,14 @@ def _from_tables(corner_name):
     return tables.switching_point(tables.load(NMOS, corner_name), tables.load(PMOS, corner_name), 10.0, 20.0, 0.13, 1.0)
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
-def test_inverter_of_one_micron_fingers(tmp_path, corner):
-    vm, crowbar = _from_tables(corner)
-    swept_vm, swept_crowbar = tables.inverter_sweep(tmp_path, corner, 10.0, 20.0, 10, 20)
-    assert vm == pytest.approx(swept_vm, abs=0.005)
-    assert crowbar == pytest.approx(swept_crowbar, rel=0.10)
+SINGLE_FINGERS = pytest.mark.xfail(strict=True, reason="listed miss azomid:miss:table_inverter_single_finger")
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss azomid:miss:table_inverter_single_finger")
+@pytest.mark.parametrize("fingers", [(10, 20), pytest.param((1, 1), marks=SINGLE_FINGERS)], ids=["one_micron_fingers", "single_fingers"])
 @pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
-def test_inverter_of_single_fingers(tmp_path, corner):
+def test_inverter_against_a_direct_sweep(tmp_path, corner, fingers):
     vm, crowbar = _from_tables(corner)
-    swept_vm, swept_crowbar = tables.inverter_sweep(tmp_path, corner, 10.0, 20.0, 1, 1)
+    swept_vm, swept_crowbar = tables.inverter_sweep(tmp_path, corner, 10.0, 20.0, *fingers)
     assert vm == pytest.approx(swept_vm, abs=0.005)
     assert crowbar == pytest.approx(swept_crowbar, rel=0.10)
 
