@@ -246,3 +246,14 @@ def test_switching_point_without_a_crossing_fails(nmos_tt):
     pmos = tables.load(PMOS, "tt")
     with pytest.raises(tables.TableError, match="no switching point"):
         tables.switching_point(nmos_tt, pmos, 1e5, 1e-3, 0.13, 1.0)
+
+
+def test_gm_id_lookup_keeps_to_the_falling_branch():
+    table = tables.load(NMOS, "ss_cold")
+    row, column = tables.LENGTHS.index(0.26), tables.VDS.index(0.5)
+    curve = table.grid["gm_id_v"][row, column]
+    top = int(np.argmax(curve[10:])) + 10
+    assert curve[:10].max() > curve[top], "the leakage-bound points should reach above the branch top here"
+    with pytest.raises(tables.TableError, match="outside the table"):
+        table.vgs_at_gm_id(curve[:10].max(), 0.26, 0.5)
+    assert table.vgs_at_gm_id(curve[top + 5], 0.26, 0.5) == pytest.approx(table.vgs[top + 5], abs=1e-4)
