@@ -50,7 +50,7 @@ def main(argv=None):
             print(f"resistors = {found['resistors']}")
             print(f"rhigh = {found['rhigh']}")
             print(f"capacitors = {found['capacitors']}")
-            print(f"cores = {os.cpu_count()}")
+            print(f"cores = {len(os.sched_getaffinity(0))}")
         elif args.command == "solver-study":
             print(solver.study(args.cells, args.folder, args.jobs))
         elif args.command == "tables":
