@@ -53,7 +53,7 @@ def _check(device, corner_name):
 
 # DECKS
 
-def circuit(device, corner_name, kit=ngspice.KIT):
+def circuit(device, corner_name):
     """The circuit of one table run: one device of each length on a shared gate and drain."""
     _check(device, corner_name)
     corner = ngspice.corner(corner_name)
@@ -93,7 +93,7 @@ def control(device):
 
 # RUNS
 
-def _read_sweep(path, device):
+def _read_sweep(path):
     """Rows of one written sweep as an array: VGS, then per length the current and operating-point values."""
     width = 1 + len(LENGTHS) * (1 + len(OP_VALUES))
     try:
@@ -117,7 +117,7 @@ def _read_sweep(path, device):
 def rows_of_run(folder, device):
     """Table rows from the sweeps of one run, per width and as magnitudes for the PMOS."""
     rows = []
-    sweeps = [_read_sweep(Path(folder) / f"vds_{index}.txt", device) for index in range(len(VDS))]
+    sweeps = [_read_sweep(Path(folder) / f"vds_{index}.txt") for index in range(len(VDS))]
     stride = 1 + len(OP_VALUES)
     for index, length in enumerate(LENGTHS):
         for vds, data in zip(VDS, sweeps):
@@ -135,7 +135,7 @@ def rows_of_run(folder, device):
 def run(device, corner_name, build="build/tables", kit=ngspice.KIT):
     """Runs the table deck of DEVICE at CORNER in a folder of its own and returns its rows."""
     folder = Path(build) / f"{device}_{corner_name}"
-    ngspice.run_control(folder, circuit(device, corner_name, kit), control(device), kit=kit)
+    ngspice.run_control(folder, circuit(device, corner_name), control(device), kit=kit)
     return rows_of_run(folder, device)
 
 

@@ -117,7 +117,7 @@ def test_kit_nokit_fails(tmp_path):
 
 
 def test_deck_that_fails_is_an_error(tmp_path, monkeypatch):
-    monkeypatch.setattr(tables, "circuit", lambda device, corner, kit: f"* broken\n.lib cornerMOSlv.lib mos_nocorner\nvg g 0 0\nvd d 0 0")
+    monkeypatch.setattr(tables, "circuit", lambda device, corner: "* broken\n.lib cornerMOSlv.lib mos_nocorner\nvg g 0 0\nvd d 0 0")
     with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
         tables.build(corners=("tt",), devices=(NMOS,), build_folder=tmp_path / "build", folder=tmp_path)
     assert not list(tmp_path.glob("*.csv"))
