@@ -208,29 +208,6 @@ def pair_offset(delvto, width, length):
 
 # SWEEP
 
-def read_sweep(path, columns, points):
-    """The sweep and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise MismatchError(f"{path}: no such vector file")
-    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
-    if not rows or rows[0][0] != "v-sweep":
-        raise MismatchError(f"{path}: the first line names no sweep")
-    names = rows[0]
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise MismatchError(f"{path}: no column {missing[0]}")
-    if len(rows) - 1 != points or any(len(row) != len(names) for row in rows[1:]):
-        raise MismatchError(f"{path}: {len(rows) - 1} rows where {points} of {len(names)} columns were expected, or a ragged row")
-    try:
-        data = numpy.array([[float(word) for word in row] for row in rows[1:]])
-    except ValueError as error:
-        raise MismatchError(f"{path}: a row can't be read ({error})") from None
-    if not numpy.all(numpy.isfinite(data)):
-        raise MismatchError(f"{path}: the table holds a non-number")
-    return data[:, 0], {name: data[:, names.index(name)] for name in columns}
-
-
 def threshold(vgs, current, level):
     """|VGS| at which |ID| reaches LEVEL, interpolated in log |ID| on a sweep of rising |VGS|."""
     gate, magnitude = numpy.abs(numpy.asarray(vgs, dtype=float)), numpy.abs(numpy.asarray(current, dtype=float))
@@ -245,31 +222,6 @@ def threshold(vgs, current, level):
     index = edges[0]
     lower, upper = math.log(magnitude[index]), math.log(magnitude[index + 1])
     return float(gate[index] + (math.log(level) - lower) / (upper - lower) * (gate[index + 1] - gate[index]))
-
-
-_PRINTED = re.compile(r"^(@\S+) = (\S+)$")
-
-
-def read_printed(text, names):
-    """Values of the NAMES that ngspice printed one to a line, each exactly once."""
-    wanted, found = set(names), {}
-    for line in text.splitlines():
-        match = _PRINTED.match(line.strip())
-        if match is None or match[1] not in wanted:
-            continue
-        if match[1] in found:
-            raise MismatchError(f"{match[1]} was printed twice")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise MismatchError(f"{match[1]}: the printed value {match[2]!r} can't be parsed") from None
-        if not math.isfinite(value):
-            raise MismatchError(f"{match[1]}: the printed value is not a number")
-        found[match[1]] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MismatchError(f"{missing[0]} was not printed")
-    return [found[name] for name in names]
 
 
 # MONTE CARLO
@@ -349,7 +301,7 @@ def run_pairs(folder, device, width, length, steps, pairs=PAIRS, seed=SEED, kit=
     points = round(VGS_ON / STEP) + 1
     gm = instance(device, "xnom", "gm")
     columns = [f"i(vd{index})" for index in range(1, count + 1)] + [f"i(v{name})" for name in VARIANTS] + [gm]
-    sweep, found = read_sweep(folder / "sweep.txt", columns, points)
+    sweep, found = ngspice.read_wrdata(folder / "sweep.txt", columns, points)
     grid = polarity(device) * STEP * numpy.arange(points)
     if numpy.max(numpy.abs(sweep - grid)) > 1e-9:
         raise MismatchError(f"{folder}/sweep.txt: the gate sweep is not 0 to {VGS_ON} V in {STEP * 1000:g} mV steps")
@@ -363,9 +315,9 @@ def run_pairs(folder, device, width, length, steps, pairs=PAIRS, seed=SEED, kit=
 
     # DRAWS
     names = [instance(device, f"xd{index}", parameter) for index in range(1, count + 1) for parameter in DRAWN]
-    draws = numpy.array(read_printed(text, names)).reshape(count, len(DRAWN))
+    draws = numpy.array(ngspice.read_printed(text, names)).reshape(count, len(DRAWN))
     for name, (w, l) in variants(width, length, steps).items():
-        printed = read_printed(text, [instance(device, f"x{name}", parameter) for parameter in DRAWN])
+        printed = ngspice.read_printed(text, [instance(device, f"x{name}", parameter) for parameter in DRAWN])
         if not numpy.allclose(printed, [0.0, 1.0, w * 1e-6, l * 1e-6], rtol=1e-9, atol=1e-15):
             raise MismatchError(f"{folder}: the nominal device x{name} drew {printed}, not delvto 0, factuo 1, w {w:g} um, l {l:g} um")
     return Sample(device, width, length, seed, tuple(steps), thresholds, currents, draws, nominal, gm_id_threshold, gm_id_on, f"ngspice-{version[1]}")

@@ -1,6 +1,7 @@
 """Runs a bench deck on a schematic netlist at one corner, in a folder of its own."""
 
 import hashlib
+import math
 import os
 import re
 import shutil
@@ -8,6 +9,8 @@ import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 KIT = "ihp-sg13g2"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff/bsamp.limits.toml"
@@ -84,8 +87,6 @@ def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800, opti
     """Runs DECK with the cells in NETLISTS at CORNER in FOLDER, one thread. Returns the log text.
 
     OPTIONS go on an .options line; by default they are those of the sign-off configuration."""
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
     deck, folder = Path(deck), Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -109,6 +110,8 @@ def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800, opti
 
 def _batch(folder, deck, environment, timeout, what):
     """Runs ngspice -b on DECK in FOLDER, keeps its log, and raises on a time-out, an exit code or an error line."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
     try:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
@@ -126,8 +129,6 @@ def run_control(folder, circuit, control, kit=KIT, timeout=600):
 
     The thread count is set before the circuit is sourced, since ngspice fixes it when a circuit loads
     and otherwise takes two."""
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
     root = kit_root(kit)
     init = root / "libs.tech/ngspice/.spiceinit"
     if not init.is_file():
@@ -168,3 +169,53 @@ def kit_stamp(files, kit=KIT):
             raise SimulationError(f"{path}: no such kit file")
         digest.update(path.read_bytes())
     return f"{kit} (versions file: {kit_version(kit)}), sha256 {digest.hexdigest()[:12]} of {len(files)} model files"
+
+
+# OUTPUT
+
+def read_wrdata(path, columns, points):
+    """The sweep and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no such vector file")
+    rows = [row.split() for row in path.read_text().splitlines() if row.strip()]
+    if not rows or rows[0][0] != "v-sweep":
+        raise SimulationError(f"{path}: the first line names no sweep")
+    names = rows[0]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise SimulationError(f"{path}: no column {missing[0]}")
+    if len(rows) - 1 != points or any(len(row) != len(names) for row in rows[1:]):
+        raise SimulationError(f"{path}: {len(rows) - 1} rows where {points} of {len(names)} columns were expected, or a ragged row")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path}: a row can't be read ({error})") from None
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: the table holds a non-number")
+    return data[:, 0], {name: data[:, names.index(name)] for name in columns}
+
+
+_PRINTED = re.compile(r"^(\S+)\s*=\s*(\S+)$")
+
+
+def read_printed(text, names):
+    """Values of the NAMES that ngspice printed or measured one to a line, each exactly once."""
+    wanted, found = set(names), {}
+    for line in text.splitlines():
+        match = _PRINTED.match(line.strip())
+        if match is None or match[1] not in wanted:
+            continue
+        if match[1] in found:
+            raise SimulationError(f"{match[1]} was printed twice")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise SimulationError(f"{match[1]}: the printed value {match[2]!r} can't be parsed") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{match[1]}: the printed value is not a number")
+        found[match[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{missing[0]} was not printed")
+    return [found[name] for name in names]

@@ -93,31 +93,21 @@ def control(device):
 
 # RUNS
 
-def _read_sweep(path):
+def _read_sweep(path, device):
     """Rows of one written sweep as an array: VGS, then per length the current and operating-point values."""
-    width = 1 + len(LENGTHS) * (1 + len(OP_VALUES))
     try:
-        text = Path(path).read_text().split("\n")
-    except FileNotFoundError:
-        raise TableError(f"{path}: ngspice wrote no sweep") from None
-    rows = [line.split() for line in text[1:] if line.strip()]
-    if len(rows) != len(vgs_grid()) or any(len(row) != width + 1 for row in rows):
-        raise TableError(f"{path}: expected {len(vgs_grid())} rows of {width + 1} columns")
-    try:
-        data = np.array([[float(value) for value in row[1:]] for row in rows])
-    except ValueError as error:
-        raise TableError(f"{path}: unreadable value ({error})") from None
-    if not np.all(np.isfinite(data)):
-        raise TableError(f"{path}: a value is not finite")
-    if not np.allclose(np.abs(data[:, 0]), vgs_grid(), atol=1e-6):
+        _, found = ngspice.read_wrdata(path, ["v(g)"] + _vectors(device), len(vgs_grid()))
+    except ngspice.SimulationError as error:
+        raise TableError(str(error)) from None
+    if not np.allclose(np.abs(found["v(g)"]), vgs_grid(), atol=1e-6):
         raise TableError(f"{path}: the gate sweep is not the table's grid")
-    return data
+    return np.column_stack([found[name] for name in ["v(g)"] + _vectors(device)])
 
 
 def rows_of_run(folder, device):
     """Table rows from the sweeps of one run, per width and as magnitudes for the PMOS."""
     rows = []
-    sweeps = [_read_sweep(Path(folder) / f"vds_{index}.txt") for index in range(len(VDS))]
+    sweeps = [_read_sweep(Path(folder) / f"vds_{index}.txt", device) for index in range(len(VDS))]
     stride = 1 + len(OP_VALUES)
     for index, length in enumerate(LENGTHS):
         for vds, data in zip(VDS, sweeps):
@@ -291,12 +281,7 @@ def device_point(device, corner_name, w_um, ng, point=POINT, folder="build/table
         f"xm1 d1 g 0 0 {device} w={w_um:g}u l={l_um:g}u ng={ng}",
     ]), "op\n" + "\n".join(f"print {vector}" for vector in vectors), kit=kit)
 
-    values = {}
-    for vector in vectors:
-        found = [line for line in text.splitlines() if line.startswith(f"{vector} = ")]
-        if len(found) != 1:
-            raise TableError(f"{folder}: ngspice printed no single value of {vector}")
-        values[vector] = float(found[0].split("=")[1])
+    values = dict(zip(vectors, ngspice.read_printed(text, vectors)))
     current, gm, gds = abs(values["i(vm)"]), abs(values[f"{name}[gm]"]), abs(values[f"{name}[gds]"])
     gate = abs(values[f"{name}[cgg]"] + values[f"{name}[cgsol]"] + values[f"{name}[cgdol]"])
     return {"id_ua_um": current * 1e6 / w_um, "gm_id_v": gm / current, "gm_gds": gm / gds, "cgg_ff_um": gate * 1e15 / w_um}
@@ -315,13 +300,8 @@ def inverter_sweep(folder, corner_name, wn_um, wp_um, fingers_n, fingers_p, l_um
         f"xn out in 0 0 sg13_lv_nmos w={wn_um:g}u l={l_um:g}u ng={fingers_n}",
     ]), f"dc vin 0 {vdd:g} 0.0005\nlet diff = v(out) - v(in)\nlet supply = -i(vdd)\n"
         "meas dc vm when diff=0\nmeas dc crowbar find supply when diff=0", kit=kit)
-    found = {}
-    for name in ("vm", "crowbar"):
-        lines = [line for line in text.splitlines() if line.split("=")[0].strip() == name]
-        if len(lines) != 1:
-            raise TableError(f"{folder}: ngspice measured no single {name}")
-        found[name] = float(lines[0].split("=")[1].split()[0])
-    return found["vm"], found["crowbar"]
+    vm, crowbar = ngspice.read_printed(text, ["vm", "crowbar"])
+    return vm, crowbar
 
 
 # W um, fingers; the first is the table's own device

@@ -99,37 +99,6 @@ def test_pair_offset_by_hand():
 
 # SWEEP
 
-def sweep_file(path, rows):
-    path.write_text(" v-sweep i(vd1) i(vd2)\n" + "".join(" ".join(row) + "\n" for row in rows))
-    return path
-
-
-def test_vector_file_read(tmp_path):
-    path = sweep_file(tmp_path / "sweep.txt", [["0", "1e-12", "2e-12"], ["0.001", "2e-12", "3e-12"]])
-    sweep, found = mismatch.read_sweep(path, ["i(vd2)"], 2)
-    assert list(sweep) == [0.0, 0.001] and list(found["i(vd2)"]) == [2e-12, 3e-12]
-
-
-def test_garbled_or_short_vector_file_fails(tmp_path):
-    good = [["0", "1e-12", "2e-12"], ["0.001", "2e-12", "3e-12"]]
-    with pytest.raises(ngspice.SimulationError, match="rows"):
-        mismatch.read_sweep(sweep_file(tmp_path / "short.txt", good[:1]), ["i(vd1)"], 2)
-    with pytest.raises(ngspice.SimulationError, match="rows"):
-        mismatch.read_sweep(sweep_file(tmp_path / "ragged.txt", [good[0], good[1][:2]]), ["i(vd1)"], 2)
-    with pytest.raises(ngspice.SimulationError, match="can't be read"):
-        mismatch.read_sweep(sweep_file(tmp_path / "garbled.txt", [good[0], ["0.001", "2e-1x", "3e-12"]]), ["i(vd1)"], 2)
-    with pytest.raises(ngspice.SimulationError, match="non-number"):
-        mismatch.read_sweep(sweep_file(tmp_path / "nan.txt", [good[0], ["0.001", "nan", "3e-12"]]), ["i(vd1)"], 2)
-    with pytest.raises(ngspice.SimulationError, match="no column i\\(vd3\\)"):
-        mismatch.read_sweep(sweep_file(tmp_path / "other.txt", good), ["i(vd3)"], 2)
-    empty = tmp_path / "empty.txt"
-    empty.write_text("")
-    with pytest.raises(ngspice.SimulationError, match="names no sweep"):
-        mismatch.read_sweep(empty, ["i(vd1)"], 2)
-    with pytest.raises(ngspice.SimulationError, match="no such vector file"):
-        mismatch.read_sweep(tmp_path / "absent.txt", ["i(vd1)"], 2)
-
-
 def test_threshold_of_an_exponential_by_hand():
     gate = numpy.arange(1001) * 1e-3
     current = 1e-12 * numpy.exp(gate / 0.035)
@@ -140,17 +109,6 @@ def test_threshold_of_an_exponential_by_hand():
         mismatch.threshold(gate, current, 1e3)
     with pytest.raises(ngspice.SimulationError, match="does not rise"):
         mismatch.threshold(gate[::-1], current, 1e-7)
-
-
-def test_printed_values_read_strictly():
-    text = "@n.xd1.nsg13_lv_nmos[delvto] = -3.82368243809548e-03\n@n.xd1.nsg13_lv_nmos[w] = 1.0e-06\n"
-    assert mismatch.read_printed(text, ["@n.xd1.nsg13_lv_nmos[w]"]) == [1e-6]
-    with pytest.raises(ngspice.SimulationError, match="was not printed"):
-        mismatch.read_printed(text, ["@n.xd2.nsg13_lv_nmos[w]"])
-    with pytest.raises(ngspice.SimulationError, match="can't be parsed"):
-        mismatch.read_printed(text.replace("1.0e-06", "1.0e-0x"), ["@n.xd1.nsg13_lv_nmos[w]"])
-    with pytest.raises(ngspice.SimulationError, match="twice"):
-        mismatch.read_printed(text + text, ["@n.xd1.nsg13_lv_nmos[w]"])
 
 
 # MONTE CARLO

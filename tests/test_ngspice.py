@@ -115,3 +115,52 @@ def test_kit_version_and_stamp(tmp_path, monkeypatch):
     (fake / "versions.txt").write_text("ngspice\n")
     with pytest.raises(ngspice.SimulationError, match="not a list"):
         ngspice.kit_version()
+
+
+# OUTPUT READERS
+
+def sweep_file(path, rows):
+    path.write_text(" v-sweep i(vd1) i(vd2)\n" + "".join(" ".join(row) + "\n" for row in rows))
+    return path
+
+
+def test_vector_file_read(tmp_path):
+    path = sweep_file(tmp_path / "sweep.txt", [["0", "1e-12", "2e-12"], ["0.001", "2e-12", "3e-12"]])
+    sweep, found = ngspice.read_wrdata(path, ["i(vd2)"], 2)
+    assert list(sweep) == [0.0, 0.001] and list(found["i(vd2)"]) == [2e-12, 3e-12]
+
+
+def test_garbled_or_short_vector_file_fails(tmp_path):
+    good = [["0", "1e-12", "2e-12"], ["0.001", "2e-12", "3e-12"]]
+    with pytest.raises(ngspice.SimulationError, match="rows"):
+        ngspice.read_wrdata(sweep_file(tmp_path / "short.txt", good[:1]), ["i(vd1)"], 2)
+    with pytest.raises(ngspice.SimulationError, match="rows"):
+        ngspice.read_wrdata(sweep_file(tmp_path / "ragged.txt", [good[0], good[1][:2]]), ["i(vd1)"], 2)
+    with pytest.raises(ngspice.SimulationError, match="can't be read"):
+        ngspice.read_wrdata(sweep_file(tmp_path / "garbled.txt", [good[0], ["0.001", "2e-1x", "3e-12"]]), ["i(vd1)"], 2)
+    with pytest.raises(ngspice.SimulationError, match="non-number"):
+        ngspice.read_wrdata(sweep_file(tmp_path / "nan.txt", [good[0], ["0.001", "nan", "3e-12"]]), ["i(vd1)"], 2)
+    with pytest.raises(ngspice.SimulationError, match="no column i\\(vd3\\)"):
+        ngspice.read_wrdata(sweep_file(tmp_path / "other.txt", good), ["i(vd3)"], 2)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ngspice.SimulationError, match="names no sweep"):
+        ngspice.read_wrdata(empty, ["i(vd1)"], 2)
+    with pytest.raises(ngspice.SimulationError, match="no such vector file"):
+        ngspice.read_wrdata(tmp_path / "absent.txt", ["i(vd1)"], 2)
+
+
+def test_printed_values_read_strictly():
+    text = "@n.xd1.nsg13_lv_nmos[delvto] = -3.82368243809548e-03\n@n.xd1.nsg13_lv_nmos[w] = 1.0e-06\n"
+    assert ngspice.read_printed(text, ["@n.xd1.nsg13_lv_nmos[w]"]) == [1e-6]
+    with pytest.raises(ngspice.SimulationError, match="was not printed"):
+        ngspice.read_printed(text, ["@n.xd2.nsg13_lv_nmos[w]"])
+    with pytest.raises(ngspice.SimulationError, match="can't be parsed"):
+        ngspice.read_printed(text.replace("1.0e-06", "1.0e-0x"), ["@n.xd1.nsg13_lv_nmos[w]"])
+    with pytest.raises(ngspice.SimulationError, match="twice"):
+        ngspice.read_printed(text + text, ["@n.xd1.nsg13_lv_nmos[w]"])
+
+
+def test_measured_values_read():
+    text = "vm                  =  5.143860e-01\ncrowbar             =  6.047000e-05\n"
+    assert ngspice.read_printed(text, ["crowbar", "vm"]) == [6.047e-05, 0.514386]

@@ -129,7 +129,7 @@ def test_short_sweep_file_fails(tmp_path):
     shutil.copytree(tmp_path / f"{NMOS}_tt", folder)
     lines = (folder / "vds_2.txt").read_text().split("\n")
     (folder / "vds_2.txt").write_text("\n".join(lines[:-5]))
-    with pytest.raises(tables.TableError, match="expected 121 rows"):
+    with pytest.raises(tables.TableError, match="rows where 121 of"):
         tables.rows_of_run(folder, NMOS)
     (folder / "vds_2.txt").write_text("\n".join(lines).replace("e-", "q-", 1))
     with pytest.raises(tables.TableError):
