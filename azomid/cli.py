@@ -12,7 +12,7 @@ def main(argv=None):
     writer = commands.add_parser("netlist", help="write the SPICE subcircuits from the sizing")
     writer.add_argument("--sizing", default="design/bsamp.toml")
     writer.add_argument("--out", default="build/netlist")
-    writer.add_argument("--cell", default="bsamp_core")
+    writer.add_argument("--cell", help="one cell; every cell when left out")
     loop = commands.add_parser("core-loop", help="print the figures of the core loop bench from its waveforms")
     loop.add_argument("folder")
     loop.add_argument("--vdd", type=float, required=True)
@@ -40,7 +40,8 @@ def main(argv=None):
 
     try:
         if args.command == "netlist":
-            print(netlist.write(args.sizing, args.out, args.cell))
+            written = [netlist.write(args.sizing, args.out, args.cell)] if args.cell else netlist.write_all(args.sizing, args.out)
+            print("\n".join(str(path) for path in written))
         elif args.command == "core-loop":
             print(core_loop.report(core_loop.figures(args.folder, args.vdd)))
         elif args.command == "unit-time":

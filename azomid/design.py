@@ -28,11 +28,12 @@ def load(path, cell="bsamp_core"):
         raise SizingError(f"{path}: kit = {kit!r}, but Azomid sizes for {KIT} only")
     if cell not in CELLS:
         raise SizingError(f"{path}: no device list for cell {cell!r}")
-    table = record.get(cell)
+    _, devices = CELLS[cell]
+    devices = [device for device in devices if device.model not in CELLS]
+    table = record.get(cell, {} if not devices else None)
     if not isinstance(table, dict):
         raise SizingError(f"{path}: no [{cell}.*] tables")
 
-    _, devices = CELLS[cell]
     names = {device.name for device in devices}
     unknown = sorted(set(table) - names)
     if unknown:

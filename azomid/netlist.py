@@ -22,7 +22,7 @@ def lines(cell, sizes):
     ports, devices = CELLS[cell]
     out = [f".subckt {cell} {' '.join(ports)}"]
     for device in devices:
-        size = sizes[device.name]
+        size = sizes.get(device.name)
         instance = "X" + device.name.upper()
         if device.model in (NMOS, PMOS):
             if not _fingers_ok(size["w"], size["ng"]):
@@ -37,6 +37,8 @@ def lines(cell, sizes):
                 out.append(f"{name} {nodes[index]} {nodes[index + 1]} {body} {device.model} w={_um(size['w'])} l={_um(size['l'])}")
         elif device.model == CMIM:
             out.append(f"{instance} {' '.join(device.nets)} {device.model} w={_um(size['w'])} l={_um(size['l'])}")
+        else:
+            out.append(f"{instance} {' '.join(device.nets)} {device.model}")
     out.append(f".ends {cell}")
     return out
 
@@ -50,3 +52,10 @@ def write(sizing, folder, cell="bsamp_core"):
     target = folder / f"{cell}.spice"
     target.write_text(text)
     return target
+
+
+def write_all(sizing, folder):
+    """Writes every cell, each to its own file, once every cell's sizes have been read."""
+    for cell in CELLS:
+        load(sizing, cell)
+    return [write(sizing, folder, cell) for cell in CELLS]

@@ -1,0 +1,260 @@
+bsamp threshold from rest by bisection, and release from a toggling carrier, from each stable state
+* Every run sets its state with .ic on VI (no uic) and settles for 30 carrier cycles with no carrier.
+* A rest run then holds one amplitude for 50 cycles. The release run holds 80 mV for 40 cycles and
+* steps down through the list below, 25 cycles a step. VOUT toggles when it crosses VDD/2 in both
+* directions in each of the last 20 cycles of a run or a step.
+
+.param fc=433e6
+.param period='1/fc'
+.param tsettle='30*period'
+.param tmax=40p
+.param amp=0.04
+.param release=0
+.param vi0=0.5
+
+* RELEASE STEPS, mV, also listed in the control section
+.param r1=60 r2=48 r3=40 r4=35 r5=31 r6=28 r7=26 r8=25 r9=24 r10=20
+.param t0='tsettle + 40*period'
+.param tstep='25*period'
+.param ramp=20p
+
+VDD vdd 0 {vdd}
+VDDH vddh 0 1.2
+VSTBY stby 0 0
+VSTBYN stby_n 0 1.2
+VSELV0 selv0 0 {vdd}
+VSELV1 selv1 0 0
+VENV env 0 pwl(0 80 {t0} 80 {t0+ramp} {r1} {t0+tstep} {r1} {t0+tstep+ramp} {r2} {t0+2*tstep} {r2} {t0+2*tstep+ramp} {r3}
++ {t0+3*tstep} {r3} {t0+3*tstep+ramp} {r4} {t0+4*tstep} {r4} {t0+4*tstep+ramp} {r5} {t0+5*tstep} {r5} {t0+5*tstep+ramp} {r6}
++ {t0+6*tstep} {r6} {t0+6*tstep+ramp} {r7} {t0+7*tstep} {r7} {t0+7*tstep+ramp} {r8} {t0+8*tstep} {r8} {t0+8*tstep+ramp} {r9}
++ {t0+9*tstep} {r9} {t0+9*tstep+ramp} {r10})
+BIN vin 0 v='vdd/2 + u(time - tsettle) * sin(2*pi*fc*(time - tsettle)) * (release > 0.5 ? 1e-3 * v(env) : amp)'
+
+xdut vdd vddh 0 vin vout stby stby_n selv0 selv1 bsamp
+CLOAD vout 0 20f
+
+.ic v(xdut.xcore.vi)={vi0}
+
+.control
+* Carrier period, run lengths and release steps; kept in shell variables, since every run makes a new plot
+set period = 2.3094688e-09
+let x = 30 * $period
+set tsettle = "$&x"
+let x = $tsettle - 10 * $period
+set tquiet = "$&x"
+let x = $tsettle + 50 * $period
+set trest = "$&x"
+let x = $tsettle + 40 * $period
+set t0 = "$&x"
+let x = 25 * $period
+set tstep = "$&x"
+let x = $t0 + 10 * $tstep
+set trelease = "$&x"
+set steps = ( 60 48 40 35 31 28 26 25 24 20 )
+
+* Starting points a distance Va from VM, one on each side
+op
+let x = v(vdd) / 2
+set half = "$&x"
+let x = v(xdut.vm) + (v(xdut.vh) - v(xdut.vl)) / 2
+set start_high = "$&x"
+let x = v(xdut.vm) - (v(xdut.vh) - v(xdut.vl)) / 2
+set start_low = "$&x"
+
+foreach state high low
+  strcmp is_low $state "low"
+  if $is_low = 0
+    alterparam vi0=$start_low
+  else
+    alterparam vi0=$start_high
+  end
+
+  * Phases: 0 tests the bracket's top, 1 its bottom, 2 bisects, 3 is the release run, 4 ends
+  set lo = 28
+  set hi = 44
+  set phase = 0
+  set runs = 0
+  while $phase < 4
+    if $phase = 3
+      alterparam release=1
+      reset
+      tran 20p $trelease 0 40p
+    else
+      if $phase = 0
+        set amv = $hi
+      else
+        if $phase = 1
+          set amv = $lo
+        else
+          let x = floor(($lo + $hi) / 2)
+          set amv = "$&x"
+        end
+      end
+      let x = $amv / 1000
+      alterparam release=0
+      alterparam amp=$&x
+      reset
+      tran 20p $trest 0 40p
+    end
+    let x = $runs + 1
+    set runs = "$&x"
+
+    * Rising and falling crossings of VDD/2
+    let above = v(vout) gt $half
+    let last = length(above) - 1
+    let before = last - 1
+    let now = above[1,$&last]
+    let was = above[0,$&before]
+    let moment = time[1,$&last]
+    let up = now * (1 - was)
+    let down = was * (1 - now)
+
+    * REST FIGURES from the first run, just before the carrier starts
+    if $runs = 1
+      meas tran vi_rest find v(xdut.xcore.vi) at=$tsettle
+      meas tran vm_rest find v(xdut.vm) at=$tsettle
+      meas tran vx_rest find v(xdut.vx) at=$tsettle
+      meas tran nw_rest find v(xdut.nw) at=$tsettle
+      meas tran vh_rest find v(xdut.vh) at=$tsettle
+      meas tran vl_rest find v(xdut.vl) at=$tsettle
+      meas tran vout_rest find v(vout) at=$tsettle
+      meas tran idd_rest avg i(vdd) from=$tquiet to=$tsettle
+      let x = 1000 * vi_rest
+      set vi_rest = "$&x"
+      let x = 1000 * vm_rest
+      set vm_rest = "$&x"
+      let x = 1000 * vx_rest
+      set vx_rest = "$&x"
+      let x = 1000 * nw_rest
+      set nw_rest = "$&x"
+      let x = 500 * (vh_rest - vl_rest)
+      set va_rest = "$&x"
+      let x = 1000 * vout_rest
+      set vout_rest = "$&x"
+      let x = -1e6 * idd_rest
+      set idd_rest = "$&x"
+    end
+
+    * JUDGE: both crossings in each of the 20 cycles before a window's end
+    * A rest run has one window, the release run one for 80 mV and one for each step.
+    if $phase = 3
+      set windows = 11
+    else
+      set windows = 1
+    end
+    set window = 0
+    set release = 150
+    set previous = 80
+    set stepping = 1
+    while $window < $windows
+      if $phase = 3
+        let tend = $t0 + $window * $tstep
+      else
+        let tend = $trest
+      end
+      let ok = 1
+      let k = 0
+      while k < 20
+        let inside = (moment ge (tend - (20 - k) * $period)) * (moment lt (tend - (19 - k) * $period))
+        if vecmax(up * inside) < 1
+          let ok = 0
+        end
+        if vecmax(down * inside) < 1
+          let ok = 0
+        end
+        let k = k + 1
+      end
+      set ok = "$&ok"
+
+      * Release: the last step that still toggles, once 80 mV has toggled
+      if $phase = 3
+        if $stepping = 1
+          if $ok = 0
+            set stepping = 0
+            if $window > 0
+              set release = $previous
+            else
+              echo "threshold: $state state, 80 mV does not toggle, so there is no release and the bracket end is printed"
+            end
+          else
+            if $window > 0
+              set previous = $steps[$window]
+            end
+          end
+        end
+      end
+      let x = $window + 1
+      set window = "$&x"
+    end
+    if $phase = 3
+      if $stepping = 1
+        echo "threshold: $state state, still toggling at the last step, which is printed"
+        set release = $previous
+      end
+    else
+      echo "threshold: $state state, $amv mV, toggles $ok"
+    end
+
+    * NEXT PHASE
+    if $phase = 3
+      set phase = 4
+    else
+      if $phase = 0
+        if $ok = 1
+          set phase = 1
+        else
+          if $hi >= 150
+            echo "threshold: $state state, nothing up to 150 mV toggles, so the bracket end is printed"
+            set rest = 150
+            set phase = 3
+          else
+            set lo = $hi
+            set hi = 150
+          end
+        end
+      else
+        if $phase = 1
+          if $ok = 0
+            set phase = 2
+          else
+            if $lo <= 5
+              echo "threshold: $state state, 5 mV already toggles, so the bracket end is printed"
+              set rest = 5
+              set phase = 3
+            else
+              set hi = $lo
+              set lo = 5
+            end
+          end
+        else
+          if $ok = 1
+            set hi = $amv
+          else
+            set lo = $amv
+          end
+        end
+      end
+      if $phase = 2
+        let x = $hi - $lo
+        if x <= 1
+          set rest = $hi
+          set phase = 3
+        end
+      end
+    end
+  end
+
+  echo "vth_mv = $rest"
+  echo "vth_mv = $release"
+  echo "vth_rest_{$state}_mv = $rest"
+  echo "vth_release_{$state}_mv = $release"
+  echo "vi_{$state}_mv = $vi_rest"
+  echo "vm_{$state}_mv = $vm_rest"
+  echo "vx_{$state}_mv = $vx_rest"
+  echo "nw_{$state}_mv = $nw_rest"
+  echo "va_{$state}_mv = $va_rest"
+  echo "vout_{$state}_mv = $vout_rest"
+  echo "idd_{$state}_ua = $idd_rest"
+  echo "threshold: $state state, $runs runs"
+end
+.endc
