@@ -27,23 +27,28 @@ INNER_LABELS = ("VI", "VO", "VS", "VX")
 # ROW, left to right
 # Each group is one diffusion island with its own tap. The inverter chain runs in stage order, so that every
 # chain net stays a short local wire; a stage's NMOS and PMOS meet across a well gap, never at one column pitch.
-# room:NAME leaves a gap as wide as NAME; the two beside MA1 are for its later replica.
+# MA1 stands at the left edge, where a top cell can place the generator's replica of MA1 beside it.
 ROW = (
-    ("room:ma1n", "mvpd"),
-    ("room:ma1p", "ma1p"),
-    ("ma1n", "ma2n"),
-    ("ma2p", "ma3p"),
+    ("ma1n", "ma2n", "mvpd"),
+    ("ma1p", "ma2p", "ma3p", "mb1p"),
     ("ma3n", "msn", "mb1n"),
-    ("msp", "mb1p", "mb2p"),
+    ("msp", "mb2p"),
     ("mb2n", "mb2f", "mshc", "mslc"),
 )
-HEADER = (("mph", "mpb"), ("mpc", "mpcb"))   # 16 and 20 um fingers, in a row of their own above the channel
+HEADER = (("mph",),)          # 16 um fingers, in a row of their own above the channel
 HEADER_FLOOR = 2500          # clears what the header stands on with its tap well
 MIRRORED = ("msp", "mb2n", "mb2f")   # drain on the left, gate on the right
 
-# UPPER, stacks left to right, each from the bottom up
-# The header under CIN would lift CIN far above CX. It stands on the resistors instead, and CFB fits under CIN.
-UPPER = (("cfb", "cin"), ("resistors", "header"), ("cx",))
+# The n-well on NW sits below the PMOS sources, so a ring of substrate ties collects what its junctions inject.
+RINGED = ("NW",)
+
+# UPPER, stacks left to right, each from the bottom up, all standing on the resistor bank
+UPPER = (("cfb", "cin"), ("header",), ("cx",))
+
+# RESISTOR BANK, rows from the bottom up
+# A row holds one segment, or single segments end to end. A resistor of several segments takes as many rows and
+# turns at alternate ends; neighbouring ends of one net are joined in Metal1 and share one pin.
+BANK = (("rfb", "rb"), ("rnwt",), ("rnwb",))
 
 CHAIN = ("VI", "N1", "N2", "VO", "VB1", "VOUT")
 SUPPLIES = {"VSS", "VDD", "VDDH", "VX"}
@@ -55,11 +60,11 @@ CHANNEL = (
     (),
     ("VSS",),
     (),
-    ("N2", "VB1"),
+    ("N2",),
     (),
     ("VX",),
     (),
-    ("VI",),
+    ("VI", "VB1"),
     (),
     ("VDD",),
 )
@@ -68,7 +73,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0), "EXTBlock": (111, 0), "PolyRes": (128, 0),
 }
 LABEL_TYPE = 25
 
@@ -92,6 +97,13 @@ TAP_TOP = -800      # tap active top, clear of pSD.j and of the nBuLay rule NBL.
 TAP_HEIGHT = 1000
 TIE_REACH = 20000   # LU.a: all P+ active of a well within 20 um of its tie; taller groups get a second tap above
 TIE_GAP = 400       # second tap above the drain pads
+RING_GAP = 500      # ring active off the well, which also clears the tap's nBuLay (NBL.f)
+RING_WIDTH = 780
+RING_COLUMNS = 5    # empty columns beside a ringed group
+
+# RESISTOR BANK, in nm
+ROW_GAP = 700       # between the implant edges of two rows
+END_GAP = 1200      # between the bodies of two segments in one row
 
 
 def um(nm):
@@ -117,8 +129,8 @@ class Canvas:
     def add(self, layer, shape):
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape.moved(0, self.dy))
 
-    def place(self, child, x, y):
-        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(int(x), int(y + self.dy))))
+    def place(self, child, x, y, rotation=db.Trans.R0):
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(int(x), int(y + self.dy)) * rotation))
 
     def label(self, text, layer, x, y):
         number = LAYERS[layer][0]
@@ -164,7 +176,9 @@ def bridge_stack(pad_x):
             metal1_stack(canvas, x, y)
             return
         via(canvas, "Via1", pad_x, y)
-        canvas.add("Metal2", box(min(x, pad_x) - 100, y - 145, max(x, pad_x) + 100, y + 145))
+        left, right = min(x, pad_x) - 100, max(x, pad_x) + 100
+        middle, reach = snap((left + right) / 2), snap(max(right - left, 520) / 2 + 5)  # Metal2 minimum area
+        canvas.add("Metal2", box(middle - reach, y - 145, middle + reach, y + 145))
         via(canvas, "Via2", x, y)
     return draw
 
@@ -261,76 +275,151 @@ class Mos:
 
 # SUBSTRATE AND WELL TIES
 class Tap:
-    def __init__(self, layout, kind, net, span, bottom, upper):
-        self.net, self.upper = net, upper
+    def __init__(self, layout, kind, net, span, bottom, upper, height=TAP_HEIGHT, pinned=True):
+        self.net, self.upper, self.pinned = net, upper, pinned
         length = snap(span[1] - span[0])
-        self.cell = layout.create_cell(kind, "SG13_dev", {"w": um(length), "l": um(TAP_HEIGHT)})
+        self.cell = layout.create_cell(kind, "SG13_dev", {"w": um(length), "l": um(height)})
         self.x, self.y = span[0], bottom
         self.top = bottom + self.cell.bbox().top
         self.metal = region(self.cell, "Metal1").bbox().moved(self.x, self.y)
         self.well = region(self.cell, "NWell").bbox().moved(self.x, self.y)
 
     def pins(self):
+        if not self.pinned:
+            return []
         return [Pin(self.net, self.metal.left + CAP, self.metal.right - CAP, self.metal.center().y, self.upper, metal1_stack)]
 
     def draw(self, canvas):
         canvas.place(self.cell, self.x, self.y)
 
 
-# RESISTORS
-class Resistors:
-    """Straight rhigh segments side by side, joined in series by Metal1 at alternate ends."""
+class Ring:
+    """Substrate ties around a well, as four ptap1 strips whose actives abut at the corners."""
 
-    def __init__(self, layout, devices, sizes):
-        self.chains = []
-        for device in devices:
-            size = sizes[device.name]
-            cell = layout.create_cell("rhigh", "SG13_dev", {"w": um(size["w"] * 1000), "l": um(size["l"] * 1000)})
-            middle = region(cell, "GatPoly").bbox().center().x
-            self.chains.append((device, size["segments"], cell, middle))
-        self.count = sum(segments for _, segments, _, _ in self.chains)
-        self.reach = max(max(middle - cell.bbox().left, cell.bbox().right - middle) for _, _, cell, middle in self.chains)
-        self.step = max(3, math.ceil((2 * self.reach + 600) / PITCH))  # columns from one segment to the next
-        self.bottom = min(cell.bbox().bottom for _, _, cell, _ in self.chains)
-        self.height = max(cell.bbox().top for _, _, cell, _ in self.chains) - self.bottom
-
-    def place(self, left, base):
-        self.first = math.ceil((left + self.reach) / PITCH)
-        self.base = base - self.bottom
-        self.right = (self.first + (self.count - 1) * self.step) * PITCH + self.reach
-        self.top = base + self.height
-
-    def segments(self):
-        index = 0
-        for device, count, cell, middle in self.chains:
-            pads = sorted((shape.bbox() for shape in region(cell, "Metal1").each()), key=lambda pad: pad.bottom)
-            for segment in range(count):
-                x = (self.first + self.step * index) * PITCH
-                yield device, count, segment, cell, x, x - middle, [pad.moved(x - middle, self.base) for pad in pads]
-                index += 1
+    def __init__(self, layout, net, well, top, upper):
+        left, right = well.left - RING_GAP - RING_WIDTH, well.right + RING_GAP + RING_WIDTH
+        bottom = well.bottom - RING_GAP - RING_WIDTH
+        self.inner = box(left + RING_WIDTH, bottom + RING_WIDTH, right - RING_WIDTH, top)
+        self.strips = [
+            Tap(layout, "ptap1", net, (left, right), bottom, upper, RING_WIDTH, pinned=False),
+            Tap(layout, "ptap1", net, (left, right), top, upper, RING_WIDTH),
+        ]
+        for x in (left, right - RING_WIDTH):
+            self.strips.append(Tap(layout, "ptap1", net, (x, x + RING_WIDTH), self.inner.bottom, upper, top - self.inner.bottom, pinned=False))
+        self.net, self.x, self.upper = net, left, upper
+        self.top = max(strip.top for strip in self.strips)
 
     def pins(self):
-        # Each end leans to its own side, so the two verticals of a resistor seldom take neighbouring columns;
-        # bridges of neighbouring segments still stay a column apart.
-        found, reach = [], self.step // 2 * PITCH
-        for device, count, segment, _, x, _, pads in self.segments():
-            end_a, end_b, _ = device.nets
-            if segment == 0:
-                found.append(Pin(end_a, x - reach, x, pads[0].center().y, True, bridge_stack(x)))
-            if segment == count - 1:
-                pad = pads[0] if count % 2 == 0 else pads[1]
-                found.append(Pin(end_b, x, x + reach, pad.center().y, True, bridge_stack(x)))
+        return [pin for strip in self.strips for pin in strip.pins()]
+
+    def draw(self, canvas):
+        for strip in self.strips:
+            strip.draw(canvas)
+        # the side strips join the top and bottom strips in Metal1 as well as in active
+        bottom, top = self.strips[0].metal, self.strips[1].metal
+        for strip in self.strips[2:]:
+            canvas.add("Metal1", box(strip.metal.left, bottom.bottom, strip.metal.right, top.top))
+
+
+# RESISTOR BANK
+class Bank:
+    """Straight rhigh segments lying along x, in the rows of BANK."""
+
+    def __init__(self, layout, devices, sizes):
+        self.devices = {device.name: device for device in devices}
+        self.nets = {net for device in devices for net in device.nets[:2]}
+        self.cells, self.rows = {}, []
+        for row in BANK:
+            if len(row) == 1:
+                device = self.devices[row[0]]
+                for segment in range(sizes[device.name]["segments"]):
+                    self.rows.append([(device, segment, sizes[device.name]["segments"])])
+                continue
+            for name in row:
+                if sizes[name]["segments"] != 1:
+                    raise SystemExit(f"{name}: a resistor of several segments takes rows of its own in BANK")
+            self.rows.append([(self.devices[name], 0, 1) for name in row])
+        for device in devices:
+            size = sizes[device.name]
+            self.cells[device.name] = layout.create_cell("rhigh", "SG13_dev", {"w": um(size["w"] * 1000), "l": um(size["l"] * 1000)})
+        named = [name for row in BANK for name in row]
+        if sorted(named) != sorted(self.devices):
+            raise SystemExit(f"BANK holds {sorted(named)}, the cell has the resistors {sorted(self.devices)}")
+
+        # Each segment lies turned a quarter, its body along x from the origin.
+        self.turn = db.Trans(db.Trans.R270)
+        self.width = max(region(cell, "EXTBlock").transformed(self.turn).bbox().height() for cell in self.cells.values())
+        self.lengths = {name: region(cell, "PolyRes").transformed(self.turn).bbox().width() for name, cell in self.cells.items()}
+        self.pitch = self.width + ROW_GAP
+        self.height = len(self.rows) * self.pitch - ROW_GAP
+        self.reach = max(-region(cell, "EXTBlock").transformed(self.turn).bbox().left for cell in self.cells.values())
+
+    def place(self, left, base):
+        self.left, self.base = left + self.reach, base
+        self.segments = []
+        for index, row in enumerate(self.rows):
+            middle = base + index * self.pitch + self.width // 2
+            x = self.left
+            for device, segment, count in row:
+                cell = self.cells[device.name]
+                shape = region(cell, "PolyRes").transformed(self.turn).bbox()
+                trans = db.Trans(db.Trans.R270, x - shape.left, middle - shape.center().y)
+                pads = sorted((pad.bbox().transformed(trans) for pad in region(cell, "Metal1").each()), key=lambda pad: pad.left)
+                ends = [f"{device.name}_{segment}" if segment else device.nets[0], device.nets[1] if segment == count - 1 else f"{device.name}_{segment + 1}"]
+                if index % 2 == 1:
+                    pads.reverse()
+                self.segments.append((cell, trans, list(zip(ends, pads)), index))
+                x += self.lengths[device.name] + END_GAP
+        self.right = max(pad.right for _, _, ends, _ in self.segments for _, pad in ends) + 200
+        self.top = base + self.height
+
+    def joins(self):
+        """Pairs of neighbouring ends on one net, in a row or at the same side of two rows."""
+        ends = [(net, pad, row) for _, _, pairs, row in self.segments for net, pad in pairs]
+        found = []
+        for index, (net, pad, row) in enumerate(ends):
+            for other, far, other_row in ends[index + 1:]:
+                if other != net:
+                    continue
+                beside = row == other_row and abs(far.left - pad.right) < 2 * END_GAP
+                above = abs(row - other_row) == 1 and abs(far.center().x - pad.center().x) < END_GAP
+                if beside or above:
+                    found.append((pad, far))
+        return found
+
+    def pins(self):
+        """One pin for each run of joined ends on a net of the cell; a series node has no pin."""
+        ends = [(net, pad) for _, _, pairs, _ in self.segments for net, pad in pairs]
+        group = list(range(len(ends)))
+
+        def root(index):
+            while group[index] != index:
+                index = group[index]
+            return index
+
+        for pad, far in self.joins():
+            first = next(index for index, (_, shape) in enumerate(ends) if shape == pad)
+            second = next(index for index, (_, shape) in enumerate(ends) if shape == far)
+            group[root(second)] = root(first)
+        found, seen = [], set()
+        for index, (net, pad) in enumerate(ends):
+            members = [other for other in range(len(ends)) if root(other) == root(index)]
+            if net not in self.nets:
+                if len(members) != 2:
+                    raise SystemExit(f"{net}: the two ends of this series node are not neighbours in BANK")
+                continue
+            if root(index) in seen:
+                continue
+            seen.add(root(index))
+            x, y = snap(pad.center().x), snap(pad.center().y)
+            found.append(Pin(net, x - 3 * PITCH, x + 3 * PITCH, y, True, bridge_stack(x)))
         return found
 
     def draw(self, canvas):
-        previous = None
-        for device, count, segment, cell, x, origin, pads in self.segments():
-            canvas.place(cell, origin, self.base)
-            if segment > 0:
-                end = 1 if segment % 2 == 1 else 0
-                near, far = previous[end], pads[end]
-                canvas.add("Metal1", box(near.left, near.bottom, far.right, near.top))
-            previous = pads
+        for cell, trans, _, _ in self.segments:
+            canvas.place(cell, trans.disp.x, trans.disp.y, db.Trans.R270)
+        for pad, far in self.joins():
+            canvas.add("Metal1", box(min(pad.left, far.left), min(pad.bottom, far.bottom), max(pad.right, far.right), max(pad.top, far.top)))
 
 
 # MIM CAPACITORS
@@ -480,7 +569,14 @@ def assign_tracks(pins, labelled):
     return tracks, len(CHANNEL) + len(ends)
 
 
-def place_rows(layout, transistors, groups, spacing, floor=0, upper=False, column=0):
+def well_box(members, span, own):
+    wells = [region(mos.cell, "NWell").bbox().moved(mos.x, mos.y) for mos in members] + [tap.well for tap in own]
+    active_top = max(mos.top for mos in members)
+    return box(min(min(b.left for b in wells), span[0] - WELL_MARGIN), min(tap.well.bottom for tap in own),
+               max(max(b.right for b in wells), span[1] + WELL_MARGIN), max(max(b.top for b in wells), active_top + WELL_MARGIN))
+
+
+def place_rows(layout, transistors, groups, spacing, ground, floor=0, upper=False, column=0):
     """Groups hang from one top line, so the short chain devices reach the channel without long verticals."""
     previous, rows, taps = None, [], []
     ceiling = max(transistors[name].active.height() for group in groups for name in group if name in transistors)
@@ -489,46 +585,49 @@ def place_rows(layout, transistors, groups, spacing, floor=0, upper=False, colum
         model, body = members[0].device.model, members[0].device.nets[3]
         base = floor + snap(ceiling - max(mos.active.height() for mos in members), 5)
         if previous is not None:
-            column += NMOS_TO_PMOS if previous != model else WELL_TO_WELL
+            gap = NMOS_TO_PMOS if previous[0] != model else WELL_TO_WELL
+            column += max(gap, RING_COLUMNS) if body in RINGED or previous[1] in RINGED else gap
         start = column
         for name in group:
-            if name in transistors:
-                transistors[name].place(column, base, upper)
-                column = transistors[name].last + 1 + spacing
-            else:
-                column += transistors[name.removeprefix("room:")].columns + spacing
+            transistors[name].place(column, base, upper)
+            column = transistors[name].last + 1 + spacing
         column -= spacing
         span = (start * PITCH - CAP, (column - 1) * PITCH + CAP)
         kind, top = "ptap1" if model == NMOS else "ntap1", max(mos.top for mos in members)
-        taps.append(Tap(layout, kind, body, span, base + TAP_TOP - TAP_HEIGHT, upper))
+        own = [Tap(layout, kind, body, span, base + TAP_TOP - TAP_HEIGHT, upper)]
         if top - base - TAP_TOP > TIE_REACH:
-            taps.append(Tap(layout, kind, body, span, top + DRAIN_PAD[1] + TIE_GAP, upper))
-        rows.append(((model, body), members, span))
-        previous = model
+            own.append(Tap(layout, kind, body, span, top + DRAIN_PAD[1] + TIE_GAP, upper))
+        taps += own
+        if body in RINGED:
+            taps.append(Ring(layout, ground, well_box(members, span, own), top + DRAIN_PAD[1] + TIE_GAP, upper))
+        rows.append(((model, body), members, span, own))
+        previous = (model, body)
     return rows, taps
 
 
 # HEADER ROW
 class Header:
-    def __init__(self, layout, transistors, spacing):
-        self.layout, self.transistors, self.spacing = layout, transistors, spacing
+    def __init__(self, layout, transistors, spacing, ground):
+        self.layout, self.transistors, self.spacing, self.ground = layout, transistors, spacing, ground
 
     def place(self, left, base):
         first = math.ceil((left + CAP + WELL_MARGIN) / PITCH)
-        self.rows, self.taps = place_rows(self.layout, self.transistors, HEADER, self.spacing, base + HEADER_FLOOR, True, first)
-        self.members = [mos for _, members, _ in self.rows for mos in members]
-        self.right = max(max(tap.well.right for tap in self.taps), max(span[1] for _, _, span in self.rows) + WELL_MARGIN)
+        self.rows, self.taps = place_rows(self.layout, self.transistors, HEADER, self.spacing, self.ground, base + HEADER_FLOOR, True, first)
+        self.members = [mos for _, members, _, _ in self.rows for mos in members]
+        self.right = max(max(tap.well.right for tap in self.taps), max(span[1] for _, _, span, _ in self.rows) + WELL_MARGIN)
         self.top = max(max(mos.top + DRAIN_PAD[1] for mos in self.members), max(tap.top for tap in self.taps)) + 500
 
 
-def place_upper(items, left):
-    """UPPER stacks side by side, 1 um apart; whatever stands on the resistors keeps 400 nm off them."""
+def place_upper(items, bank, left):
+    """The bank lies across the foot of the UPPER stacks, which stand side by side 1 um apart and 400 nm above it."""
+    bank.place(left, 0)
+    floor = bank.top + 400
     for stack in UPPER:
-        base, right = 0, left
+        base, right = floor, left
         for name in stack:
             item = items[name]
             item.place(left, base)
-            base = item.top + 400 if name == "resistors" else item.top
+            base = item.top
             right = max(right, item.right)
         left = right + 1000
 
@@ -552,7 +651,7 @@ def build(sizing):
         raise SystemExit(f"{', '.join(floating)}: an rhigh body can only be the substrate, {substrate}")
     transistors = {device.name: Mos(layout, device, sizes[device.name]) for device in devices if device.model in (NMOS, PMOS)}
     placed = [name for group in ROW + HEADER for name in group if name in transistors]
-    named = {name.removeprefix("room:") for group in ROW + HEADER for name in group} | set(MIRRORED)
+    named = {name for group in ROW + HEADER for name in group} | set(MIRRORED)
     missing, unknown = sorted(set(transistors) - set(placed)), sorted(named - set(transistors))
     twice = sorted({name for name in placed if placed.count(name) > 1})
     if missing or unknown or twice:
@@ -563,24 +662,23 @@ def build(sizing):
             raise SystemExit(f"{', '.join(group)}: one model and one body to a group")
 
     capacitors = [Capacitor(layout, device, sizes[device.name]) for device in devices if device.model == CMIM]
-    resistor_devices = [device for device in devices if device.model == RHIGH]
-    resistors = Resistors(layout, resistor_devices, sizes) if resistor_devices else None
+    bank = Bank(layout, [device for device in devices if device.model == RHIGH], sizes)
     labelled = set(ports) | set(INNER_LABELS)
     stacked = [name for stack in UPPER for name in stack]
-    wanted = [capacitor.device.name for capacitor in capacitors] + ["resistors"] * bool(resistors) + ["header"] * bool(HEADER)
+    wanted = [capacitor.device.name for capacitor in capacitors] + ["header"] * bool(HEADER)
     if sorted(stacked) != sorted(wanted):
         raise SystemExit(f"UPPER holds {sorted(stacked)}, the cell needs {sorted(wanted)}")
 
     # Devices start one empty column apart; where the verticals find too few columns the rows spread out.
     for spacing in range(1, 6):
-        rows, taps = place_rows(layout, transistors, ROW, spacing)
-        block = Header(layout, transistors, spacing)
-        items = {capacitor.device.name: capacitor for capacitor in capacitors} | {"resistors": resistors, "header": block}
-        place_upper(items, min(tap.x for tap in taps) - 400)
+        rows, taps = place_rows(layout, transistors, ROW, spacing, substrate)
+        block = Header(layout, transistors, spacing, substrate)
+        items = {capacitor.device.name: capacitor for capacitor in capacitors} | {"header": block}
+        place_upper(items, bank, min(tap.x for tap in taps) - 400)
         header_rows, header_taps, header = block.rows, block.taps, block.members
-        mos_all = [mos for _, members, _ in rows for mos in members]
+        mos_all = [mos for _, members, _, _ in rows for mos in members]
         pins = [pin for mos in mos_all for pin in mos.pins()] + [pin for tap in taps for pin in tap.pins()]
-        upper = [pin for item in header + header_taps + capacitors for pin in item.pins()] + (resistors.pins() if resistors else [])
+        upper = [pin for item in header + header_taps + capacitors + [bank] for pin in item.pins()]
         try:
             below = assign_columns(pins)
             spread(assign_columns(upper, below), below)
@@ -608,8 +706,7 @@ def build(sizing):
         item.draw(upper_canvas)
     for capacitor in capacitors:
         capacitor.draw(upper_canvas)
-    if resistors:
-        resistors.draw(upper_canvas)
+    bank.draw(upper_canvas)
     for pin in pins + upper:
         x = pin.column * PITCH
         canvas = upper_canvas if pin.upper else lower_canvas
@@ -624,18 +721,14 @@ def build(sizing):
             lower_canvas.label(net, "Metal4", (low + high) // 2, track_y[index])
 
     # wells, and one pSD over each PMOS group so that unequal devices leave no pSD notch
-    groups = [row + (taps, lower_canvas) for row in rows] + [row + (header_taps, upper_canvas) for row in header_rows]
-    for (model, net), members, span, ties, canvas in groups:
+    groups = [row + (lower_canvas,) for row in rows] + [row + (upper_canvas,) for row in header_rows]
+    for (model, _), members, span, own, canvas in groups:
         if model != PMOS:
             continue
         implants = [region(mos.cell, "pSD").bbox().moved(mos.x, mos.y) for mos in members]
         canvas.add("pSD", box(min(b.left for b in implants), min(b.bottom for b in implants),
                               max(b.right for b in implants), max(b.top for b in implants)))
-        own = [tap.well for tap in ties if tap.net == net and tap.x == span[0]]
-        wells = [region(mos.cell, "NWell").bbox().moved(mos.x, mos.y) for mos in members] + own
-        active_top = max(mos.top for mos in members)
-        canvas.add("NWell", box(min(min(b.left for b in wells), span[0] - WELL_MARGIN), min(b.bottom for b in own),
-                                max(max(b.right for b in wells), span[1] + WELL_MARGIN), max(max(b.top for b in wells), active_top + WELL_MARGIN)))
+        canvas.add("NWell", well_box(members, span, own))
 
     # tap variants of the crowded tries
     for cell in list(layout.top_cells()):
