@@ -44,6 +44,7 @@ RINGED = ("NW",)
 
 # UPPER, stacks left to right, each from the bottom up, all standing on the resistor bank
 UPPER = (("cfb", "cin"), ("header",), ("cx",))
+LEFT_TABS = ("cx",)   # VX enters CX at the end nearest the chain sources and the header
 
 # RESISTOR BANK, rows from the bottom up
 # A row holds one segment, or single segments end to end. A resistor of several segments takes as many rows and
@@ -82,6 +83,7 @@ PITCH = 480        # Metal3 columns and Metal4 tracks
 WIRE = 240         # width of both
 VIA = 190          # Via1 to Via4
 CAP = 145          # half a via plus its 50 nm endcap
+DOUBLE_VIA = 410   # centres of two vias side by side
 NMOS_TO_PMOS = 4   # empty columns between row groups
 WELL_TO_WELL = 8   # keeps nBuLay of two ntap strips 3.2 um apart (NBL.c)
 WELL_MARGIN = 310  # NWell beyond a PMOS group's columns and active
@@ -448,35 +450,42 @@ class Capacitor:
         roof, plate, mim = self.roof_placed, self.plate_placed, self.mim_placed
         island = plate.bottom - 250
 
-        # top plate tab, right of the middle where the cap is wide enough
+        # top plate tab, right of the middle where the cap is wide enough, or at the left end for LEFT_TABS
         low, high = max(roof.left + 820, middle + 600), roof.right - 820
-        if low > high:
+        if low > high or self.device.name in LEFT_TABS:
             low, high = roof.left + 820, roof.right - 820
         if low > high:
             raise SystemExit(f"{self.device.name}: top plate narrower than a TopMetal1 tab")
-        middle = (low + high) / 2
-        tab = round(middle / PITCH) * PITCH
+        middle = low if self.device.name in LEFT_TABS else (low + high) / 2
+        tab = math.ceil(middle / PITCH) * PITCH if self.device.name in LEFT_TABS else round(middle / PITCH) * PITCH
         if not low <= tab <= high:
             tab = snap(middle)
+        double = top in SUPPLIES
 
         def roof_stack(canvas, x, y):
             canvas.add("TopMetal1", box(tab - 820, island - 940, tab + 820, roof.bottom + 500))
             canvas.add("Metal5", box(tab - 310, island - 1200, tab + 310, island))
             canvas.add("TopVia1", box(tab - 210, island - 520, tab + 210, island - 100))
-            if x == tab:
+            if x == tab and not double:
                 metal5_stack(canvas, x, y)
                 return
-            via(canvas, "Via4", tab, y)
             reach = max(100, 500 - abs(x - tab) - 100)  # keeps the bar above the Metal4 minimum area
+            extra = DOUBLE_VIA if double else 0
             if x > tab:
-                canvas.add("Metal4", box(tab - reach, y - 145, x + 100, y + 145))
+                canvas.add("Metal4", box(tab - reach, y - 145, x + 100, y + 145 + extra))
             else:
-                canvas.add("Metal4", box(x - 100, y - 145, tab + reach, y + 145))
-            via(canvas, "Via3", x, y)
+                canvas.add("Metal4", box(x - 100, y - 145, tab + reach, y + 145 + extra))
+            for lift in sorted({0, extra}):
+                via(canvas, "Via4", tab, y + lift)
+                via(canvas, "Via3", x, y + lift)
+            canvas.add("Metal3", box(x - WIRE // 2, y - 145, x + WIRE // 2, y + 145 + extra))
 
         # the bottom plate vertical keeps two columns clear of the tab, whose verticals run side by side otherwise
-        limit = tab - 4 * PITCH if tab - 4 * PITCH >= plate.left + 300 else plate.right - 300
-        return [Pin(bottom, plate.left + 300, limit, mim.bottom - 300, True, metal5_stack),
+        if self.device.name in LEFT_TABS:
+            low, high = tab + 4 * PITCH, plate.right - 300
+        else:
+            low, high = plate.left + 300, tab - 4 * PITCH if tab - 4 * PITCH >= plate.left + 300 else plate.right - 300
+        return [Pin(bottom, low, high, mim.bottom - 300, True, metal5_stack),
                 Pin(top, tab - 2 * PITCH, tab + 2 * PITCH, island - 1200 + 145, True, roof_stack)]
 
     def draw(self, canvas):
@@ -712,9 +721,16 @@ def build(sizing):
         canvas = upper_canvas if pin.upper else lower_canvas
         pin.draw(canvas, x, pin.y)
         y = pin.y + canvas.dy
-        level = track_y[tracks[pin.net][0]]
+        index = tracks[pin.net][0]
+        level = track_y[index]
         lower_canvas.add("Metal3", box(x - WIRE // 2, min(y, level) - CAP, x + WIRE // 2, max(y, level) + CAP))
         via(lower_canvas, "Via3", x, level)
+
+        # a supply lands with a second Via3 on a patch in the empty track on the vertical's side
+        side = 1 if y > level else -1
+        if pin.net in SUPPLIES and 0 <= index + side < len(CHANNEL) and not CHANNEL[index + side] and abs(y - level) > PITCH:
+            via(lower_canvas, "Via3", x, level + side * DOUBLE_VIA)
+            lower_canvas.add("Metal4", box(x - CAP, level, x + CAP, level + side * (DOUBLE_VIA + CAP)))
     for net, (index, low, high) in tracks.items():
         lower_canvas.add("Metal4", box(low, track_y[index] - WIRE // 2, high, track_y[index] + WIRE // 2))
         if net in labelled:
