@@ -104,7 +104,7 @@ RING_WIDTH = 780
 RING_COLUMNS = 5    # empty columns beside a ringed group
 
 # RESISTOR BANK, in nm
-ROW_GAP = 700       # between the implant edges of two rows
+ROW_GAP = 420       # SalBlock space between two rows (Sal.b)
 END_GAP = 1200      # between the bodies of two segments in one row
 
 
@@ -482,7 +482,7 @@ class Capacitor:
 
         # the bottom plate vertical keeps two columns clear of the tab, whose verticals run side by side otherwise
         if self.device.name in LEFT_TABS:
-            low, high = tab + 4 * PITCH, plate.right - 300
+            low, high = tab + 4 * PITCH, min(tab + 12 * PITCH, plate.right - 300)
         else:
             low, high = plate.left + 300, tab - 4 * PITCH if tab - 4 * PITCH >= plate.left + 300 else plate.right - 300
         return [Pin(bottom, low, high, mim.bottom - 300, True, metal5_stack),
