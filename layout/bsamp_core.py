@@ -35,7 +35,7 @@ ROW = (
     ("msp", "mb2p"),
     ("mb2n", "mb2f", "mshc", "mslc"),
 )
-HEADER = (("mph",),)          # 16 um fingers, in a row of their own above the channel
+HEADER = (("mph",),)          # in a row of its own above the channel
 HEADER_FLOOR = 2500          # clears what the header stands on with its tap well
 MIRRORED = ("msp", "mb2n", "mb2f")   # drain on the left, gate on the right
 
@@ -608,6 +608,8 @@ def place_rows(layout, transistors, groups, spacing, ground, floor=0, upper=Fals
             own.append(Tap(layout, kind, body, span, top + DRAIN_PAD[1] + TIE_GAP, upper))
         taps += own
         if body in RINGED:
+            if len(own) > 1:
+                raise SystemExit(f"{', '.join(group)}: too tall for one tie, and the ring takes the place of a second")
             taps.append(Ring(layout, ground, well_box(members, span, own), top + DRAIN_PAD[1] + TIE_GAP, upper))
         rows.append(((model, body), members, span, own))
         previous = (model, body)
