@@ -698,7 +698,8 @@ def build(sizing):
             crowded = error
     else:
         raise SystemExit(str(crowded))
-    row_top = max(max(mos.top + DRAIN_PAD[1] for mos in mos_all), max(tap.top for tap in taps))
+    # The channel may pass over a ring's top strip, which is Metal1 alone.
+    row_top = max(max(mos.top + DRAIN_PAD[1] for mos in mos_all), max(tap.top for tap in taps if not isinstance(tap, Ring)))
     tracks, count = assign_tracks(pins + upper, labelled)
     missing = sorted(labelled - set(tracks))
     if missing:
