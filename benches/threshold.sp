@@ -1,6 +1,7 @@
 bsamp threshold from rest by bisection, and release from a toggling carrier, from each stable state
-* Every run sets its state with .ic on VI (no uic) and settles for 30 carrier cycles with no carrier.
-* A rest run then holds one amplitude for 50 cycles. The release run holds 80 mV for 40 cycles and
+* Each state is set with .ic on VI (no uic). A first run of 400 ns with no carrier finds the rest point,
+* which is then the .ic of every later run. Each later run settles for 30 cycles with no carrier, and a
+* rest run then holds one amplitude for 50 cycles. The release run holds 80 mV for 40 cycles and
 * steps down through the list below, 25 cycles a step. VOUT toggles when it crosses VDD/2 in both
 * directions in each of the last 20 cycles of a run or a step.
 
@@ -40,8 +41,8 @@ CLOAD vout 0 20f
 set period = 2.3094688e-09
 let x = 30 * $period
 set tsettle = "$&x"
-let x = $tsettle - 10 * $period
-set tquiet = "$&x"
+set tlong = 400e-9
+set tquiet = 300e-9
 let x = $tsettle + 50 * $period
 set trest = "$&x"
 let x = $tsettle + 40 * $period
@@ -68,6 +69,35 @@ foreach state high low
   else
     alterparam vi0=$start_high
   end
+
+  * REST: settle with no carrier, so that every later run starts from the rest point itself
+  alterparam release=0
+  alterparam amp=0
+  reset
+  tran 1n $tlong 0 1n
+  meas tran vi_rest find v(xdut.xcore.vi) at=$tlong
+  meas tran vm_rest find v(xdut.vm) at=$tlong
+  meas tran vx_rest find v(xdut.vx) at=$tlong
+  meas tran nw_rest find v(xdut.nw) at=$tlong
+  meas tran vh_rest find v(xdut.vh) at=$tlong
+  meas tran vl_rest find v(xdut.vl) at=$tlong
+  meas tran vout_rest find v(vout) at=$tlong
+  meas tran idd_rest avg i(vdd) from=$tquiet to=$tlong
+  alterparam vi0=$&vi_rest
+  let x = 1000 * vi_rest
+  set vi_rest = "$&x"
+  let x = 1000 * vm_rest
+  set vm_rest = "$&x"
+  let x = 1000 * vx_rest
+  set vx_rest = "$&x"
+  let x = 1000 * nw_rest
+  set nw_rest = "$&x"
+  let x = 500 * (vh_rest - vl_rest)
+  set va_rest = "$&x"
+  let x = 1000 * vout_rest
+  set vout_rest = "$&x"
+  let x = -1e6 * idd_rest
+  set idd_rest = "$&x"
 
   * Phases: 0 tests the bracket's top, 1 its bottom, 2 bisects, 3 is the release run, 4 ends
   set lo = 28
@@ -108,32 +138,6 @@ foreach state high low
     let moment = time[1,$&last]
     let up = now * (1 - was)
     let down = was * (1 - now)
-
-    * REST FIGURES from the first run, just before the carrier starts
-    if $runs = 1
-      meas tran vi_rest find v(xdut.xcore.vi) at=$tsettle
-      meas tran vm_rest find v(xdut.vm) at=$tsettle
-      meas tran vx_rest find v(xdut.vx) at=$tsettle
-      meas tran nw_rest find v(xdut.nw) at=$tsettle
-      meas tran vh_rest find v(xdut.vh) at=$tsettle
-      meas tran vl_rest find v(xdut.vl) at=$tsettle
-      meas tran vout_rest find v(vout) at=$tsettle
-      meas tran idd_rest avg i(vdd) from=$tquiet to=$tsettle
-      let x = 1000 * vi_rest
-      set vi_rest = "$&x"
-      let x = 1000 * vm_rest
-      set vm_rest = "$&x"
-      let x = 1000 * vx_rest
-      set vx_rest = "$&x"
-      let x = 1000 * nw_rest
-      set nw_rest = "$&x"
-      let x = 500 * (vh_rest - vl_rest)
-      set va_rest = "$&x"
-      let x = 1000 * vout_rest
-      set vout_rest = "$&x"
-      let x = -1e6 * idd_rest
-      set idd_rest = "$&x"
-    end
 
     * JUDGE: both crossings in each of the 20 cycles before a window's end
     * A rest run has one window, the release run one for 80 mV and one for each step.

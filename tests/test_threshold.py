@@ -1,0 +1,66 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from azomid import ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches/threshold.sp"
+FAKE = ROOT / "tests/cases/threshold_fake.spice"
+STATES = ("high", "low")
+
+
+def run_fake(tmp_path, hysteresis_mv, text=None):
+    cells = tmp_path / "fake.spice"
+    cells.write_text((text or FAKE.read_text()).replace(".param fake_k=0.0334", f".param fake_k={hysteresis_mv / 1000}"))
+    log = ngspice.run(BENCH, [cells], ngspice.corner("tt"), tmp_path / "run")
+    values = [float(value) for value in re.findall(r"(?m)^vth_mv = (\S+)$", log)]
+    assert len(values) == 4, "vth_mv must be printed for rest and release in each state"
+    names = [f"vth_{kind}_{state}_mv" for state in STATES for kind in ("rest", "release")]
+    return dict(zip(names, ngspice.read_printed(log, names))), log
+
+
+@pytest.mark.parametrize("hysteresis_mv, rest_mv", [(33.4, 34), (33.6, 34), (34.2, 35)])
+def test_bisection_lands_just_above_the_known_amplitude(tmp_path, hysteresis_mv, rest_mv):
+    found, log = run_fake(tmp_path, hysteresis_mv)
+    for state in STATES:
+        assert found[f"vth_rest_{state}_mv"] == rest_mv
+        assert f"{state} state, {rest_mv} mV, toggles 1" in log
+        assert f"{state} state, {rest_mv - 1} mV, toggles 0" in log
+        assert found[f"vth_release_{state}_mv"] == 35   # the last step of 60 48 40 35 31 ... above 33.4 to 34.2
+
+
+@pytest.mark.parametrize("hysteresis_mv, rest_mv, release_mv", [(52.3, 53, 60), (12.3, 13, 20)])
+def test_bracket_widens_when_the_threshold_lies_outside(tmp_path, hysteresis_mv, rest_mv, release_mv):
+    found, _ = run_fake(tmp_path, hysteresis_mv)
+    for state in STATES:
+        assert found[f"vth_rest_{state}_mv"] == rest_mv
+        assert found[f"vth_release_{state}_mv"] == release_mv
+
+
+def test_nothing_toggles_prints_the_top_of_the_bracket(tmp_path):
+    found, log = run_fake(tmp_path, 200)
+    assert set(found.values()) == {150}
+    assert "nothing up to 150 mV toggles" in log and "80 mV does not toggle" in log
+
+
+def test_everything_toggles_prints_the_bottom_of_the_bracket(tmp_path):
+    found, log = run_fake(tmp_path, 2)
+    for state in STATES:
+        assert found[f"vth_rest_{state}_mv"] == 5
+        assert found[f"vth_release_{state}_mv"] == 20
+    assert "5 mV already toggles" in log and "still toggling at the last step" in log
+
+
+def test_missing_waveform_fails(tmp_path):
+    # No XCORE, so the bench's probe of VI finds no vector
+    text = FAKE.read_text().replace("XCORE VIN VOUT VDD VSS fake_core", "RIN VIN VOUT 1k")
+    with pytest.raises(ngspice.SimulationError):
+        run_fake(tmp_path, 33.4, text)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    text = FAKE.read_text().replace("BOUT VOUT VSS v=v(VDD)*(1 - v(VI))", "BOUT VOUT VSS v=sqrt(v(VI) - 2)")
+    with pytest.raises(ngspice.SimulationError):
+        run_fake(tmp_path, 33.4, text)
