@@ -4,7 +4,7 @@ LAYOUT ?= klayout -zz -r layout/bsamp_core.py
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup lock netlist layout extract signoff test unit-time solver-study tables figures mismatch finger-study clean
+.PHONY: all setup lock netlist layout extract signoff test unit-time tables figures mismatch finger-study second-cut clean
 
 all: signoff
 
@@ -38,9 +38,6 @@ clean:
 unit-time: extract
 	$(PYTHON) -m azomid unit-time build/extracted/bsamp_core.spice
 
-solver-study: extract
-	$(PYTHON) -m azomid solver-study build/extracted/bsamp_core.spice
-
 tables: setup
 	$(PYTHON) -m azomid tables
 
@@ -52,3 +49,6 @@ mismatch: setup
 
 finger-study: setup
 	$(PYTHON) -m azomid finger-study
+
+second-cut: extract
+	$(PYTHON) -m azomid second-cut

@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import core_loop, mismatch, netlist, ngspice, passives, solver, tables, unit, waves
+from . import mismatch, netlist, ngspice, passives, tables, unit, waves
 from .design import SizingError
 
 
@@ -13,16 +13,10 @@ def main(argv=None):
     writer.add_argument("--sizing", default="design/bsamp.toml")
     writer.add_argument("--out", default="build/netlist")
     writer.add_argument("--cell", help="one cell; every cell when left out")
-    loop = commands.add_parser("core-loop", help="print the figures of the core loop bench from its waveforms")
-    loop.add_argument("folder")
-    loop.add_argument("--vdd", type=float, required=True)
-    timing = commands.add_parser("unit-time", help="time one transient unit on a netlist of bsamp_core at tt, one thread")
-    timing.add_argument("cells")
+    timing = commands.add_parser("unit-time", help="time one transient unit of bsamp at tt on one thread, with the given netlist of bsamp_core")
+    timing.add_argument("core")
+    timing.add_argument("--netlist", default="build/netlist", help="folder of the schematic netlists of bsamp and bsamp_vgen")
     timing.add_argument("--folder", default="build/unit_time")
-    settings = commands.add_parser("solver-study", help="hold the solver settings against the core figures on a netlist of bsamp_core")
-    settings.add_argument("cells")
-    settings.add_argument("--folder", default="build/solver_study")
-    settings.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 1))
     table = commands.add_parser("tables", help="run the device sweeps at the corners and write the tables")
     table.add_argument("--kit", default=ngspice.KIT)
     table.add_argument("--out", default="tables")
@@ -36,24 +30,27 @@ def main(argv=None):
     pairs.add_argument("--jobs", type=int, default=3)
     fingers = commands.add_parser("finger-study", help="hold devices of other finger widths and counts against the tables at tt")
     fingers.add_argument("--folder", default="build/finger_study")
+    second = commands.add_parser("second-cut", help="run the threshold bench on the schematic of bsamp and with the extracted core, and write the figures into the report")
+    second.add_argument("--netlist", default="build/netlist")
+    second.add_argument("--extracted", default="build/extracted/bsamp_core.spice")
+    second.add_argument("--folder", default="build/second_cut")
+    second.add_argument("--report", default="doc/reports/second_cut.md")
+    second.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
     try:
         if args.command == "netlist":
             written = [netlist.write(args.sizing, args.out, args.cell)] if args.cell else netlist.write_all(args.sizing, args.out)
             print("\n".join(str(path) for path in written))
-        elif args.command == "core-loop":
-            print(core_loop.report(core_loop.figures(args.folder, args.vdd)))
         elif args.command == "unit-time":
-            found = unit.measure(args.cells, args.folder)
+            others = [os.path.join(args.netlist, f"{cell}.spice") for cell in ("bsamp", "bsamp_vgen")]
+            found = unit.measure(args.core, others, args.folder)
             print(f"unit_time_s = {found['unit_time_s']:.2f}")
             print(f"mos = {found['mos']}")
             print(f"resistors = {found['resistors']}")
             print(f"rhigh = {found['rhigh']}")
             print(f"capacitors = {found['capacitors']}")
             print(f"cores = {len(os.sched_getaffinity(0))}")
-        elif args.command == "solver-study":
-            print(solver.study(args.cells, args.folder, args.jobs))
         elif args.command == "tables":
             for path in tables.build(jobs=args.jobs, build_folder=args.build, folder=args.out, kit=args.kit):
                 print(path)
@@ -66,6 +63,12 @@ def main(argv=None):
                 return 1
         elif args.command == "finger-study":
             print(tables.finger_study(args.folder))
+        elif args.command == "second-cut":
+            from . import second_cut
+            found = second_cut.study(args.netlist, args.extracted, args.folder, args.jobs)
+            text = second_cut.report(found, "make second-cut", min(args.jobs, second_cut.cores()))
+            print(text)
+            second_cut.write(args.report, text)
         elif args.command == "figures":
             from . import figures
             for path in figures.plot_all(args.tables, args.out):

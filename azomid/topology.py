@@ -67,8 +67,8 @@ VGEN_PORTS = ("VDD", "VSS", "VX", "NW", "STBY", "STBY_N", "SELV0", "SELV1", "VH"
 
 VGEN = (
     # REPLICA OF MA1, ALWAYS ON
-    Device("mrp", PMOS, ("VH", "VM", "VX", "NW"), "replica PMOS, fingers that every code keeps"),
-    Device("mrn", NMOS, ("VL", "VM", "VSS", "VSS"), "replica NMOS, fingers that every code keeps"),
+    Device("mrp", PMOS, ("VH", "VM", "PD", "NW"), "replica PMOS, fingers that every code keeps"),
+    Device("mrn", NMOS, ("VL", "VM", "ND", "VSS"), "replica NMOS, fingers that every code keeps"),
 
     # REPLICA FINGERS OF SELV0 AND SELV1
     Device("mrp0", PMOS, ("VH", "VM", "PS0", "NW"), "replica PMOS fingers of SELV0"),
@@ -81,14 +81,18 @@ VGEN = (
     Device("msn1", NMOS, ("NS1", "SELV1", "NC", "VSS"), "SELV1 switch of the NMOS fingers"),
 
     # CUT-OFF OF THE CODE FINGERS AT THE RAILS
-    Device("mcp", PMOS, ("PC", "STBY", "VX", "NW"), "cut-off of the code fingers at VX"),
-    Device("mcn", NMOS, ("NC", "STBY_N", "VSS", "VSS"), "cut-off of the code fingers at VSS"),
+    Device("mcp", PMOS, ("PC", "STBY", "PD", "NW"), "cut-off of the code fingers at the PMOS source node"),
+    Device("mcn", NMOS, ("NC", "STBY_N", "ND", "VSS"), "cut-off of the code fingers at the NMOS source node"),
 
     # SELV INVERTERS FOR THE PMOS SWITCHES
     Device("mi0p", PMOS, ("SN0", "SELV0", "VDD", "VDD"), "SELV0 inverter PMOS"),
     Device("mi0n", NMOS, ("SN0", "SELV0", "VSS", "VSS"), "SELV0 inverter NMOS"),
     Device("mi1p", PMOS, ("SN1", "SELV1", "VDD", "VDD"), "SELV1 inverter PMOS"),
     Device("mi1n", NMOS, ("SN1", "SELV1", "VSS", "VSS"), "SELV1 inverter NMOS"),
+
+    # DEGENERATION
+    Device("rsp", RHIGH, ("VX", "PD", "VSS"), "source resistor of the replica PMOS"),
+    Device("rsn", RHIGH, ("ND", "VSS", "VSS"), "source resistor of the replica NMOS"),
 
     # RG AND DECOUPLING
     Device("rgh", RHIGH, ("VH", "VM", "VSS"), "RG from VH to VM"),

@@ -1,4 +1,4 @@
-"""The transient unit that the CI time line is counted in, and the size of the netlist it ran on."""
+"""The transient unit that the CI time line is counted in, and the size of the core netlist it ran on."""
 
 import time
 from pathlib import Path
@@ -63,14 +63,15 @@ def count(path, cell=CELL):
     return found
 
 
-def timed(netlist, folder, params=None, options=None):
+def timed(netlists, folder, params=None, options=None):
     """Seconds of one unit at tt on one thread."""
     start = time.perf_counter()
-    ngspice.run(DECK, [netlist], ngspice.corner("tt"), folder, params=params, options=options)
+    ngspice.run(DECK, netlists, ngspice.corner("tt"), folder, params=params, options=options)
     return time.perf_counter() - start
 
 
-def measure(netlist, folder):
-    found = count(netlist)
-    found["unit_time_s"] = timed(netlist, folder)
+def measure(core, others, folder):
+    """Counts the devices of the core's netlist and times a unit of bsamp built on it and on OTHERS."""
+    found = count(core)
+    found["unit_time_s"] = timed([core] + list(others), folder)
     return found

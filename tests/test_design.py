@@ -18,7 +18,9 @@ def write_fails(sizing, tmp_path, *words):
 
 def test_sizing_reads():
     sizes = load("design/bsamp.toml")
-    assert sizes["ma1n"]["w"] > 0 and sizes["rref"]["segments"] >= 1
+    assert sizes["ma1n"]["w"] > 0 and sizes["rnwt"]["segments"] >= 1
+    assert load("design/bsamp.toml", "bsamp_vgen")["rgh"]["l"] > 0
+    assert load("design/bsamp.toml", "bsamp") == {}
 
 
 def test_missing_file(tmp_path):

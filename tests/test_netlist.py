@@ -2,14 +2,18 @@ import re
 
 from azomid import netlist
 from azomid.design import load
-from azomid.topology import CORE, RHIGH
+import pytest
+
+from azomid.topology import CELLS, RHIGH
 
 
-def test_each_device_once_with_its_sizes(tmp_path):
-    text = netlist.write("design/bsamp.toml", tmp_path).read_text()
-    sizes = load("design/bsamp.toml")
+@pytest.mark.parametrize("cell", ["bsamp_core", "bsamp_vgen"])
+def test_each_device_once_with_its_sizes(tmp_path, cell):
+    text = netlist.write("design/bsamp.toml", tmp_path, cell).read_text()
+    sizes = load("design/bsamp.toml", cell)
     instances = [line.split() for line in text.split("\n") if line.startswith("X")]
-    for device in CORE:
+    devices = CELLS[cell][1]
+    for device in devices:
         mine = [words for words in instances if re.fullmatch(rf"X{device.name.upper()}(_\d+)?", words[0])]
         expected = sizes[device.name].get("segments", 1) if device.model == RHIGH else 1
         assert len(mine) == expected, device.name
@@ -19,22 +23,33 @@ def test_each_device_once_with_its_sizes(tmp_path):
             assert f"l={sizes[device.name]['l']:.6g}u" in words
             if "ng" in sizes[device.name]:
                 assert f"ng={sizes[device.name]['ng']}" in words
-    assert len(instances) == sum(sizes[device.name].get("segments", 1) for device in CORE)
+    assert len(instances) == sum(sizes[device.name].get("segments", 1) for device in devices)
 
 
 def test_resistor_segments_in_series(tmp_path):
     text = netlist.write("design/bsamp.toml", tmp_path).read_text()
-    segments = [line.split() for line in text.split("\n") if line.startswith("XRREF")]
-    assert segments[0][1] == "VBP" and segments[-1][2] == "VSS"
+    segments = [line.split() for line in text.split("\n") if line.startswith("XRNWB")]
+    assert len(segments) == load("design/bsamp.toml")["rnwb"]["segments"] > 1
+    assert segments[0][1] == "NW" and segments[-1][2] == "VSS"
     for first, second in zip(segments, segments[1:]):
         assert first[2] == second[1]
 
 
+def test_top_cell_instantiates_both_cells_by_their_ports(tmp_path):
+    paths = netlist.write_all("design/bsamp.toml", tmp_path)
+    assert sorted(path.name for path in paths) == ["bsamp.spice", "bsamp_core.spice", "bsamp_vgen.spice"]
+    top = [line.split() for line in (tmp_path / "bsamp.spice").read_text().split("\n") if line.startswith("X")]
+    assert [(words[0], words[-1]) for words in top] == [("XCORE", "bsamp_core"), ("XVGEN", "bsamp_vgen")]
+    assert top[0][1:-1] == list(CELLS["bsamp_core"][0]) and top[1][1:-1] == list(CELLS["bsamp_vgen"][0])
+
+
 def test_no_multiplier(tmp_path):
-    text = netlist.write("design/bsamp.toml", tmp_path).read_text()
-    assert not re.search(r"(?i)\bm\s*=", text)
+    for path in netlist.write_all("design/bsamp.toml", tmp_path):
+        assert not re.search(r"(?i)\bm\s*=", path.read_text())
 
 
 def test_ports():
-    text = "\n".join(netlist.lines("bsamp_core", load("design/bsamp.toml")))
-    assert ".subckt bsamp_core VDD VDDH VSS VIN VOUT STBY STBY_N VH VL VX" in text
+    sizes = {cell: load("design/bsamp.toml", cell) for cell in CELLS}
+    assert ".subckt bsamp_core VDD VDDH VSS VIN VOUT STBY STBY_N VH VM VL VX NW" in netlist.lines("bsamp_core", sizes["bsamp_core"])
+    assert ".subckt bsamp_vgen VDD VSS VX NW STBY STBY_N SELV0 SELV1 VH VM VL" in netlist.lines("bsamp_vgen", sizes["bsamp_vgen"])
+    assert ".subckt bsamp VDD VDDH VSS VIN VOUT STBY STBY_N SELV0 SELV1" in netlist.lines("bsamp", sizes["bsamp"])
