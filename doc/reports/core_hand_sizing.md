@@ -1,78 +1,96 @@
-# Hand sizing of bsamp_core
+# Hand sizing of the second cut
 
-bsamp_core is sized by hand until the device tables, the equations and the yield loop exist. The sizes are in design/bsamp.toml. Each sum below is set beside the ngspice figure of the schematic netlist, from operating points with the bench's replica of MA1 and VH and VL at VM ± 15 mV (scratch decks in the form of benches/core_loop.sp, ngspice 45, the kit's corner libraries, run for this report).
+The second cut of the BSAMP is sized by hand until the equations and the yield loop exist. The sizes are in design/bsamp.toml. Each sum below is set beside an ngspice figure of the schematic netlists written by `azomid netlist` (ngspice 45, the kit's corner libraries). Operating points come from benches/vgen.sp on bsamp_vgen and from a scratch operating-point deck of bsamp with its state set on VI. The thresholds come from the report Second cut of bsamp on the schematic.
 
 ## Circuit
 
-The main chain MA1 to MA3 (8/16, 3/6 and 1.5/3 um NMOS/PMOS, L = 0.13 um) runs on the virtual rail VX. The header MPH (160/0.5 um in 8 fingers of 20 um) mirrors the bias reference, a diode PMOS MPB (20/0.5 um, one finger of the same width) over three rhigh segments of 0.5 x 10 um, so the mirror ratio is 8. Its cut-off PMOS MPC is 64/0.13 um in 4 fingers. Both have a cut-off PMOS on VDD (MPC, MPCB) with its gate on STBY and its n-well on VDDH. The sub amplifier (0.5/0.3 um) sits between VH and VL through two NMOS cut-off switches on STBY_N and drives RFB (one rhigh, 0.5 x 5 um) and CFB (7 x 7 um) back to VI. CIN is 26 x 26 um and CX is 36 x 36 um. The buffer has a first stage on VX (1/2 um) and a second on VDD (2/4 um) with an NMOS footer on STBY_N. In standby an NMOS on STBY pulls VI to VSS.
-
-## Switching point
-
-A 1:2 inverter at L = 0.13 um switches at 0.51 of its rail (scratch dc sweep, 1/2 um at 1.0 V, tt). On VX this gives VM = 0.51 VX.
-
-| Corner | VX (V) | 0.51 VX (V) | VM of the replica, ngspice (V) |
+| Part | Devices | Size (um) | Fingers |
 |---|---|---|---|
-| tt | 0.947 | 0.483 | 0.479 |
-| ss_cold | 0.991 | 0.505 | 0.495 |
-| ff_hot | 0.821 | 0.419 | 0.415 |
+| CIN | cap_cmim | 26 x 26 | |
+| Main chain MA1, MA2, MA3 (NMOS/PMOS, L = 0.13 um) | ma1n/ma1p, ma2n/ma2p, ma3n/ma3p | 6/12, 3/6, 1.5/3 | 6/6, 1/2, 1/1 |
+| Header switch MPH (gate STBY, n-well on VDDH) | mph | 64/0.13 | 4 |
+| CX | cap_cmim | 36 x 36 | |
+| N-well divider, VX to NW to VSS | rnwt, rnwb | rhigh 0.5 x 50, 2 and 3 segments | |
+| Sub amplifier and its cut-offs | msp, msn, mshc, mslc | 4.0, 4.8, 4.0, 4.0 at L = 0.13 | 1 each |
+| RFB, RB | rfb, rb | rhigh 0.5 x 15 each | |
+| CFB | cap_cmim | 7 x 7 | |
+| Replica of MA1, every code (NMOS/PMOS) | mrn/mrp | 2/4 | 2/2 |
+| Replica fingers of SELV0 and SELV1 | mrn0/mrp0, mrn1/mrp1 | 2/4, 4/8 | 2/2, 4/4 |
+| SELV switches, cut-offs of the code fingers | msn0/msp0, msn1/msp1, mcn/mcp | 2/4, 4/8, 8/16 | 1/2, 2/4, 2/4 |
+| Source degeneration of the replica | rsp, rsn | rhigh 4 x 4.35, 4 x 4.725 | |
+| RG | rgh, rgl | rhigh 4 x 4.9 each | |
+| VH and VL decoupling | ch, cl | cap_cmim 10 x 10 each | |
 
-The replica's n-well is on VDD as MA1's is, so both see the same back bias. With the n-well on VX instead, VM rises by 6 mV at tt.
+The chain, the buffer's first stage and every replica PMOS have their n-wells on NW. The replica's fingers have the finger width of MA1 (1 um NMOS, 2 um PMOS). The default code 1 switches in the SELV0 fingers, so the replica then holds 4/8 um, two thirds of MA1.
 
-## Crowbar current at the switching point
+## Header switch
 
-The current of MA1 at VM is the current density of a 1 um NMOS with its gate and drain at VM, times 8 um.
+MPH is a switch and sets no current. At VSG = 1.0 V and a small drop the PMOS table gives 24.0 uA/um at ff_hot (L = 0.13 um, VDS = 50 mV), so 64 um has an on-resistance of 33 ohm. At the 211 uA that bsamp draws at ff_hot this is a drop of 6.9 mV, within the 10 mV that the plan allows. The schematic gives VX = 992.1 mV at ff_hot, a drop of 7.9 mV with the divider and the n-well bias of MPH included.
 
-| Corner | density (uA/um) | hand sum (uA) | ngspice, MA1 with its input at VM (uA) |
-|---|---|---|---|
-| tt | 3.36 | 27 | 35 |
-| ss_cold | 0.60 | 4.8 | 6.9 |
-| ff_hot | 5.38 | 43 | 60 |
+## N-well divider
 
-The hand sum is low by 25 to 30 % because MA1's drain sits above VM, where drain-induced barrier lowering adds current, and because the PMOS sets the same current at a slightly different drain voltage. The chain's whole current is set by the header at ff_hot, below.
+The five segments are equal, so NW = 3/5 VX = 0.6 VX, which forward-biases the chain's PMOS by 0.4 VX, about 0.40 V. One segment of 0.5 x 50 um is 162 kohm at tt (rhigh sheet resistance with its end and width terms, tables/passives.csv), so the divider draws 1.23 uA at tt, 0.89 uA at ss_cold and 1.88 uA at ff_hot. tests/test_vgen.py holds the simulated NW/VX against 3/5.
 
-## Header current from the reference
+## Generator
 
-The reference current is (VDD - VSG)/R, with R = 3 (rsh l/(w - 0.04 um) + 2 x 80 ohm um / w) = 3 (21.7 rsh + 320 ohm). The sheet resistance of rhigh spans 891 ohm/sq (bcs, 85 C) to 1892 ohm/sq (wcs, -20 C).
+The replica's gates sit on VM, the middle of the two RG, so it biases itself at its own switching point. All of its current runs from VH through both RG to VL, so Va = I_rep RG.
 
-| Corner | R, hand (kohm) | R, ngspice (kohm) | VSG (V) | I_ref, hand (uA) | I_ref, ngspice (uA) | header limit, 8 I_ref (uA) | header, ngspice (uA) |
-|---|---|---|---|---|---|---|---|
-| tt | 89.6 | 98.0 | 0.39 | 6.8 | 6.1 | 54 | 41 (triode) |
-| ss_cold | 124 | 136 | 0.45 | 4.5 | 4.0 | 36 | 8.2 (triode) |
-| ff_hot | 59.1 | 64.5 | 0.33 | 11.3 | 10.2 | 91 | 91 (saturated, at the loop's middle point) |
+| Corner | I_rep (uA) | RG (ohm) | I_rep RG (mV) | Va, vgen bench (mV) | VM (mV) | Va at codes 0 to 3 (mV) |
+|---|---|---|---|---|---|---|
+| tt | 21.01 | 1740 | 36.55 | 36.55 | 550.1 | 24.1, 36.6, 45.4, 52.3 |
+| ss_cold | 5.29 | 2409 | 12.74 | 12.74 | 537.7 | 7.6, 12.7, 16.8, 20.1 |
+| ss_hot | 15.47 | 1891 | 29.26 | 29.24 | 546.4 | 18.7, 29.2, 37.0, 43.2 |
+| ff_cold | 30.51 | 1463 | 44.64 | 44.64 | 554.2 | 30.2, 44.6, 54.6, 62.2 |
+| ff_hot | 53.16 | 1149 | 61.08 | 61.07 | 562.4 | 42.3, 61.1, 74.1, 83.9 |
 
-VSG is read from the operating point. The simulated resistance is 9 % above the hand sum at every corner, so the model's end term is larger than its 80 ohm um. At ff_hot MPH saturates and sets the chain's current, and VX falls to 0.82 V. At ss_cold the chain asks for 8 uA against a limit of 36 uA, so MPH is in triode with 9 mV across it and VX is 0.991 V.
+RG is the rhigh hand formula of tables/passives.csv at the corner's passive section and temperature. The bench feeds VX from VDD and NW from 0.6 VDD.
 
-The header was first drawn at 40/0.5 um with MPB at 5/0.5 um. With it, VX fell by 41 mV once a 120 mV carrier ran at ss_cold, VM fell with it, and VI, which follows VH only through RFB and a weak sub amplifier, was left 33 mV above VM. The high state then needed 140 mV to toggle (schematic netlist). The four-times-wider header keeps the same ratio and brings the high state at ss_cold to 100 mV.
+Without degeneration Va spanned 10.9 mV at ss_cold to 68.5 mV at ff_hot, and the thresholds followed it from 23 to 43 mV, wider than the 30 to 42 mV target. The source resistors rsp and rsn take 11 mV of gate drive from the replica at ss_cold and 54 to 59 mV at ff_hot, so they cut the fast corners' current most. With 1 kohm and 2 kohm of degeneration (scratch runs) the ratio of Va between ff_hot and ss_hot fell from 2.45 to 2.15. Symmetric degeneration moved VM below MA1's switching point at the fast corners, where the low state's threshold then rose 5 mV above the high state's. rsn is therefore 9 % longer than rsp, which balanced the two states at ff_hot (42/41 mV).
+
+The generator draws I_rep from VX, so its power is about VX I_rep, 21 uW at tt and 53 uW at ff_hot, against the 4.5 uW stretch row. The plan expected this miss once the replica is sized for the offset.
+
+## Rest point of VI and the threshold
+
+RB and RFB are equal, so VI rests at VM + Va/2 or VM - Va/2. At tt that is 18.3 mV, and the schematic gives +16.6 and -16.2 mV. The rest falls short because the sub amplifier drops part of Va across its devices while it carries Va/(RB + RFB), about 0.19 uA at tt. At ss_cold, where the sub amplifier is weakest, VI rests at +4.7 and -3.3 mV against a hand sum of 6.4 mV. A sub amplifier twice as wide raised the ss_cold rest offset from 2.4 to 4.6 mV in scratch runs.
+
+CIN shares the carrier with CFB and the gate of MA1. CIN is 1018 fF and CFB 74.6 fF at tt, and MA1's gate is 6 x 1.56 + 12 x 1.26 = 24.5 fF (tables at L = 0.13 um near the switching point), so VI/VIN = 1018/(1018 + 74.6 + 24.5) = 0.91 with VS held. The static threshold at VIN is then (Va/2)/0.91, 20.1 mV at tt. The threshold bench gives 31 and 32 mV, so the chain's need to flip within a half period adds about 12 mV at tt. At ss_cold that share is larger (rest offset 4 mV, threshold 30 to 31 mV), and at ff_hot smaller (28 mV, 41 to 42 mV).
+
+The threshold window and the current pulled MA1 in opposite directions in scratch runs of the schematic with degeneration:
+
+| MA1 (um) | Threshold range, five corners (mV) | Current at ff_hot (uA) |
+|---|---|---|
+| 4/8 | 29 to 45 | 153 (a smaller replica) |
+| 5/10 | 31 to 46 | 161 (a smaller replica) |
+| 6/12 | 30 to 42 | 211 |
+
+## Current at ff_hot
+
+From an operating point of bsamp at ff_hot in the high state:
+
+| Branch | Current (uA) | Budget (uA) |
+|---|---|---|
+| MA1 | 157 | 140 (main chain) |
+| MA2, MA3, buffer, sub amplifier | under 3 | 23 |
+| Replica | 53 | 40 |
+| N-well divider | 1.9 | 2 |
+| In all, I(VDD) | 211 | 220 (target), 300 (limit) |
+
+MA1 and the replica are over their budget lines by 17 and 13 uA, and the whole is within the target with 9 uA to spare and 89 uA below the limit.
+
+## Offset between VM and MA1 at tt and 0.9 V
+
+The switching point takes about half of each device's VT mismatch, 3.9 mV um for lv NMOS and 2.2 mV um for lv PMOS over sqrt(WL):
+
+- Replica at code 1 (4/8 um): 0.5 sqrt((3.9/sqrt(0.52))^2 + (2.2/sqrt(1.04))^2) = 2.91 mV.
+- MA1 (6/12 um): 0.5 sqrt((3.9/sqrt(0.78))^2 + (2.2/sqrt(1.56))^2) = 2.38 mV.
+- Together 3.76 mV at VI, 4.1 mV at VIN, so three sigma is 12.4 mV.
+
+Each state's threshold at tt and 0.9 V must therefore stay above 15 + 12.4 = 27.4 mV. The schematic gives 33 and 31 mV (high and low state). With the replica at half this width the sum was 15.4 mV, asking for 30.4 mV against the 29 and 30 mV that it gave, so the replica was doubled with RG, rsp and rsn halved. The resistors' own mismatch is not counted here, since the kit gives mismatch coefficients for the MOS devices only (Mismatch of the lv MOS devices).
 
 ## Finger counts
 
-Magic extracts every finger as a device of its own, and each finger adds wire pieces where it joins its net, so the DC devices are drawn with the fewest fingers that their layout and matching allow. The chain, the sub amplifier and the buffer keep the fingers that their speed and their short chain wires need.
-
-| Device | Size (um) | Fingers | Why |
-|---|---|---|---|
-| MPB | 20/0.5 | 1 | the unit of the header mirror, one 20 um finger |
-| MPH | 160/0.5 | 8 | eight fingers equal to MPB's, so the 8:1 mirror is built of equal units |
-| MPC | 64/0.13 | 4 | a switch with no matching need; 16 um fingers are the fewest that stand in the 20 um header row, since three would be 21.33 um |
-| MPCB | 2/0.13 | 1 | already one finger |
-
-With 32, 16 and 4 fingers on MPH, MPC and MPB the extracted core held 82 MOS devices and 353 wiring resistors. With the counts above it holds 43 and 228 (Transient unit time and the CI budget). A PMOS group 20 um tall puts the far end of its P+ active more than 20 um from a tie below it (LU.a), so the header row gets a second n-well tie above its drain pads.
-
-## Va at VI and the threshold at VIN
-
-VI shares the charge of CIN with CFB and the gate of MA1. CIN is 1.5 fF/um2 x 676 um2 plus 40 aF/um x 104 um, 1018 fF. CFB is 75 fF and MA1's gate capacitance at tt is 6.7 fF. With VS held, VI/VIN = 1018/(1018 + 75 + 7) = 0.93. The sub amplifier is weak at 433 MHz, so VS follows VI in part and CFB loads VI less.
-
-| Corner | VI/VIN, ngspice (15 mV carrier, last 20 cycles) |
-|---|---|
-| tt | 0.908 |
-| ss_cold | 0.969 |
-| ff_hot | 0.889 |
-
-With Va = 15 mV at VI, the static threshold at VIN is 15/0.91 = 16.5 mV at tt. The threshold that the chain shows at 433 MHz is much higher, because the chain must also flip within a half period. The core loop bench gives the figures at the corners (First view of bsamp_core after extraction).
-
-## Output buffer
-
-The second buffer stage drives 20 fF. At ss_cold its 4 um PMOS and 2 um NMOS each carry about 370 uA fully on, so a half swing takes 20 fF x 0.5 V / 370 uA = 27 ps, against a half period of 1.15 ns. The first stage, on VX, loads VO with about 3 fF of gate.
+Magic extracts every finger as a device of its own, so DC devices keep few fingers. MPH has four fingers of 16 um. The chain and the replica keep the finger width of MA1, which the finger study showed to matter (Device tables of the lv MOS devices). The extracted core holds 31 MOS devices and 223 wiring resistors, against 43 and 228 for the first core.
 
 ## Standby
 
-In standby MPC and MPCB see 1.2 V on their gates and 1.0 V on their sources, so they are in super cut-off, and the chain on VX is fed only by their leakage. VI is held at VSS, so N1 is high, N2 low, VO high, the first buffer output low and VOUT high. The second buffer stage, the only one on VDD, is cut by its NMOS footer. The sub amplifier's switches open, so VS follows VI down through RFB. Removing MPCB leaves the path from VDD through MPB and rref to VSS, which carries (VDD - VSG)/R, 5.4 uA at tt in active mode. The standby current itself is measured by the standby bench of a later part.
+In standby MPH sees 1.2 V on its gate and 1.0 V on its source, so it is in super cut-off and VX, the divider, the chain and the generator lose their supply. VI is held at VSS, RB pulls VM with it, and the code fingers are cut at both rails by mcp and mcn. The buffer's second stage, the only stage on VDD, is cut by its NMOS footer. The standby current itself is measured by the standby bench of a later part.

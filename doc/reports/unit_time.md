@@ -15,7 +15,7 @@ The decks ran `tran 20p` with no maximum step. ngspice then takes the smaller of
 
 ## Solver settings
 
-`make solver-study` (`azomid solver-study` on the extracted core) holds each setting against the reference, the first row, which is the decks as they were. For each setting it runs the core loop bench at tt, ss_cold and ff_hot, and the smallest amplitude that toggles VOUT on every one of the last 20 cycles, in 10 mV steps from each state (benches/core_step.sp, one transient per amplitude). The reference is swept from 10 mV up, and the other settings are run at the reference's step and at the step below. A setting is kept when every rest voltage (VI, VM and VX in each state) lies within 1 mV of the reference and the toggle, quiet and release results and the smallest amplitudes are all unchanged. Each unit time is the median of three runs at tt, taken one at a time after the figure runs.
+The solver study (`azomid solver-study` on the extracted first core, with benches/core_loop.sp and benches/core_step.sp) held each setting against the reference, the first row, which is the decks as they were. For each setting it ran the core loop bench at tt, ss_cold and ff_hot, and the smallest amplitude that toggles VOUT on every one of the last 20 cycles, in 10 mV steps from each state (benches/core_step.sp, one transient per amplitude). The reference is swept from 10 mV up, and the other settings were run at the reference's step and at the step below. A setting was kept when every rest voltage (VI, VM and VX in each state) lies within 1 mV of the reference and the toggle, quiet and release results and the smallest amplitudes are all unchanged. Each unit time is the median of three runs at tt, taken one at a time after the figure runs. The study and both decks were removed with the first core's bench when the second cut replaced that core, and they remain in the history up to commit ea50e9c.
 
 No setting moved a rest voltage by more than 0.01 mV, because the rest voltages are read before the carrier starts. The toggling results are the figures that tell the settings apart.
 
