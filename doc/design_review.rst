@@ -1,7 +1,7 @@
 Design review of the BSAMP
 ==========================
 
-The plan of the BSAMP was read by three reviewers, each looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added two cases later. This table keeps each finding with its fix and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and its row stays in signoff/pending.
+The plan of the BSAMP was read by three reviewers, each looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added two cases later, and the second cut of the central cells was reviewed twice more, once as a plan and once as built. These tables keep each finding with its fix and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and its row stays in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -24,12 +24,12 @@ Findings of the first review
      - At ff_hot the header throttles, VX rises by 26 to 50 mV in the VL state, and the switching point moves by half of it, so the first flip needs 71 mV at VIN.
      - high
      - The replica's PMOS source hangs on the main VX, so VM follows VX in each state.
-     - The core loop bench prints VX and VM in both states (First view of bsamp_core after extraction). The equations test at ff_hot that compares both states with ngspice belongs to the equations part (azomid:equations).
+     - The threshold bench prints VX and VM in both states. On the schematic of bsamp they differ by under 0.2 mV between the states at every corner (Second cut of bsamp on the schematic). The equations test at ff_hot that compares both states with ngspice belongs to the equations part (azomid:equations).
    * - 3
      - With a 20 mV offset a 15 mV input toggles from VH and not from VL, so the figure depends on which DC solution ngspice found.
      - high
      - Every state-dependent bench sets the state with .ic on VI, without uic, runs from both states and reports the worse.
-     - The core loop bench does so. tests/test_core_bench.py plants an offset in a copy of the sizing (tests/cases/ma1_offset.patch) and sees a 15 mV carrier cross VOUT from one state only, with the worse state reported.
+     - The threshold bench does so, and prints each state's threshold under vth_mv, so signoff judges the worse. The first core's bench test that planted an offset (tests/cases/ma1_offset.patch) was removed with that bench, and no test plants an offset in the second cut yet. The detect bench of a later part must do so (azomid:case:detect_quiet).
    * - 4
      - The gain-sign fault could never be caught, because listed misses exit 0 and a flipped overall sign keeps the gain in dB.
      - high
@@ -38,13 +38,13 @@ Findings of the first review
    * - 5
      - Removing the chain's cut-off PMOS can't fail the standby row, since an off device already limits that leakage to a few nA.
      - high
-     - The fault removes the bias reference's cut-off PMOS (MPCB), whose branch through MPB and rref has no other off device.
+     - The fault removes the cut-off PMOS of a branch that has no other off device. In the first core that was the bias reference's MPCB. In the second cut it is the header switch MPH, since the generator's replica and the n-well divider hang on VX.
      - The cutoff_pmos_removed fault with the standby bench (azomid:fault:cutoff_pmos_removed).
    * - 6
      - With VH shorted to VL or RFB shorted, the bisection prints nothing and a sample that misses 80 mV has no crossings, so runs are void.
      - medium
      - The bisection prints the bracket end, quiet is judged from the output's extremes, crossing counts print 0 and expected failing measures are in may_fail.
-     - The core loop bench counts crossings in its post script and prints 0 when there are none (tests/test_waves.py). The threshold bench and the rfb_short and vh_vl_short faults belong to later parts (azomid:fault:rfb_short, azomid:fault:vh_vl_short).
+     - The threshold bench prints the bracket end (150 or 5) and says so in its log. tests/test_threshold.py runs it on a stand-in whose hysteresis lies above and below the bracket. The rfb_short fault lifts the threshold at ff_hot to 65 mV on the schematic and is caught (signoff's faults check). The vh_vl_short faults need the layout of bsamp (azomid:fault:vh_vl_short).
    * - 7
      - A loop that flips every second cycle gives a 216.5 MHz square that reads 18.4 dB from its half swing.
      - medium
@@ -65,11 +65,11 @@ Findings of the first review
      - medium
      - The unit time is measured on the extracted bsamp_core and the line is count times unit time.
      - First measured at 19.4 s a unit on the extracted core, so the line was missed (First view of bsamp_core after extraction). The repair caps the time step at 40 ps, which a solver study on the core figures at tt, ss_cold and ff_hot showed to move nothing, and cuts the header's fingers. The unit now takes 5.34 s (median of 13 runs) against 705 units counted bench by bench, 31.4 minutes on 2 cores (Transient unit time and the CI budget, `make unit-time`, `make solver-study`). CI's own time is the other check.
-   * - 11
-     - A single inverter at ss -20 C cannot flip the loop at 433 MHz.
+   * - A
+     - Found while fixing: a single inverter at ss -20 C cannot flip the loop at 433 MHz.
      - high
      - The main amplifier is an odd chain of inverters, three stages for now.
-     - The core loop bench at ss_cold. The extracted three-stage core does not yet toggle at 80 mV there from either state (First view of bsamp_core after extraction, azomid:miss:core_toggle_80:ss_cold).
+     - The threshold bench at ss_cold, which toggles the three-stage chain at 30 and 31 mV on the schematic of bsamp (Second cut of bsamp on the schematic). The first core's bench, which first showed it, was removed with that core.
 
 Cases of the second review
 --------------------------
@@ -85,8 +85,54 @@ Cases of the second review
    * - 1
      - Once toggling, the loop keeps toggling below the threshold measured from rest, since VI's mean moves to VM.
      - The case holds. After 30 cycles at 80 mV, a 25 mV carrier kept VOUT toggling on every cycle from the low state at tt, and from both states at ff_hot (core loop bench, on the schematic and the extracted netlist alike).
-     - The core loop bench prints release_25 from both states, held by the own row core_release_25, which is missed. The threshold bench, not built yet, must also step down from a toggling 80 mV carrier and print the release amplitude where it lies below 25 mV (azomid:case:threshold_release).
+     - Closed. The threshold bench steps a toggling 80 mV carrier down and prints the release from each state under vth_mv, so the threshold row holds it. On the schematic of the second cut the release lies between 31 and 35 mV at the five corners. With the extracted core at ss_cold it is 80 mV from the high state, which the row misses (Second cut of bsamp on the schematic).
    * - 2
      - The detect bench calls a 15 mV carrier quiet when it flips the output and then holds, and passes a sample that has only one stable point.
      - With offsets planted by widening MA1's PMOS from 16 um to 40, 56 and 72 um at tt, a 15 mV carrier from the high state made VOUT toggle on, not flip and hold. At 96 um only one stable point was left.
-     - The core loop bench counts every crossing from the carrier's onset and prints two_states. The detect bench, not built yet, must do both (azomid:case:detect_quiet).
+     - The first core's bench counted every crossing from the carrier's onset and printed two_states. It was removed with that core, and the detect bench, not built yet, must do both (azomid:case:detect_quiet).
+
+Findings of the review of the second cut's plan
+-----------------------------------------------
+
+One reviewer read the plan of the second cut against the specification. The numbers are those of the plan's design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - No DC flows in RFB, so a shorted RFB left the thresholds inside 25 to 60 mV and the rfb_short fault could not fail the threshold row.
+     - high
+     - RB from VI to VM beside RFB, both rhigh 0.5 x 15 um, so VI rests at VM plus or minus Va RB/(RB + RFB).
+     - The rfb_short fault (tests/faults/rfb_short.patch) on the threshold row's schematic item, run by every signoff run. It lifted the threshold at ff_hot to 65 mV and was caught. The margin is one value, 5 mV past the limit, at one corner.
+   * - 12
+     - Va follows the absolute value of rhigh, and the gain row narrows the window, so the target is 30 to 42 mV at every corner and passive crossing.
+     - high
+     - Thresholds sized to 30 to 42 mV. Source degeneration of the replica compresses Va between the MOS corners (Hand sizing of the second cut, Generator).
+     - The threshold row on the schematic of bsamp, 30 to 42 mV at the five corners (Second cut of bsamp on the schematic). The passive crossings are not run yet (azomid:proof:crossings).
+   * - 13
+     - At ss -20 C and 0.9 V the chain may not toggle at all, since its current falls to about a fifth.
+     - high
+     - None to the design yet. The crossing is a case for the equations and the crossings run.
+     - Not run in this cut (azomid:proof:crossings, azomid:equations).
+   * - 14
+     - The CI time was 2.6 times over budget, and the second cut adds devices.
+     - medium
+     - The unit-time repair came first. DC devices keep few fingers, and the threshold bench starts its bisection from a narrow bracket.
+     - `make unit-time` on bsamp with the extracted second-cut core (6.1 s a unit, median of three) and the count in Transient unit time and the CI budget, and CI's own time.
+   * - 15
+     - The header limit could not hold at ff_hot and still let ss_cold through, and a burst brought back the sag.
+     - medium
+     - The header MPH is only a switch (64/0.13 um) and the bias reference is gone.
+     - VX in both states from the threshold bench, within 8 mV of VDD at ff_hot on the schematic. The active current row (supply bench, bsamp:spec:active_current) and the cutoff_pmos_removed fault (azomid:fault:cutoff_pmos_removed) are not built yet.
+   * - 16
+     - At tt and 0.9 V the low state's threshold lay between 15 and 25 mV, within one or two sigma of the offset of a quiet 15 mV carrier.
+     - high
+     - Each state's threshold at tt and 0.9 V must exceed 15 mV plus three sigma of the offset at VIN. The replica at code 1 is 4/8 um, so three sigma is 12.4 mV and each state must exceed 27.4 mV.
+     - The threshold bench at tt and 0.9 V on the schematic, 33 and 31 mV (`make second-cut`). The detect_mc row and the yield loop are not built yet (bsamp:spec:detect_mc, azomid:yield_loop).
+

@@ -89,7 +89,7 @@ Each state's threshold at tt and 0.9 V must therefore stay above 15 + 12.4 = 27.
 
 ## Finger counts
 
-Magic extracts every finger as a device of its own, so DC devices keep few fingers. MPH has four fingers of 16 um. The chain and the replica keep the finger width of MA1, which the finger study showed to matter (Device tables of the lv MOS devices). The extracted core holds 31 MOS devices and 223 wiring resistors, against 43 and 228 for the first core.
+Magic extracts every finger as a device of its own, so DC devices keep few fingers. MPH has four fingers of 16 um. The chain and the replica keep the finger width of MA1, which the finger study showed to matter (Device tables of the lv MOS devices). The extracted core holds 33 MOS devices and 277 wiring resistors (`make unit-time`), against 43 and 228 for the first core.
 
 ## Standby
 

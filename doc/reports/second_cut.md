@@ -14,7 +14,7 @@ benches/threshold.sp runs on bsamp and prints vth_mv four times, once for each s
 
 tests/test_threshold.py runs the bench on a stand-in for bsamp, a Schmitt trigger whose hysteresis is set to a known amplitude, and checks the bisection just above and just below it, the widened bracket at both ends, the bracket ends, and that a missing or garbled waveform fails the run.
 
-A normal search takes six runs of 80 cycles in each state (two bracket ends and four bisection steps) and a release run of 320 cycles, about 13.3 transient units a state with the 400 ns rest runs counted by their length. On the schematic a corner took at most 63 s on one thread (signoff's spec check, with the five corners in parallel on 8 cores), and with the extracted core at most 2.5 minutes (`make second-cut`, 8 runs on 8 cores).
+A normal search takes six runs of 80 cycles in each state (two bracket ends and four bisection steps) and a release run of 320 cycles, about 16 transient units a state with the 400 ns rest run counted by its length (one unit is 60 cycles). On the schematic a corner took at most 63 s on one thread (signoff's spec check, with the five corners in parallel on 8 cores), and with the extracted core at most 2.5 minutes (`make second-cut`, 8 runs on 8 cores).
 
 ## Figures
 

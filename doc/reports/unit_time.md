@@ -149,3 +149,9 @@ The other faults run no transient (vh_vl_short_lvs is judged by LVS, gain_sign_f
 | Sign-off simulations on 2 cores | 705 x 5.34 s / 2 = 31.4 minutes |
 
 The unit was timed on an 8-core machine with nothing else of ours running, in 13 runs of `azomid unit-time` on the extracted core, one after another, which took 4.67 to 7.67 s (median 5.34 s). The machine is shared, and its speed drifted by half within minutes, so the paired figure is the steadier one: run in turn against the decks and layout as they were (20 ps cap, first layout), the unit took 0.47 of the old one's time (median of seven pairs, 0.38 to 0.55), and the old one took 14.8 s in the same pairs. The estimate assumes the 2-core machine runs a core as fast as this one, and the margin to 35 minutes is only 10 %. bsamp adds the generator to the core, so its unit will be longer, and the second cut measures it on the extracted bsamp. The largest items left are the detect Monte Carlo and the threshold bench. The OOK and wake-up benches can end their run at the flag, which would save about 100 units if the margin shrinks.
+
+## The unit on bsamp of the second cut
+
+benches/unit_time.sp now runs bsamp, with the extracted second-cut bsamp_core inside the schematic of the top cell and of bsamp_vgen, from the high state at tt. The extracted core holds 33 MOS devices, 7 rhigh segments and 277 wiring resistors. Three runs of `make unit-time` one after another on the 8-core machine, with a design review running beside them, took 5.38, 7.89 and 6.13 s.
+
+The threshold bench is the only spec bench on bsamp so far. It takes about 16 units a state (Second cut of bsamp on the schematic, Threshold bench), so 160 units at the five corners and as many again for the rfb_short fault, which simulates the same row. Once the row runs on the extracted block, at 6.1 s a unit that is 33 minutes of one core, 16 minutes on 2 cores. In signoff's own run on 8 cores the spec check took 63 s and the fault 85 s, since both ran on the schematic.
