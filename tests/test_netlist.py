@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 from azomid import netlist
 from azomid.design import load
@@ -53,3 +54,15 @@ def test_ports():
     assert ".subckt bsamp_core VDD VDDH VSS VIN VOUT STBY STBY_N VH VM VL VX NW" in netlist.lines("bsamp_core", sizes["bsamp_core"])
     assert ".subckt bsamp_vgen VDD VSS VX NW STBY STBY_N SELV0 SELV1 VH VM VL" in netlist.lines("bsamp_vgen", sizes["bsamp_vgen"])
     assert ".subckt bsamp VDD VDDH VSS VIN VOUT STBY STBY_N SELV0 SELV1" in netlist.lines("bsamp", sizes["bsamp"])
+
+
+def test_rfb_short_patch_joins_the_ends_of_rfb(tmp_path):
+    import shutil
+    import subprocess
+
+    shutil.copytree("azomid", tmp_path / "azomid")
+    patch = Path("tests/faults/rfb_short.patch")
+    assert "deliberate test bug" in patch.read_text().split("\n", 1)[0].lower()
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch.resolve())], cwd=tmp_path, check=True)
+    text = (tmp_path / "azomid/topology.py").read_text()
+    assert 'Device("rfb", RHIGH, ("VI", "VI", "VSS")' in text and '"VS"' not in text
