@@ -1,6 +1,6 @@
 # First view of bsamp_core after extraction
 
-bsamp_core is the hand-sized core (Hand sizing of bsamp_core), drawn by layout/bsamp_core.py. This view is of the layout as first drawn (commit b38bddd), 74.60 x 55.27 um (4124 um2) with 248 fF of wiring in the extraction, and drc, lvs and pex passed in `signoff run signoff/bsamp.toml`. The header's fingers were cut later to shorten the transient unit, which moved some of the figures below (Transient unit time and the CI budget, Effect on the core figures).
+bsamp_core is the first hand-sized core, drawn by layout/bsamp_core.py. Its sizing note, Hand sizing of bsamp_core, was replaced by the second cut's and stands in the history of doc/reports/core_hand_sizing.md up to commit ea50e9c. This view is of the layout as first drawn (commit b38bddd), 74.60 x 55.27 um (4124 um2) with 248 fF of wiring in the extraction, and drc, lvs and pex passed in `signoff run signoff/bsamp.toml`. The header's fingers were cut later to shorten the transient unit, which moved some of the figures below (Transient unit time and the CI budget, Effect on the core figures).
 
 The figures below come from one run of `bash .ci/run` on a clean clone of main with an empty HOME (signoff 1.6c, ngspice 45, 8 cores), which ended SIGNOFF OPEN. The core loop bench (benches/core_loop.sp) ran on the extracted netlist with parasitics "rc", with VH and VL from bench sources at VM ± 15 mV and VM from a 2/4 um replica of MA1 on VX.
 

@@ -57,7 +57,7 @@ A cap of 80 ps kept every figure on the first layout but not on the present one,
 
 ## Devices and wire pieces
 
-Magic extracts every finger as a device of its own. The header MPH (160/0.5 um), its cut-off MPC (64/0.13 um) and the reference diode MPB (20/0.5 um) had 32, 16 and 4 fingers, 52 of the 82 MOS devices. They now have 8, 4 and 1 (Hand sizing of bsamp_core, Finger counts).
+Magic extracts every finger as a device of its own. The header MPH (160/0.5 um), its cut-off MPC (64/0.13 um) and the reference diode MPB (20/0.5 um) had 32, 16 and 4 fingers, 52 of the 82 MOS devices. They now have 8, 4 and 1 (Hand sizing of bsamp_core, Finger counts, at commit ea50e9c). The second cut removed MPC and MPB and made MPH a switch of 4 fingers.
 
 | | First layout | Present layout |
 |---|---|---|
