@@ -1,9 +1,10 @@
 bsamp threshold from rest by bisection, and release from a toggling carrier, from each stable state
 * Each state is set with .ic on VI (no uic). A first run of 400 ns with no carrier finds the rest point,
 * which is then the .ic of every later run. Each later run settles for 30 cycles with no carrier, and a
-* rest run then holds one amplitude for 50 cycles. The release run holds 80 mV for 40 cycles and
-* steps down through the list below, 25 cycles a step. VOUT toggles when it crosses VDD/2 in both
-* directions in each of the last 20 cycles of a run or a step.
+* rest run then holds one amplitude for 50 cycles. The release run holds 80 mV for 60 cycles and
+* steps down through the list below, 45 cycles a step, because VI's mean takes about 20 cycles to
+* settle after a step. VOUT toggles when it crosses VDD/2 in both directions in each of the last
+* 20 cycles of a run or a step.
 
 .param fc=433e6
 .param period='1/fc'
@@ -15,8 +16,8 @@ bsamp threshold from rest by bisection, and release from a toggling carrier, fro
 
 * RELEASE STEPS, mV, also listed in the control section
 .param r1=60 r2=48 r3=40 r4=35 r5=31 r6=28 r7=26 r8=25 r9=24 r10=20
-.param t0='tsettle + 40*period'
-.param tstep='25*period'
+.param t0='tsettle + 60*period'
+.param tstep='45*period'
 .param ramp=20p
 
 VDD vdd 0 {vdd}
@@ -45,9 +46,9 @@ set tlong = 400e-9
 set tquiet = 300e-9
 let x = $tsettle + 50 * $period
 set trest = "$&x"
-let x = $tsettle + 40 * $period
+let x = $tsettle + 60 * $period
 set t0 = "$&x"
-let x = 25 * $period
+let x = 45 * $period
 set tstep = "$&x"
 let x = $t0 + 10 * $tstep
 set trelease = "$&x"

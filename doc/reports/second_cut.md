@@ -9,12 +9,12 @@ benches/threshold.sp runs on bsamp and prints vth_mv four times, once for each s
 - Each state is set with .ic on VI at VM plus or minus Va. A first run of 400 ns with no carrier finds the rest point, which is the .ic of every later run.
 - A run settles for 30 carrier cycles and then holds one amplitude for 50 cycles. VOUT toggles when it crosses VDD/2 in both directions in each of the last 20 cycles.
 - The threshold from rest is found by bisection to 1 mV. The bracket starts at 28 and 44 mV and widens to 5 or 150 mV when the threshold lies outside it. Where nothing up to 150 mV toggles, or 5 mV already does, the bracket end is printed and the log says so.
-- The release run holds 80 mV for 40 cycles and then steps down through 60, 48, 40, 35, 31, 28, 26, 25, 24 and 20 mV, 25 cycles a step. The release is the last step that still toggles. Where 80 mV does not toggle, 150 is printed.
+- The release run holds 80 mV for 60 cycles and then steps down through 60, 48, 40, 35, 31, 28, 26, 25, 24 and 20 mV, 45 cycles a step. The release is the last step that still toggles. Where 80 mV does not toggle, 150 is printed. Steps of 25 cycles after a hold of 40 were tried first. They left VI's mean too little time to settle after each step (about 20 cycles on the schematic), and the release at ss_hot and ff_hot moved by 4 mV between the two lengths.
 - The bench also prints the rest voltages of VI, VM, VX and NW, Va as (VH - VL)/2 and the mean supply current over the last 100 ns of the first run, for each state.
 
 tests/test_threshold.py runs the bench on a stand-in for bsamp, a Schmitt trigger whose hysteresis is set to a known amplitude, and checks the bisection just above and just below it, the widened bracket at both ends, the bracket ends, and that a missing or garbled waveform fails the run.
 
-A normal search takes six runs of 80 cycles in each state (two bracket ends and four bisection steps) and a release run of 320 cycles, about 16 transient units a state with the 400 ns rest run counted by its length (one unit is 60 cycles). On the schematic a corner took at most 63 s on one thread (signoff's spec check, with the five corners in parallel on 8 cores), and with the extracted core at most 2.5 minutes (`make second-cut`, 8 runs on 8 cores).
+A normal search takes six runs of 80 cycles in each state (two bracket ends and four bisection steps) and a release run of 540 cycles, about 20 transient units a state with the 400 ns rest run counted by its length (one unit is 60 cycles). On the schematic a corner took at most 63 s on one thread (signoff's spec check, with the five corners in parallel on 8 cores), and with the extracted core at most 2.5 minutes (`make second-cut`, 8 runs on 8 cores).
 
 ## Figures
 
