@@ -4,7 +4,7 @@ LAYOUT ?= klayout -zz -r layout/bsamp_core.py
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup lock netlist layout extract signoff test unit-time tables figures mismatch finger-study second-cut clean
+.PHONY: all setup lock netlist layout extract signoff test unit-time tables figures mismatch finger-study second-cut crossings clean
 
 all: signoff
 
@@ -52,3 +52,6 @@ finger-study: setup
 
 second-cut: extract
 	$(PYTHON) -m azomid second-cut
+
+crossings: netlist
+	$(PYTHON) -m azomid crossings

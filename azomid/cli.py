@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
 from . import mismatch, netlist, ngspice, passives, tables, unit, waves
 from .design import SizingError
@@ -36,6 +37,11 @@ def main(argv=None):
     second.add_argument("--folder", default="build/second_cut")
     second.add_argument("--report", default="doc/reports/second_cut.md")
     second.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    cross = commands.add_parser("crossings", help="run the threshold bench once on the schematic of bsamp at the crossings of the corners")
+    cross.add_argument("--netlist", default="build/netlist")
+    cross.add_argument("--folder", default="build/crossings")
+    cross.add_argument("--report", default="doc/reports/crossings.md")
+    cross.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
     try:
@@ -69,6 +75,12 @@ def main(argv=None):
             text = second_cut.report(found, "make second-cut", min(args.jobs, second_cut.cores()))
             print(text)
             second_cut.write(args.report, text)
+        elif args.command == "crossings":
+            from . import second_cut
+            found, corners = second_cut.crossings(args.netlist, args.folder, args.jobs)
+            text = second_cut.crossings_report(found, corners, "make crossings", min(args.jobs, second_cut.cores()))
+            print(text)
+            Path(args.report).write_text(text)
         elif args.command == "figures":
             from . import figures
             for path in figures.plot_all(args.tables, args.out):

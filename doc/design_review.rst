@@ -85,7 +85,7 @@ Cases of the second review
    * - 1
      - Once toggling, the loop keeps toggling below the threshold measured from rest, since VI's mean moves to VM.
      - The case holds. After 30 cycles at 80 mV, a 25 mV carrier kept VOUT toggling on every cycle from the low state at tt, and from both states at ff_hot (core loop bench, on the schematic and the extracted netlist alike).
-     - Closed. The threshold bench steps a toggling 80 mV carrier down and prints the release from each state under vth_mv, so the threshold row holds it. On the schematic of the second cut the release lies between 31 and 35 mV at the five corners. With the extracted core at ss_cold it is 80 mV from the high state, which the row misses (Second cut of bsamp on the schematic).
+     - Closed. The threshold bench steps a toggling 80 mV carrier down and prints the release from each state under vth_mv, so the threshold row holds it. On the schematic of the second cut the release lies between 31 and 35 mV at the five corners. With the extracted core at ss_cold it is 80 mV from both states, which the row misses (Second cut of bsamp on the schematic).
    * - 2
      - The detect bench calls a 15 mV carrier quiet when it flips the output and then holds, and passes a sample that has only one stable point.
      - With offsets planted by widening MA1's PMOS from 16 um to 40, 56 and 72 um at tt, a 15 mV carrier from the high state made VOUT toggle on, not flip and hold. At 96 um only one stable point was left.

@@ -65,3 +65,13 @@ def test_report_between_its_markers(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="no such netlist"):
         second_cut.study(tmp_path, tmp_path / "absent.spice", tmp_path / "runs", 1)
+
+
+@pytest.mark.parametrize("first, second, missed", [
+    ((34, 35, 60.5), (36, 29, 70.0), []),
+    ((24.9, 35, 60.5), (36, 29, 70.0), [("tt", 24.9, 36)]),
+    ((36, 29, 70.0), (34, 60.1, 60.5), [("tt", 29, 60.1)]),
+])
+def test_crossing_misses_just_past_each_limit(first, second, missed):
+    found = found_with(first, second)
+    assert second_cut.misses({"crossings": found["schematic"]}, "crossings") == missed

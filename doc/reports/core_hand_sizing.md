@@ -47,6 +47,16 @@ RG is the rhigh hand formula of tables/passives.csv at the corner's passive sect
 
 Without degeneration Va spanned 10.9 mV at ss_cold to 68.5 mV at ff_hot, and the thresholds followed it from 23 to 43 mV, wider than the 30 to 42 mV target. The source resistors rsp and rsn take 11 mV of gate drive from the replica at ss_cold and 54 to 59 mV at ff_hot, so they cut the fast corners' current most. With 1 kohm and 2 kohm of degeneration (scratch runs) the ratio of Va between ff_hot and ss_hot fell from 2.45 to 2.15. Symmetric degeneration moved VM below MA1's switching point at the fast corners, where the low state's threshold then rose 5 mV above the high state's. rsn is therefore 9 % longer than rsp, which balanced the two states at ff_hot (42/41 mV).
 
+Longer degeneration compresses Va further and keeps the passive crossings inside the row, but it lifts the fast corners above the target and, through a larger Va at ss_cold, costs the extracted core at ss_cold. Scratch runs of the threshold bench on the schematic (the release runs of the first row used 25-cycle steps, the others the bench's 45-cycle steps):
+
+| rsp, rsn (um, w = 4) | RG (um) | Five corners (mV) | Crossings with the other passive corner (mV) | Extracted core at ss_cold, from rest and release (mV) |
+|---|---|---|---|---|
+| 4.35, 4.725 (chosen) | 4.9 | 30 to 42 | 24 to 53 | 41/53, 80/80 |
+| 13.05, 14.175 | 8.8 | 31 to 48 | 26 to 50 | not run |
+| 21.75, 23.6 | 13.5 | 33 to 46 | 29 to 53 | 74/43, 48/80 |
+
+We keep the shortest, which meets the target at the five corners of the row and leaves the smallest Va at ss_cold, where the extracted core is weakest. The crossing that it misses is listed in signoff/pending (Threshold of bsamp at the crossings).
+
 The generator draws I_rep from VX, so its power is about VX I_rep, 21 uW at tt and 53 uW at ff_hot, against the 4.5 uW stretch row. The plan expected this miss once the replica is sized for the offset.
 
 ## Rest point of VI and the threshold
