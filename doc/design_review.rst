@@ -136,3 +136,40 @@ One reviewer read the plan of the second cut against the specification. The numb
      - Each state's threshold at tt and 0.9 V must exceed 15 mV plus three sigma of the offset at VIN. The replica at code 1 is 4/8 um, so three sigma is 12.4 mV and each state must exceed 27.4 mV.
      - The threshold bench at tt and 0.9 V on the schematic, 33 and 31 mV (`make second-cut`). The detect_mc row and the yield loop are not built yet (bsamp:spec:detect_mc, azomid:yield_loop).
 
+Findings of the review of the second cut as built
+-------------------------------------------------
+
+One reviewer who had no part in the second cut read the specification, the plan, the changes that the built cells make to it (source degeneration of the replica, the code fingers with their switches and cut-offs, the SELV inverters, the sizes) and the sizing note, and worked failing cases through by hand. The fixes below are proposals where the table says so, and the runs named were made after the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold the sub amplifier runs in weak inversion with both devices held back by body effect. It can carry about 0.4 to 0.7 uA, enough for the DC rest (94 nA) but a third to a fifth of what swinging VS at 433 MHz needs, so CFB gives no kick and the chain alone must flip the loop. The extracted core already misses there, and the gain at 60 mV is likely to miss too. Rest offsets of 3.3 and 4.7 mV at ss_cold lie near one sigma of the offset.
+     - high
+     - Proposed, not applied in this cut: the n-well of msp on SH, msn two to three times wider with MA3 resized for the load, and RB and RFB doubled. In a scratch run msn at 8 um (with mslc at 6 um) made the extracted core worse at ss_cold (77/55 mV from rest), so the next part must size these together. The reviewer also found the release steps too short for VI's mean to settle (about 18 cycles), and the bench now holds 45 cycles a step, which moved the release at ss_hot and ff_hot by 4 mV on the schematic.
+     - The threshold row on the extracted bsamp at ss_cold (next part, bsamp:spec:threshold), the gain row from both states (bsamp:spec:gain) and the detect Monte Carlo (bsamp:spec:detect_mc). Second cut of bsamp on the schematic gives the present extracted figures (41/53 mV from rest, 80/80 mV release).
+   * - R2
+     - The degeneration cancels only about a third of rhigh's spread, so at the passive crossings Va moves with rhigh. By hand, ff_hot with wcs passives reads about 54 mV and ss_hot with bcs about 26 mV.
+     - medium
+     - Tried: rsp and rsn three and five times longer with RG lengthened. Both keep the four passive crossings inside the row (26 to 50 and 29 to 53 mV) but lift the five corners to 31 to 48 and 33 to 46 mV, and the longest made the extracted core worse at ss_cold (74/43 mV). The shortest is kept (Hand sizing of the second cut, Generator) and the crossing it misses is listed.
+     - `make crossings` (Threshold of bsamp at the crossings): ss_hot with bcs passives reads 24/24 mV and is listed (azomid:miss:crossing:ss_hot_bcs), ff_hot with wcs 53/51 mV. ss -20 C at 0.9 V also misses (azomid:miss:crossing:ss_cold_0v9).
+   * - R3
+     - A fault proves little at a corner where the design already fails. rfb_short is caught at ff_hot only, where the short lifts the threshold to about 64 mV by hand, a few mV past the limit, and a stronger degeneration would take that margin away. vh_vl_short leaves the dynamic share of the threshold, about 27 mV at ss_cold, which passes there. cutoff_pmos_removed would leave about 26 uA in standby through the replica, RB and the divider, but there is no standby bench yet.
+     - medium
+     - None to the design. signoff counts a fault only when it turns a passing item into a failing one, and the threshold row's schematic item passes on the clean design at every corner. The dcbias bench of a later part should carry the rfb_short fault too, since the short doubles the distance between the two rest points of VI at every corner.
+     - signoff's faults check: rfb_short lifted ff_hot to 65 mV and was caught. vh_vl_short and cutoff_pmos_removed wait for the layout of bsamp and the standby bench (azomid:fault:vh_vl_short, azomid:fault:cutoff_pmos_removed).
+   * - R4
+     - At ss_cold the low state's rest offset grows by only 0.6 mV at VIN from code 2 to code 3, under the bisection's 1 mV, so the four codes may tie and the selv_monotonic stretch row fail.
+     - low
+     - The selv bench of a later part bisects to 0.25 mV. The sub amplifier's fix of R1 widens the steps.
+     - The selv bench and the selv_monotonic stretch row (later part). benches/vgen.sp prints Va at the four codes, 7.6, 12.7, 16.8 and 20.1 mV at ss_cold.
+
+The reviewer also found sound: VM against MA1 with rsn 9 % longer than rsp (within 1 mV at ss_cold by hand), the resistors' and switches' mismatch (under 0.2 mV each against 3.76 mV), the offset budget at tt and 0.9 V, the current at code 3 (about 231 uA at ff_hot by hand), the state after standby and the wake-up time. It noted that mcp and mcn cut nothing in standby while MPH works, since VX is already down.
+
