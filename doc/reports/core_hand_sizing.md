@@ -103,4 +103,4 @@ Magic extracts every finger as a device of its own, so DC devices keep few finge
 
 ## Standby
 
-In standby MPH sees 1.2 V on its gate and 1.0 V on its source, so it is in super cut-off and VX, the divider, the chain and the generator lose their supply. VI is held at VSS, RB pulls VM with it, and the code fingers are cut at both rails by mcp and mcn. The buffer's second stage, the only stage on VDD, is cut by its NMOS footer. The standby current itself is measured by the standby bench of a later part.
+In standby MPH sees 1.2 V on its gate and 1.0 V on its source, so it is in super cut-off and VX, the divider, the chain and the generator lose their supply. VI is held at VSS and RB pulls VM with it. The code fingers also have cut-offs at both rails (mcp and mcn), which matter only while VX stays up, as it does with the header switch removed. The buffer's second stage, the only stage on VDD, is cut by its NMOS footer. The standby current itself is measured by the standby bench of a later part.
