@@ -9,7 +9,6 @@ bsamp threshold from rest by bisection, and release from a toggling carrier, fro
 .param fc=433e6
 .param period='1/fc'
 .param tsettle='30*period'
-.param tmax=40p
 .param amp=0.04
 .param release=0
 .param vi0=0.5

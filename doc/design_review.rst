@@ -1,7 +1,7 @@
 Design review of the BSAMP
 ==========================
 
-The plan of the BSAMP was read by three reviewers, each looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added two cases later, and the second cut of the central cells was reviewed twice more, once as a plan and once as built. These tables keep each finding with its fix and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and its row stays in signoff/pending.
+The plan of the BSAMP was read by three reviewers, each looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added two cases later, and the second cut of the central cells was read twice more against the specification by one reviewer each, once as a plan and once as built. These tables keep each finding with its fix and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and its row stays in signoff/pending.
 
 Findings of the first review
 ----------------------------
