@@ -114,12 +114,12 @@ One reviewer read the plan of the second cut against the specification. The numb
      - Va follows the absolute value of rhigh, and the gain row narrows the window, so the target is 30 to 42 mV at every corner and passive crossing.
      - high
      - Thresholds sized to 30 to 42 mV. Source degeneration of the replica compresses Va between the MOS corners (Hand sizing of the second cut, Generator).
-     - The threshold row on the schematic of bsamp, 30 to 42 mV at the five corners (Second cut of bsamp on the schematic). The passive crossings are not run yet (azomid:proof:crossings).
+     - The threshold row on the schematic of bsamp, 30 to 42 mV at the five corners (Second cut of bsamp on the schematic). `make crossings` ran the threshold bench once at the passive crossings, where ss_hot with bcs passives misses at 24 mV (azomid:miss:crossing:ss_hot_bcs). The gain bench at the crossings is not built (azomid:proof:crossings).
    * - 13
      - At ss -20 C and 0.9 V the chain may not toggle at all, since its current falls to about a fifth.
      - high
      - None to the design yet. The crossing is a case for the equations and the crossings run.
-     - Not run in this cut (azomid:proof:crossings, azomid:equations).
+     - `make crossings`, once and outside CI: ss -20 C at 0.9 V with wcs passives reads 58/60 mV from rest, and after an 80 mV burst the low state stops toggling, so its release reads 150 mV. Listed as azomid:miss:crossing:ss_cold_0v9 (Threshold of bsamp at the crossings). The equations part must hold it too (azomid:equations).
    * - 14
      - The CI time was 2.6 times over budget, and the second cut adds devices.
      - medium
