@@ -155,3 +155,5 @@ The unit was timed on an 8-core machine with nothing else of ours running, in 13
 benches/unit_time.sp now runs bsamp, with the extracted second-cut bsamp_core inside the schematic of the top cell and of bsamp_vgen, from the high state at tt. The extracted core holds 33 MOS devices, 7 rhigh segments and 277 wiring resistors. Three runs of `make unit-time` one after another on the 8-core machine, with a design review running beside them, took 5.38, 7.89 and 6.13 s.
 
 The threshold bench is the only spec bench on bsamp so far. It takes about 20 units a state (Second cut of bsamp on the schematic, Threshold bench), so 200 units at the five corners and as many again for the rfb_short fault, which simulates the same row. Once the row runs on the extracted block, at 6.1 s a unit that is 41 minutes of one core, 20 minutes on 2 cores, which leaves 15 minutes of the 35 for the other benches. The count must therefore come down before the remaining benches are added, for instance by a release run that stops stepping once VOUT is quiet.
+
+In `bash .ci/run` on a clean clone held to 2 cores (taskset), with the threshold row and the rfb_short fault still on the schematic, signoff took 480 s, of which 227 s for the spec check and 251 s for the faults, and the unit took 6.82 s. The whole CI run took 541 s.
