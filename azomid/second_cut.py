@@ -34,6 +34,8 @@ LOW_SUPPLY = "tt at 0.9 V"     # the corner of the detect Monte Carlo, without i
 
 
 def corner(name):
+    if isinstance(name, ngspice.Corner):
+        return name
     if name == LOW_SUPPLY:
         typical = ngspice.corner("tt")
         return ngspice.Corner(LOW_SUPPLY, typical.process, typical.temp, 0.9, typical.res, typical.cap)
@@ -42,6 +44,16 @@ def corner(name):
 
 def run(netlists, corner_name, folder):
     return figures(ngspice.run(BENCH, netlists, corner(corner_name), folder))
+
+
+def cells(netlist_folder, core=None):
+    """The netlists of bsamp, with CORE in place of the schematic of bsamp_core when given; each must exist."""
+    netlist_folder = Path(netlist_folder)
+    found = [netlist_folder / "bsamp.spice", Path(core) if core else netlist_folder / "bsamp_core.spice", netlist_folder / "bsamp_vgen.spice"]
+    for path in found:
+        if not path.is_file():
+            raise ngspice.SimulationError(f"{path}: no such netlist")
+    return found
 
 
 def commit():
@@ -55,12 +67,8 @@ def commit():
 
 def study(netlist_folder, extracted_core, folder, jobs):
     """Runs the threshold bench on both kinds of netlist, JOBS at a time, and returns the results by kind and corner."""
-    netlist_folder, folder = Path(netlist_folder), Path(folder)
-    schematic = [netlist_folder / f"{cell}.spice" for cell in ("bsamp", "bsamp_core", "bsamp_vgen")]
-    extracted = [netlist_folder / "bsamp.spice", Path(extracted_core), netlist_folder / "bsamp_vgen.spice"]
-    for path in schematic + extracted:
-        if not path.is_file():
-            raise ngspice.SimulationError(f"{path}: no such netlist")
+    folder = Path(folder)
+    schematic, extracted = cells(netlist_folder), cells(netlist_folder, extracted_core)
     runs = [("schematic", name, schematic) for name in CORNERS + (LOW_SUPPLY,)]
     runs += [("extracted core", name, extracted) for name in EXTRACTED_CORNERS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -147,14 +155,10 @@ CROSSINGS = (
 
 
 def crossings(netlist_folder, folder, jobs):
-    netlist_folder, folder = Path(netlist_folder), Path(folder)
-    cells = [netlist_folder / f"{cell}.spice" for cell in ("bsamp", "bsamp_core", "bsamp_vgen")]
-    for path in cells:
-        if not path.is_file():
-            raise ngspice.SimulationError(f"{path}: no such netlist")
+    schematic = cells(netlist_folder)
     corners = [ngspice.Corner(name, process, temp, vdd, passive, passive) for name, process, temp, vdd, passive in CROSSINGS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda item: figures(ngspice.run(BENCH, cells, item, folder / item.name)), corners))
+        results = list(pool.map(lambda item: run(schematic, item, Path(folder) / item.name), corners))
     return {"crossings": dict(zip((item.name for item in corners), results))}, corners
 
 

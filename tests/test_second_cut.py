@@ -75,3 +75,8 @@ def test_missing_netlist_fails(tmp_path):
 def test_crossing_misses_just_past_each_limit(first, second, missed):
     found = found_with(first, second)
     assert second_cut.misses({"crossings": found["schematic"]}, "crossings") == missed
+
+
+def test_crossings_without_netlists_fail(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no such netlist"):
+        second_cut.crossings(tmp_path, tmp_path / "runs", 1)
