@@ -1,6 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-LAYOUT ?= klayout -zz -r layout/bsamp_core.py
+KLAYOUT ?= klayout -zz -r
+CELLS := bsamp_core bsamp_vgen bsamp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -21,10 +22,10 @@ netlist: setup
 	$(PYTHON) -m azomid netlist
 
 layout: netlist
-	$(LAYOUT)
+	$(foreach cell,$(CELLS),$(KLAYOUT) layout/$(cell).py &&) true
 
 extract: layout
-	$(SIGNOFF) extract signoff/bsamp.toml bsamp_core
+	$(SIGNOFF) extract signoff/bsamp.toml $(CELLS)
 
 signoff: layout
 	$(SIGNOFF) run signoff/bsamp.toml
@@ -36,7 +37,7 @@ clean:
 	rm -rf build
 
 unit-time: extract
-	$(PYTHON) -m azomid unit-time build/extracted/bsamp_core.spice
+	$(PYTHON) -m azomid unit-time build/extracted/bsamp.spice
 
 tables: setup
 	$(PYTHON) -m azomid tables
