@@ -14,8 +14,8 @@ def main(argv=None):
     writer.add_argument("--sizing", default="design/bsamp.toml")
     writer.add_argument("--out", default="build/netlist")
     writer.add_argument("--cell", help="one cell; every cell when left out")
-    timing = commands.add_parser("unit-time", help="time one transient unit of bsamp at tt on one thread, with the given netlist of bsamp_core")
-    timing.add_argument("core")
+    timing = commands.add_parser("unit-time", help="time one transient unit of bsamp at tt on one thread, on an extracted bsamp or with the given netlist of bsamp_core")
+    timing.add_argument("cell_netlist", metavar="NETLIST")
     timing.add_argument("--netlist", default="build/netlist", help="folder of the schematic netlists of bsamp and bsamp_vgen")
     timing.add_argument("--folder", default="build/unit_time")
     table = commands.add_parser("tables", help="run the device sweeps at the corners and write the tables")
@@ -31,9 +31,9 @@ def main(argv=None):
     pairs.add_argument("--jobs", type=int, default=3)
     fingers = commands.add_parser("finger-study", help="hold devices of other finger widths and counts against the tables at tt")
     fingers.add_argument("--folder", default="build/finger_study")
-    second = commands.add_parser("second-cut", help="run the threshold bench on the schematic of bsamp and with the extracted core, and write the figures into the report")
+    second = commands.add_parser("second-cut", help="run the threshold bench on the schematic and on the extracted bsamp, and write the figures into the report")
     second.add_argument("--netlist", default="build/netlist")
-    second.add_argument("--extracted", default="build/extracted/bsamp_core.spice")
+    second.add_argument("--extracted", default="build/extracted/bsamp.spice")
     second.add_argument("--folder", default="build/second_cut")
     second.add_argument("--report", default="doc/reports/second_cut.md")
     second.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
@@ -50,7 +50,7 @@ def main(argv=None):
             print("\n".join(str(path) for path in written))
         elif args.command == "unit-time":
             others = [os.path.join(args.netlist, f"{cell}.spice") for cell in ("bsamp", "bsamp_vgen")]
-            found = unit.measure(args.core, others, args.folder)
+            found = unit.measure(args.cell_netlist, others, args.folder)
             print(f"unit_time_s = {found['unit_time_s']:.2f}")
             print(f"mos = {found['mos']}")
             print(f"resistors = {found['resistors']}")
@@ -71,8 +71,10 @@ def main(argv=None):
             print(tables.finger_study(args.folder))
         elif args.command == "second-cut":
             from . import second_cut
+            from .coupling import totals
             found = second_cut.study(args.netlist, args.extracted, args.folder, args.jobs)
-            text = second_cut.report(found, "make second-cut", min(args.jobs, second_cut.cores()))
+            unit_s = unit.timed([args.extracted], os.path.join(args.folder, "unit"), flat=True)
+            text = second_cut.report(found, "make second-cut", min(args.jobs, second_cut.cores()), unit_s, totals(args.extracted), args.extracted)
             print(text)
             second_cut.write(args.report, text)
         elif args.command == "crossings":

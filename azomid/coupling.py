@@ -3,9 +3,10 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "signoff" / "bsamp" / "netlists" / "bsamp_core.spice"
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted" / "bsamp.spice"
 CHAIN = ("VI", "N1", "N2", "VO", "VB1", "VOUT")
 SUPPLIES = ("VSS", "VDD", "VX")
+CORE = "XCORE_"     # the core's inner nets in the flat netlist of bsamp
 NUMBER = re.compile(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnum])?[a-z]*")
 SCALE = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "meg": 1e6}
 
@@ -40,22 +41,38 @@ def totals(path):
     return pairs
 
 
+def named(pairs, net):
+    """NET as the netlist spells it: bare in bsamp_core's own netlist and for a port of bsamp, else under XCORE_."""
+    seen = {name for nets in pairs for name in nets}
+    for name in (net, CORE + net):
+        if name in seen:
+            return name
+    raise SystemExit(f"{net}: no capacitor on this net in the extracted netlist")
+
+
+def net_total(pairs, net):
+    """Wiring capacitance of NET in fF, to every other net."""
+    name = named(pairs, net)
+    return sum(value for nets, value in pairs.items() if name in nets)
+
+
 def main():
     path = sys.argv[1] if len(sys.argv) > 1 else EXTRACTED
     if not Path(path).is_file():
         raise SystemExit(f"{path}: no extracted netlist")
     pairs = totals(path)
+    supplies = [named(pairs, supply) for supply in SUPPLIES]
 
     print("# CHAIN")
     for first, second in zip(CHAIN, CHAIN[1:]):
-        print(f"{first}-{second} {pairs.get(pair(first, second), 0.0):.2f}")
+        print(f"{first}-{second} {pairs.get(pair(named(pairs, first), named(pairs, second)), 0.0):.2f}")
 
     print("# NETS, fF in all, to signal nets and to each supply")
     for net in CHAIN:
-        total = sum(value for nets, value in pairs.items() if net in nets)
-        signal = sum(value for nets, value in pairs.items() if net in nets and not set(nets) & set(SUPPLIES))
-        supplies = " ".join(f"{supply} {pairs.get(pair(net, supply), 0.0):.2f}" for supply in SUPPLIES)
-        print(f"{net} total {total:.2f} signal {signal:.2f} {supplies}")
+        name = named(pairs, net)
+        signal = sum(value for nets, value in pairs.items() if name in nets and not set(nets) & set(supplies))
+        each = " ".join(f"{supply} {pairs.get(pair(name, supply), 0.0):.2f}" for supply in SUPPLIES)
+        print(f"{net} total {net_total(pairs, net):.2f} signal {signal:.2f} {each}")
 
     print("# PAIRS")
     for (first, second), value in sorted(pairs.items(), key=lambda item: -item[1]):

@@ -15,6 +15,7 @@ import numpy as np
 KIT = "ihp-sg13g2"
 LIMITS = Path(__file__).resolve().parents[1] / "signoff/bsamp.limits.toml"
 CONFIG = Path(__file__).resolve().parents[1] / "signoff/bsamp.toml"
+INNER = re.compile(r"\b(xdut)\.(x\w+)\.(\w+)\b", re.IGNORECASE)
 
 
 @dataclass(frozen=True)
@@ -83,15 +84,23 @@ def header(corner, kit=KIT):
 _ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|ic on non-existent node|timestep too small|simulation\(s\) aborted|no such vector|unable to open|could not find a valid modelname")
 
 
-def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800, options=None):
+def flat_names(text):
+    """The deck's probes of nets inside the cells of xdut, as a flat extracted netlist names them (xdut.xcore.vi
+    becomes xdut.xcore_vi)."""
+    return INNER.sub(lambda match: f"{match[1]}.{match[2]}_{match[3]}", text)
+
+
+def run(deck, netlists, corner, folder, params=None, kit=KIT, timeout=1800, options=None, flat=False):
     """Runs DECK with the cells in NETLISTS at CORNER in FOLDER, one thread. Returns the log text.
 
-    OPTIONS go on an .options line; by default they are those of the sign-off configuration."""
+    OPTIONS go on an .options line; by default they are those of the sign-off configuration. FLAT renames the
+    deck's inner probes for a flat extracted netlist of the cell under test."""
     deck, folder = Path(deck), Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
 
-    lines = deck.read_text().split("\n")
+    text = deck.read_text()
+    lines = (flat_names(text) if flat else text).split("\n")
     options = spice_options() if options is None else options
     body = [lines[0]] + header(corner, kit) + ([f".options {options}"] if options.strip() else [])
     body += [f'.include "{Path(netlist).resolve()}"' for netlist in netlists]

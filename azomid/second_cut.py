@@ -1,16 +1,17 @@
-"""Figures of the second cut from the threshold bench: on the schematic of bsamp, and with the extracted core inside it."""
+"""Figures of the second cut from the threshold bench: on the schematic of bsamp and on the extracted bsamp."""
 
 import os
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice
+from .coupling import CHAIN, SUPPLIES, named, net_total, pair
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches/threshold.sp"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-EXTRACTED_CORNERS = ("tt", "ss_cold")
 STATES = ("high", "low")
 FIGURES = ("vth_rest", "vth_release", "va", "vi", "vm", "vx", "nw", "vout", "idd")
 LOW_MV, HIGH_MV = 25, 60        # the threshold row
@@ -42,14 +43,22 @@ def corner(name):
     return ngspice.corner(name)
 
 
-def run(netlists, corner_name, folder):
-    return figures(ngspice.run(BENCH, netlists, corner(corner_name), folder))
+def run(netlists, corner_name, folder, flat=False):
+    """The bench's figures, and the seconds that the run took."""
+    start = time.perf_counter()
+    found = figures(ngspice.run(BENCH, netlists, corner(corner_name), folder, flat=flat))
+    found["seconds"] = time.perf_counter() - start
+    return found
 
 
-def cells(netlist_folder, core=None):
-    """The netlists of bsamp, with CORE in place of the schematic of bsamp_core when given; each must exist."""
+def cells(netlist_folder):
+    """The schematic netlists of bsamp; each must exist."""
     netlist_folder = Path(netlist_folder)
-    found = [netlist_folder / "bsamp.spice", Path(core) if core else netlist_folder / "bsamp_core.spice", netlist_folder / "bsamp_vgen.spice"]
+    found = [netlist_folder / "bsamp.spice", netlist_folder / "bsamp_core.spice", netlist_folder / "bsamp_vgen.spice"]
+    return existing(found)
+
+
+def existing(found):
     for path in found:
         if not path.is_file():
             raise ngspice.SimulationError(f"{path}: no such netlist")
@@ -65,14 +74,14 @@ def commit():
     return done.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def study(netlist_folder, extracted_core, folder, jobs):
-    """Runs the threshold bench on both kinds of netlist, JOBS at a time, and returns the results by kind and corner."""
+def study(netlist_folder, extracted, folder, jobs):
+    """Runs the threshold bench on the schematic and on the flat extracted netlist of bsamp, JOBS at a time, and
+    returns the results by kind and corner."""
     folder = Path(folder)
-    schematic, extracted = cells(netlist_folder), cells(netlist_folder, extracted_core)
-    runs = [("schematic", name, schematic) for name in CORNERS + (LOW_SUPPLY,)]
-    runs += [("extracted core", name, extracted) for name in EXTRACTED_CORNERS]
+    schematic, extracted = cells(netlist_folder), existing([Path(extracted)])
+    runs = [(kind, name, netlists) for kind, netlists in (("extracted", extracted), ("schematic", schematic)) for name in CORNERS + (LOW_SUPPLY,)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda item: run(item[2], item[1], folder / item[0].replace(" ", "_") / item[1].replace(" ", "_")), runs))
+        results = list(pool.map(lambda item: run(item[2], item[1], folder / item[0] / item[1].replace(" ", "_"), item[0] == "extracted"), runs))
     found = {}
     for (kind, corner, _), result in zip(runs, results):
         found.setdefault(kind, {})[corner] = result
@@ -105,18 +114,63 @@ def verdict(low, high, current):
             f"{TARGET_LOW_MV} to {TARGET_HIGH_MV} mV. The greatest current at rest is {current:.1f} uA against {CURRENT_LIMIT_UA} uA.")
 
 
-def report(found, command, cores):
-    """The generated part of the second-cut report: both tables with the run that made them."""
+def beside(found):
+    """The extracted bsamp's figures with the schematic's beside them in parentheses."""
+    lines = ["| Corner | State | Va (mV) | VI - VM (mV) | VM (mV) | VX (mV) | NW (mV) | Threshold from rest (mV) | Release (mV) | Current (uA) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    formats = (("va", ".1f"), ("offset", "+.1f"), ("vm", ".1f"), ("vx", ".1f"), ("nw", ".1f"), ("vth_rest", ".0f"), ("vth_release", ".0f"), ("idd", ".1f"))
+    for name, result in found["extracted"].items():
+        for state in STATES:
+            pair = [dict(kind[name][state], offset=kind[name][state]["vi"] - kind[name][state]["vm"]) for kind in (found["extracted"], found["schematic"])]
+            cells = [f"{pair[0][key]:{form}} ({pair[1][key]:{form}})" for key, form in formats]
+            lines.append(f"| {name} | {state} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def wiring_table(pairs):
+    """Wiring capacitance of each chain net of the extracted bsamp, in all and to each supply."""
+    lines = ["| Net | Wiring (fF) | " + " | ".join(f"to {supply} (fF)" for supply in SUPPLIES) + " |", "|---|---|" + "---|" * len(SUPPLIES)]
+    for net in CHAIN:
+        name = named(pairs, net)
+        each = [pairs.get(pair(name, named(pairs, supply)), 0.0) for supply in SUPPLIES]
+        lines.append(f"| {net} | {net_total(pairs, net):.2f} | " + " | ".join(f"{value:.2f}" for value in each) + " |")
+    return lines
+
+
+BUDGET_S = 2 * 35 * 60      # signoff in CI: 35 minutes on 2 cores
+FAULT_CORNER = "ff_hot"     # the one corner that the rfb_short fault runs
+
+
+def budget(found, unit_s):
+    """Units that the threshold row takes on the extracted bsamp at the row's corners, those of the rfb_short
+    fault's corner, and the units that the budget holds."""
+    seconds = [found["extracted"][name]["seconds"] for name in CORNERS]
+    return sum(seconds) / unit_s, found["extracted"][FAULT_CORNER]["seconds"] / unit_s, BUDGET_S / unit_s
+
+
+def report(found, command, cores, unit_s=None, pairs=None, extracted="build/extracted/bsamp.spice"):
+    """The generated part of the second-cut report: the figures on the extracted bsamp beside the schematic's, with
+    the run that made them, the chain's wiring and the time taken."""
     out = [f"<!-- generated by `{command}` at commit {commit()}; do not edit by hand -->", ""]
-    out += ["### Schematic of bsamp", ""]
-    out += [f"Run: `{command}`, benches/threshold.sp on build/netlist/bsamp.spice, bsamp_core.spice and bsamp_vgen.spice, "
-            f"the {len(CORNERS)} corners of the row and {LOW_SUPPLY}, on {cores} cores with one ngspice thread each. "
-            f"The verdict below the table is over the row's corners only.", ""]
-    out += table(found, "schematic") + ["", verdict(*worst(found, "schematic")), ""]
-    out += ["### Extracted bsamp_core inside bsamp", ""]
-    out += [f"Run: the same command, with build/extracted/bsamp_core.spice (signoff extract, parasitics rc) in place of the "
-            f"schematic core and the schematic of bsamp_vgen and of the top cell, at {' and '.join(EXTRACTED_CORNERS)}.", ""]
-    out += table(found, "extracted core") + ["", verdict(*worst(found, "extracted core")), ""]
+    out += ["### Extracted bsamp beside its schematic", ""]
+    out += [f"Run: `{command}`, benches/threshold.sp on {extracted} (signoff extract, parasitics rc, flat) and, in "
+            f"parentheses, on the schematic netlists build/netlist/bsamp.spice, bsamp_core.spice and bsamp_vgen.spice, at the "
+            f"{len(CORNERS)} corners of the row and {LOW_SUPPLY}, on {cores} cores with one ngspice thread each. The verdicts "
+            f"below the table are over the row's corners only.", ""]
+    out += beside(found) + [""]
+    out += ["Extracted: " + verdict(*worst(found, "extracted")), "", "Schematic: " + verdict(*worst(found, "schematic")), ""]
+    if pairs is not None:
+        out += ["### Wiring of the chain", "",
+                f"Run: `python3 -m azomid.coupling {extracted}`. The schematic carries no wiring, so its figures are all 0.", ""]
+        out += wiring_table(pairs) + [""]
+    if unit_s is not None:
+        units, fault, allowed = budget(found, unit_s)
+        seconds = [found["extracted"][name]["seconds"] for name in CORNERS]
+        out += ["### Time", "",
+                f"One transient unit on {extracted} took {unit_s:.2f} s (`azomid unit-time`, run alone after the figures). "
+                f"The threshold bench took {min(seconds):.0f} to {max(seconds):.0f} s a corner on the extracted bsamp, "
+                f"{units:.0f} units at the {len(CORNERS)} corners, and the rfb_short fault adds {fault:.0f} units at {FAULT_CORNER}. "
+                f"The budget of 35 minutes on 2 cores holds {allowed:.0f} units of this length.", ""]
     return "\n".join(out)
 
 

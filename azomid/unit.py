@@ -1,4 +1,4 @@
-"""The transient unit that the CI time line is counted in, and the size of the core netlist it ran on."""
+"""The transient unit that the CI time line is counted in, and the size of the netlist it ran on."""
 
 import time
 from pathlib import Path
@@ -63,15 +63,18 @@ def count(path, cell=CELL):
     return found
 
 
-def timed(netlists, folder, params=None, options=None):
+def timed(netlists, folder, params=None, options=None, flat=False):
     """Seconds of one unit at tt on one thread."""
     start = time.perf_counter()
-    ngspice.run(DECK, netlists, ngspice.corner("tt"), folder, params=params, options=options)
+    ngspice.run(DECK, netlists, ngspice.corner("tt"), folder, params=params, options=options, flat=flat)
     return time.perf_counter() - start
 
 
-def measure(core, others, folder):
-    """Counts the devices of the core's netlist and times a unit of bsamp built on it and on OTHERS."""
-    found = count(core)
-    found["unit_time_s"] = timed([core] + list(others), folder)
+def measure(netlist, others, folder):
+    """Counts the devices of NETLIST and times a unit of bsamp on it. A netlist of the whole bsamp (extracted, so
+    flat) runs alone; one of bsamp_core runs inside the schematics in OTHERS."""
+    text = Path(netlist).read_text().lower() if Path(netlist).is_file() else ""
+    whole = ".subckt bsamp " in text and ".subckt bsamp_core " not in text
+    found = count(netlist, "bsamp" if whole else CELL)
+    found["unit_time_s"] = timed([netlist] if whole else [netlist] + list(others), folder, flat=whole)
     return found

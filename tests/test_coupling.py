@@ -1,12 +1,10 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from azomid import coupling
+
 ROOT = Path(__file__).resolve().parents[1]
-spec = importlib.util.spec_from_file_location("coupling", ROOT / "layout/coupling.py")
-coupling = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(coupling)
 
 CASE = ROOT / "tests/cases/coupling_small.spice"
 

@@ -164,3 +164,8 @@ def test_printed_values_read_strictly():
 def test_measured_values_read():
     text = "vm                  =  5.143860e-01\ncrowbar             =  6.047000e-05\n"
     assert ngspice.read_printed(text, ["crowbar", "vm"]) == [6.047e-05, 0.514386]
+
+
+def test_flat_names_reach_inner_nets_of_a_flat_netlist():
+    deck = ".ic v(xdut.xcore.vi)=0.5\nmeas tran a find v(xdut.vm) at=1n\nlet b = v(XDUT.XCORE.VS) - v(xdut.xvgen.pd)\n"
+    assert ngspice.flat_names(deck) == ".ic v(xdut.xcore_vi)=0.5\nmeas tran a find v(xdut.vm) at=1n\nlet b = v(XDUT.XCORE_VS) - v(xdut.xvgen_pd)\n"

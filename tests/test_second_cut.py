@@ -80,3 +80,39 @@ def test_crossing_misses_just_past_each_limit(first, second, missed):
 def test_crossings_without_netlists_fail(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="no such netlist"):
         second_cut.crossings(tmp_path, tmp_path / "runs", 1)
+
+
+def both_kinds(extracted, schematic):
+    """Results of one corner, tt, on each kind of netlist; each argument gives (rest, release, current) for both states."""
+    found = {}
+    for kind, values in (("extracted", extracted), ("schematic", schematic)):
+        found[kind] = {"tt": {"high": dict(zip(second_cut.FIGURES, state_values(*values))),
+                              "low": dict(zip(second_cut.FIGURES, state_values(*values)))}}
+        found[kind]["tt"]["seconds"] = 300.0
+    return found
+
+
+def test_extracted_figures_stand_first_with_the_schematic_in_parentheses():
+    lines = second_cut.beside(both_kinds((41, 80, 18.2), (31, 31, 18.5)))
+    assert lines[2] == "| tt | high | 30.0 (30.0) | +20.0 (+20.0) | 540.0 (540.0) | 995.0 (995.0) | 600.0 (600.0) | 41 (31) | 80 (31) | 18.2 (18.5) |"
+    assert len(lines) == 4
+
+
+def test_wiring_table_reads_each_chain_net_under_its_instance():
+    pairs = {}
+    for index, net in enumerate(second_cut.CHAIN):
+        name = net if net == "VOUT" else "XCORE_" + net
+        pairs[tuple(sorted((name, "VSS")))] = 1.0 + index
+        pairs[tuple(sorted((name, "VX")))] = 0.5
+    pairs[("VDD", "VSS")] = 9.0
+    lines = second_cut.wiring_table(pairs)
+    assert lines[2] == "| VI | 1.50 | 1.00 | 0.00 | 0.50 |"
+    assert lines[-1] == "| VOUT | 6.50 | 6.00 | 0.00 | 0.50 |"
+
+
+def test_budget_counts_units_by_the_seconds_of_each_corner():
+    found = {"extracted": {name: {"seconds": 100.0 * (index + 1)} for index, name in enumerate(second_cut.CORNERS)}}
+    units, fault, allowed = second_cut.budget(found, 10.0)
+    assert units == pytest.approx(150.0)      # 100 + 200 + 300 + 400 + 500 s over 10 s a unit
+    assert fault == pytest.approx(50.0)       # ff_hot, the fault's corner, is the last
+    assert allowed == pytest.approx(420.0)    # 4200 s over 10 s a unit

@@ -30,7 +30,7 @@ VI rests 14.3 to 15.0 mV from VM in each state, as the hand sum gives, since no 
 
 ## The slow corner
 
-At ss_cold the extracted core toggles at 80 mV from neither state. The schematic netlist toggled there from the low state and missed from the high state. The first layout ran the chain's nets side by side in a routing channel, with 8 to 10 fF between consecutive stages, and after extraction it toggled at no corner. Adding those capacitors to the schematic reproduced the loss, and 2 fF a pair was still harmless. The present layout keeps every pair of consecutive chain nets under 0.6 fF (layout/coupling.py on the extracted netlist), so what remains at ss_cold is the wiring and junction capacitance of each chain net to the supplies, about 6 to 9 fF, against stages whose own capacitance is of the same order.
+At ss_cold the extracted core toggles at 80 mV from neither state. The schematic netlist toggled there from the low state and missed from the high state. The first layout ran the chain's nets side by side in a routing channel, with 8 to 10 fF between consecutive stages, and after extraction it toggled at no corner. Adding those capacitors to the schematic reproduced the loss, and 2 fF a pair was still harmless. The present layout keeps every pair of consecutive chain nets under 0.6 fF (azomid/coupling.py, then in layout/, on the extracted netlist), so what remains at ss_cold is the wiring and junction capacitance of each chain net to the supplies, about 6 to 9 fF, against stages whose own capacitance is of the same order.
 
 Scratch sweeps of the same deck with the carrier stepped from 20 to 80 mV in 10 mV steps and then 100 mV (and on to 300 mV at ss_cold) give the smallest amplitude that toggled on every cycle. They were not committed, and the threshold bench of a later part replaces them.
 
