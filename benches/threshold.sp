@@ -1,14 +1,15 @@
 bsamp threshold from rest by bisection, and release from a toggling carrier, from each stable state
 * Each state is set with .ic on VI (no uic). A first run of 400 ns with no carrier finds the rest point,
-* which is then the .ic of every later run. Each later run settles for 30 cycles with no carrier, and a
+* which is then the .ic of every later run. Each later run settles for 10 cycles with no carrier, and a
 * rest run then holds one amplitude for 50 cycles. The release run holds 80 mV for 60 cycles and
 * steps down through the list below, 45 cycles a step, because VI's mean takes about 20 cycles to
-* settle after a step. VOUT toggles when it crosses VDD/2 in both directions in each of the last
-* 20 cycles of a run or a step.
+* settle after a step, and it stops at the first step that no longer toggles. VOUT toggles when it
+* crosses VDD/2 in both directions in each of the last 20 cycles of a run or a step, judged on two
+* grids of cycles half a period apart, so that an edge near a cycle boundary is not lost.
 
 .param fc=433e6
 .param period='1/fc'
-.param tsettle='30*period'
+.param tsettle='10*period'
 .param amp=0.04
 .param release=0
 .param vi0=0.5
@@ -39,7 +40,7 @@ CLOAD vout 0 20f
 .control
 * Carrier period, run lengths and release steps; kept in shell variables, since every run makes a new plot
 set period = 2.3094688e-09
-let x = 30 * $period
+let x = 10 * $period
 set tsettle = "$&x"
 set tlong = 400e-9
 set tquiet = 300e-9
@@ -108,6 +109,8 @@ foreach state high low
     if $phase = 3
       alterparam release=1
       reset
+      delete all
+      stop when time > $t0
       tran 20p $trelease 0 40p
     else
       if $phase = 0
@@ -129,18 +132,9 @@ foreach state high low
     let x = $runs + 1
     set runs = "$&x"
 
-    * Rising and falling crossings of VDD/2
-    let above = v(vout) gt $half
-    let last = length(above) - 1
-    let before = last - 1
-    let now = above[1,$&last]
-    let was = above[0,$&before]
-    let moment = time[1,$&last]
-    let up = now * (1 - was)
-    let down = was * (1 - now)
-
-    * JUDGE: both crossings in each of the 20 cycles before a window's end
-    * A rest run has one window, the release run one for 80 mV and one for each step.
+    * JUDGE: both crossings of VDD/2 in each of the 20 cycles before a window's end
+    * A rest run has one window, the release run one for 80 mV and one for each step. The release run pauses
+    * at each window's end and goes on only while VOUT still toggles, since a quiet step ends the search.
     if $phase = 3
       set windows = 11
     else
@@ -153,21 +147,49 @@ foreach state high low
     while $window < $windows
       if $phase = 3
         let tend = $t0 + $window * $tstep
+        if $window > 0
+          set tnext = "$&tend"
+          delete all
+          stop when time > $tnext
+          resume
+        end
       else
         let tend = $trest
       end
-      let ok = 1
+      let above = v(vout) gt $half
+      let last = length(above) - 1
+      let before = last - 1
+      let now = above[1,$&last]
+      let was = above[0,$&before]
+      let moment = time[1,$&last]
+      let up = now * (1 - was)
+      let down = was * (1 - now)
+      * Two grids of judged cycles, the second shifted by half a period. An edge that sits near a cycle
+      * boundary of one grid, where the time step can move it to either side, lies mid-cycle in the other, and
+      * a missed cycle inside both spans leaves a gap of two periods that empties a cycle of each grid.
+      let up_a = 1
+      let down_a = 1
+      let up_b = 1
+      let down_b = 1
       let k = 0
       while k < 20
         let inside = (moment ge (tend - (20 - k) * $period)) * (moment lt (tend - (19 - k) * $period))
         if vecmax(up * inside) < 1
-          let ok = 0
+          let up_a = 0
         end
         if vecmax(down * inside) < 1
-          let ok = 0
+          let down_a = 0
+        end
+        let inside = (moment ge (tend - (20.5 - k) * $period)) * (moment lt (tend - (19.5 - k) * $period))
+        if vecmax(up * inside) < 1
+          let up_b = 0
+        end
+        if vecmax(down * inside) < 1
+          let down_b = 0
         end
         let k = k + 1
       end
+      let ok = ((up_a + up_b) gt 0) * ((down_a + down_b) gt 0)
       set ok = "$&ok"
 
       * Release: the last step that still toggles, once 80 mV has toggled
@@ -189,6 +211,9 @@ foreach state high low
       end
       let x = $window + 1
       set window = "$&x"
+      if $stepping = 0
+        set window = $windows
+      end
     end
     if $phase = 3
       if $stepping = 1

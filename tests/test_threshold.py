@@ -64,3 +64,13 @@ def test_garbled_waveform_fails(tmp_path):
     text = FAKE.read_text().replace("BOUT VOUT VSS v=v(VDD)*(1 - v(VI))", "BOUT VOUT VSS v=sqrt(v(VI) - 2)")
     with pytest.raises(ngspice.SimulationError):
         run_fake(tmp_path, 33.4, text)
+
+
+def test_edges_on_the_cycle_boundaries_still_count(tmp_path):
+    # VOUT's edges sit on the cycle boundaries of one grid or the other near 34 and 35 mV. Judged on the first grid
+    # alone, the release read 40 mV here.
+    late = (ROOT / "tests/cases/threshold_fake_late.spice").read_text()
+    found, _ = run_fake(tmp_path, 33.4, late)
+    for state in STATES:
+        assert found[f"vth_rest_{state}_mv"] == 34
+        assert found[f"vth_release_{state}_mv"] == 35
