@@ -61,8 +61,10 @@ def test_rfb_short_patch_joins_the_ends_of_rfb(tmp_path):
     import subprocess
 
     shutil.copytree("azomid", tmp_path / "azomid")
+    shutil.copytree("layout", tmp_path / "layout")
     patch = Path("tests/faults/rfb_short.patch")
     assert "deliberate test bug" in patch.read_text().split("\n", 1)[0].lower()
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch.resolve())], cwd=tmp_path, check=True)
     text = (tmp_path / "azomid/topology.py").read_text()
     assert 'Device("rfb", RHIGH, ("VI", "VI", "VSS")' in text and '"VS"' not in text
+    assert '"VS"' not in (tmp_path / "layout/bsamp_core.py").read_text()
