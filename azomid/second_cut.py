@@ -138,14 +138,13 @@ def wiring_table(pairs):
 
 
 BUDGET_S = 2 * 35 * 60      # signoff in CI: 35 minutes on 2 cores
-FAULT_CORNER = "ff_hot"     # the one corner that the rfb_short fault runs
 
 
 def budget(found, unit_s):
-    """Units that the threshold row takes on the extracted bsamp at the row's corners, those of the rfb_short
-    fault's corner, and the units that the budget holds."""
+    """Units that the threshold row takes on the extracted bsamp at the row's corners, and the units that the
+    budget holds. signoff runs the whole row again for the rfb_short fault, so CI takes twice the first figure."""
     seconds = [found["extracted"][name]["seconds"] for name in CORNERS]
-    return sum(seconds) / unit_s, found["extracted"][FAULT_CORNER]["seconds"] / unit_s, BUDGET_S / unit_s
+    return sum(seconds) / unit_s, BUDGET_S / unit_s
 
 
 def report(found, command, cores, unit_s=None, pairs=None, extracted="build/extracted/bsamp.spice"):
@@ -164,12 +163,13 @@ def report(found, command, cores, unit_s=None, pairs=None, extracted="build/extr
                 f"Run: `python3 -m azomid.coupling {extracted}`. The schematic carries no wiring, so its figures are all 0.", ""]
         out += wiring_table(pairs) + [""]
     if unit_s is not None:
-        units, fault, allowed = budget(found, unit_s)
+        units, allowed = budget(found, unit_s)
         seconds = [found["extracted"][name]["seconds"] for name in CORNERS]
         out += ["### Time", "",
                 f"One transient unit on {extracted} took {unit_s:.2f} s (`azomid unit-time`, run alone after the figures). "
                 f"The threshold bench took {min(seconds):.0f} to {max(seconds):.0f} s a corner on the extracted bsamp, "
-                f"{units:.0f} units at the {len(CORNERS)} corners, and the rfb_short fault adds {fault:.0f} units at {FAULT_CORNER}. "
+                f"{units:.0f} units at the {len(CORNERS)} corners, and signoff runs the row again at every corner for the rfb_short fault, "
+                f"{2 * units:.0f} units in all. The runs shared the cores with each other, so these counts are high. "
                 f"The budget of 35 minutes on 2 cores holds {allowed:.0f} units of this length.", ""]
     return "\n".join(out)
 

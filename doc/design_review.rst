@@ -24,7 +24,7 @@ Findings of the first review
      - At ff_hot the header throttles, VX rises by 26 to 50 mV in the VL state, and the switching point moves by half of it, so the first flip needs 71 mV at VIN.
      - high
      - The replica's PMOS source hangs on the main VX, so VM follows VX in each state.
-     - The threshold bench prints VX and VM in both states. On the schematic of bsamp they differ by under 0.2 mV between the states at every corner (Second cut of bsamp on the schematic). The equations test at ff_hot that compares both states with ngspice belongs to the equations part (azomid:equations).
+     - The threshold bench prints VX and VM in both states. On the schematic of bsamp they differ by under 0.2 mV between the states at every corner, and on the extracted bsamp by under 1 mV (Second cut of bsamp). The equations test at ff_hot that compares both states with ngspice belongs to the equations part (azomid:equations).
    * - 3
      - With a 20 mV offset a 15 mV input toggles from VH and not from VL, so the figure depends on which DC solution ngspice found.
      - high
@@ -69,7 +69,7 @@ Findings of the first review
      - Found while fixing: a single inverter at ss -20 C cannot flip the loop at 433 MHz.
      - high
      - The main amplifier is an odd chain of inverters, three stages for now.
-     - The threshold bench at ss_cold, which toggles the three-stage chain at 30 and 31 mV on the schematic of bsamp (Second cut of bsamp on the schematic). The first core's bench, which first showed it, was removed with that core.
+     - The threshold bench at ss_cold, which toggles the three-stage chain at 28 and 34 mV on the schematic of bsamp and at 46 and 45 mV on the extracted bsamp (Second cut of bsamp). The first core's bench, which first showed it, was removed with that core.
 
 Cases of the second review
 --------------------------
@@ -85,7 +85,7 @@ Cases of the second review
    * - 1
      - Once toggling, the loop keeps toggling below the threshold measured from rest, since VI's mean moves to VM.
      - The case holds. After 30 cycles at 80 mV, a 25 mV carrier kept VOUT toggling on every cycle from the low state at tt, and from both states at ff_hot (core loop bench, on the schematic and the extracted netlist alike).
-     - Closed. The threshold bench steps a toggling 80 mV carrier down and prints the release from each state under vth_mv, so the threshold row holds it. On the schematic of the second cut the release lies between 31 and 35 mV at the five corners. With the extracted core at ss_cold it is 80 mV from both states, which the row misses (Second cut of bsamp on the schematic).
+     - Closed. The threshold bench steps a toggling 80 mV carrier down and prints the release from each state under vth_mv, so the threshold row holds it. On the extracted bsamp the release lies between 40 and 48 mV at the five corners (Second cut of bsamp).
    * - 2
      - The detect bench calls a 15 mV carrier quiet when it flips the output and then holds, and passes a sample that has only one stable point.
      - With offsets planted by widening MA1's PMOS from 16 um to 40, 56 and 72 um at tt, a 15 mV carrier from the high state made VOUT toggle on, not flip and hold. At 96 um only one stable point was left.
@@ -114,12 +114,12 @@ One reviewer read the plan of the second cut against the specification. The numb
      - Va follows the absolute value of rhigh, and the gain row narrows the window, so the target is 30 to 42 mV at every corner and passive crossing.
      - high
      - Thresholds sized to 30 to 42 mV. Source degeneration of the replica compresses Va between the MOS corners (Hand sizing of the second cut, Generator).
-     - The threshold row on the schematic of bsamp, 30 to 42 mV at the five corners (Second cut of bsamp on the schematic). `make crossings` ran the threshold bench once at the passive crossings, where ss_hot with bcs passives misses at 24 mV (azomid:miss:crossing:ss_hot_bcs). The gain bench at the crossings is not built (azomid:proof:crossings).
+     - The threshold row on the extracted bsamp, 35 to 48 mV at the five corners (Second cut of bsamp). `make crossings` ran the threshold bench once at the passive crossings, where with the present sizing ss -20 C with bcs passives misses at 20 to 27 mV (azomid:miss:crossing:ss_cold_bcs). The gain bench at the crossings is not built (azomid:proof:crossings).
    * - 13
      - At ss -20 C and 0.9 V the chain may not toggle at all, since its current falls to about a fifth.
      - high
      - None to the design yet. The crossing is a case for the equations and the crossings run.
-     - `make crossings`, once and outside CI: ss -20 C at 0.9 V with wcs passives reads 58/60 mV from rest, and after an 80 mV burst the low state stops toggling, so its release reads 150 mV. Listed as azomid:miss:crossing:ss_cold_0v9 (Threshold of bsamp at the crossings). The equations part must hold it too (azomid:equations).
+     - `make crossings`, once and outside CI: with the first sizing ss -20 C at 0.9 V with wcs passives read 58/60 mV from rest and a release of 150 mV in the low state. With the present sizing and the bench judging on two grids it reads 53/59 mV from rest and 48/60 mV at release, inside the row (Threshold of bsamp at the crossings). The equations part must hold it too (azomid:equations).
    * - 14
      - The CI time was 2.6 times over budget, and the second cut adds devices.
      - medium
@@ -153,13 +153,13 @@ One reviewer who had no part in the second cut read the specification, the plan,
    * - R1
      - At ss_cold the sub amplifier runs in weak inversion with both devices held back by body effect. It can carry about 0.4 to 0.7 uA, enough for the DC rest (94 nA) but a third to a fifth of what swinging VS at 433 MHz needs, so CFB gives no kick and the chain alone must flip the loop. The extracted core already misses there, and the gain at 60 mV is likely to miss too. Rest offsets of 3.3 and 4.7 mV at ss_cold lie near one sigma of the offset.
      - high
-     - Proposed, not applied in this cut: the n-well of msp on SH, msn two to three times wider with MA3 resized for the load, and RB and RFB doubled. In a scratch run msn at 8 um (with mslc at 6 um) made the extracted core worse at ss_cold (77/55 mV from rest), so the next part must size these together. The reviewer also found the release steps too short for VI's mean to settle (about 18 cycles), and the bench now holds 45 cycles a step, which moved the release at ss_hot and ff_hot by 4 mV on the schematic.
-     - The threshold row on the extracted bsamp at ss_cold (next part, bsamp:spec:threshold), the gain row from both states (bsamp:spec:gain) and the detect Monte Carlo (bsamp:spec:detect_mc). Second cut of bsamp on the schematic gives the present extracted figures (41/53 mV from rest, 80/80 mV release).
+     - Proposed, not applied in this cut: the n-well of msp on SH, msn two to three times wider with MA3 resized for the load, and RB and RFB doubled. In a scratch run msn at 8 um (with mslc at 6 um) made the extracted core worse at ss_cold (77/55 mV from rest), so the next part must size these together. The layout cut found the cause elsewhere and narrowed msp to 1.5 um instead, which keeps VI's mean within 1 mV of VM while the loop toggles at ss_cold, with RG and the replica's degeneration lengthened to hold tt at 0.9 V. The reviewer also found the release steps too short for VI's mean to settle (about 18 cycles), and the bench now holds 45 cycles a step, which moved the release at ss_hot and ff_hot by 4 mV on the schematic.
+     - The threshold row on the extracted bsamp, met at ss_cold with 46/45 mV from rest and 40/40 mV at release after msp was narrowed to 1.5 um (Second cut of bsamp, Extraction at ss_cold). The gain row from both states (bsamp:spec:gain) and the detect Monte Carlo (bsamp:spec:detect_mc) are still open.
    * - R2
      - The degeneration cancels only about a third of rhigh's spread, so at the passive crossings Va moves with rhigh. By hand, ff_hot with wcs passives reads about 54 mV and ss_hot with bcs about 26 mV.
      - medium
-     - Tried: rsp and rsn three and five times longer with RG lengthened. Both keep the four passive crossings inside the row (26 to 50 and 29 to 53 mV) but lift the five corners to 31 to 48 and 33 to 46 mV, and the longest made the extracted core worse at ss_cold (74/43 mV). The shortest is kept (Hand sizing of the second cut, Generator) and the crossing it misses is listed.
-     - `make crossings` (Threshold of bsamp at the crossings): ss_hot with bcs passives reads 24/24 mV and is listed (azomid:miss:crossing:ss_hot_bcs), ff_hot with wcs 53/51 mV. ss -20 C at 0.9 V also misses (azomid:miss:crossing:ss_cold_0v9).
+     - Tried: rsp and rsn three and five times longer with RG lengthened. Both keep the four passive crossings inside the row (26 to 50 and 29 to 53 mV) but lift the five corners to 31 to 48 and 33 to 46 mV, and the longest made the extracted core worse at ss_cold (74/43 mV). The shortest was kept for the schematic cut. The layout cut took the three-times-longer degeneration (rsp 13.05 um, rsn 14.175 um) with RG at 10.5 um, once msp was narrowed (Hand sizing of the second cut, Generator), and the crossing that this sizing misses is listed.
+     - `make crossings` (Threshold of bsamp at the crossings): with the first sizing ss_hot with bcs passives read 24/24 mV. With the present sizing (longer RG and degeneration) it reads 26/28 mV, ff_hot with wcs 55/55 mV, and ss -20 C with bcs passives misses at 20/27 mV from rest and is listed (azomid:miss:crossing:ss_cold_bcs).
    * - R3
      - A fault proves little at a corner where the design already fails. rfb_short is caught at ff_hot only, where the short lifts the threshold to about 64 mV by hand, a few mV past the limit, and a stronger degeneration would take that margin away. vh_vl_short leaves the dynamic share of the threshold, about 27 mV at ss_cold, which passes there. cutoff_pmos_removed would leave about 26 uA in standby through the replica, RB and the divider, but there is no standby bench yet.
      - medium

@@ -112,7 +112,6 @@ def test_wiring_table_reads_each_chain_net_under_its_instance():
 
 def test_budget_counts_units_by_the_seconds_of_each_corner():
     found = {"extracted": {name: {"seconds": 100.0 * (index + 1)} for index, name in enumerate(second_cut.CORNERS)}}
-    units, fault, allowed = second_cut.budget(found, 10.0)
+    units, allowed = second_cut.budget(found, 10.0)
     assert units == pytest.approx(150.0)      # 100 + 200 + 300 + 400 + 500 s over 10 s a unit
-    assert fault == pytest.approx(50.0)       # ff_hot, the fault's corner, is the last
     assert allowed == pytest.approx(420.0)    # 4200 s over 10 s a unit

@@ -1,6 +1,6 @@
 # Hand sizing of the second cut
 
-The second cut of the BSAMP is sized by hand until the equations and the yield loop exist. The sizes are in design/bsamp.toml. Each sum below is set beside an ngspice figure of the schematic netlists written by `azomid netlist` (ngspice 45, the kit's corner libraries). Operating points come from benches/vgen.sp on bsamp_vgen and from a scratch operating-point deck of bsamp with its state set on VI. The thresholds come from the report Second cut of bsamp on the schematic.
+The second cut of the BSAMP is sized by hand until the equations and the yield loop exist. The sizes are in design/bsamp.toml. Each sum below is set beside an ngspice figure of the schematic netlists written by `azomid netlist` (ngspice 45, the kit's corner libraries). Operating points come from benches/vgen.sp on bsamp_vgen and from a scratch operating-point deck of bsamp with its state set on VI. The thresholds come from the report Second cut of bsamp.
 
 ## Circuit
 
@@ -63,7 +63,7 @@ Once msp was narrowed to 1.5 um (Sub amplifier while the loop toggles), the thre
 | 4.35, 4.725 | 7.0 | 35 to 53 | 37/44, 35/35 | 31/29 | 185 |
 | 13.05, 14.175 (chosen) | 10.5 | 35 to 48 | 38/45, 35/35 | 31/29 | 170 |
 
-The middle degeneration gives the same Va at tt and 0.9 V (27.5 mV) as RG alone at 7.0 um, with 12 % less Va at ff_hot, so the fast corners stay nearer the target. rsn remains 9 % longer than rsp, and the two states at ff_hot differ by 1 mV on both kinds of netlist. At the crossings (Threshold of bsamp at the crossings) this sizing misses at ss_cold_bcs, 20 to 27 mV with Va at 13.4 mV, and at ss_cold_0v9, 48 to 77 mV. ss_hot_bcs, which the first sizing missed, now lies at 26 to 28 mV.
+The middle degeneration gives the same Va at tt and 0.9 V (27.5 mV) as RG alone at 7.0 um, with 12 % less Va at ff_hot, so the fast corners stay nearer the target. rsn remains 9 % longer than rsp, and the two states at ff_hot differ by 1 mV on both kinds of netlist. At the crossings (Threshold of bsamp at the crossings) this sizing misses at ss_cold_bcs, 20 to 27 mV with Va at 13.4 mV. ss_cold_0v9 lies at 48 to 60 mV and ss_hot_bcs, which the first sizing missed, at 26 to 28 mV, both with the bench judging on two grids.
 
 The generator draws I_rep from VX, so its power is about VX I_rep, 12.6 uW at tt and 30.7 uW at ff_hot, against the 4.5 uW stretch row. The plan expected this miss once the replica is sized for the offset.
 
@@ -83,9 +83,9 @@ The threshold window and the current pulled MA1 in opposite directions in scratc
 
 ## Sub amplifier while the loop toggles
 
-While the carrier toggles the loop, VI's mean lies halfway between VM and the mean of VS, since RB and RFB are its only DC paths. VS carries the carrier from VI through CFB and the edges of VO through the gate overlap of msp and msn, several times the swing between VH and VL at ss_cold. msp and msn switch with VO, so they rectify that swing, and the stronger of the two sets where the mean of VS settles. With VO low msp has VH, about 0.55 V, of gate drive, and with VO high msn has VDD - VL, about 0.48 V, so at 4 um msp pulled the mean of VS above VH. VI's mean then settled 5 to 7 mV above VM at ss_cold and the chain lost edges, from either state (Second cut of bsamp on the schematic, Extraction at ss_cold).
+While the carrier toggles the loop, VI's mean lies halfway between VM and the mean of VS, since RB and RFB are its only DC paths. VS carries the carrier from VI through CFB and the edges of VO through the gate overlap of msp and msn, several times the swing between VH and VL at ss_cold. msp and msn switch with VO, so they rectify that swing, and the stronger of the two sets where the mean of VS settles. With VO low msp has VH, about 0.55 V, of gate drive, and with VO high msn has VDD - VL, about 0.48 V, so at 4 um msp pulled the mean of VS above VH. VI's mean then settled 5 to 7 mV above VM at ss_cold and the chain lost edges, from either state (Second cut of bsamp, Extraction at ss_cold).
 
-msp is therefore 1.5 um beside msn's 4.8 um. At ss_cold with the extracted core, VI's mean then stays within 1.5 mV of VM through the release steps down to 35 mV. msp at 1.75 and 2.0 um kept it within 2 mV, but with RG at 7.0 um their releases at ss_cold read 48 and 60 mV in the high state, where VOUT's rising edges fell on the start of the bench's judged cycles (Second cut of bsamp on the schematic, Judging window and the carrier's phase). Widening msn moves the balance the same way but adds load on VO. With msp at 2.0 um and msn at 6.0 um the mean overshot to 1.4 to 3.7 mV below VM on the schematic with the wiring added as capacitors.
+msp is therefore 1.5 um beside msn's 4.8 um. At ss_cold with the extracted core, VI's mean then stays within 1.5 mV of VM through the release steps down to 35 mV. msp at 1.75 and 2.0 um kept it within 2 mV, but with RG at 7.0 um their releases at ss_cold read 48 and 60 mV in the high state with the bench judging on one grid, as it then did, where VOUT's rising edges fell on the start of the judged cycles (Second cut of bsamp, Judging window and the carrier's phase). Widening msn moves the balance the same way but adds load on VO. With msp at 2.0 um and msn at 6.0 um the mean overshot to 1.4 to 3.7 mV below VM on the schematic with the wiring added as capacitors.
 
 The narrower msp also removed a pull that had raised the threshold at tt and 0.9 V. That is why RG and the degeneration grew (Generator).
 

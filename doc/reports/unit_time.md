@@ -70,7 +70,7 @@ Magic extracts every finger as a device of its own. The header MPH (160/0.5 um),
 | Wiring capacitance (pex) | 248 fF | 240 fF |
 | Unit at 20 ps, reference row of each study | 13.34 s | 8.55 s |
 
-The counts come from `make unit-time`, the chain figures from layout/coupling.py, and size and wiring from `make layout` and signoff's pex check. Timed in turn on the same machine with the cap at 80 ps, the present layout's unit took 0.74 of the first layout's (median of five pairs, 0.61 to 0.89).
+The counts come from `make unit-time`, the chain figures from azomid/coupling.py (then layout/coupling.py), and size and wiring from `make layout` and signoff's pex check. Timed in turn on the same machine with the cap at 80 ps, the present layout's unit took 0.74 of the first layout's (median of five pairs, 0.61 to 0.89).
 
 The header row now holds MPC beside MPH, and it stands on the bias resistors between CIN and CX. A 20 um PMOS finger puts the far end of its P+ active more than 20 um from a well tie below it (LU.a), so that row has a second n-well tie above its drain pads.
 
@@ -154,6 +154,23 @@ The unit was timed on an 8-core machine with nothing else of ours running, in 13
 
 benches/unit_time.sp now runs bsamp, with the extracted second-cut bsamp_core inside the schematic of the top cell and of bsamp_vgen, from the high state at tt. The extracted core holds 33 MOS devices, 7 rhigh segments and 277 wiring resistors. Three runs of `make unit-time` one after another on the 8-core machine, with a design review running beside them, took 5.38, 7.89 and 6.13 s.
 
-The threshold bench is the only spec bench on bsamp so far. It takes about 20 units a state (Second cut of bsamp on the schematic, Threshold bench), so 200 units at the five corners and as many again for the rfb_short fault, which simulates the same row. Once the row runs on the extracted block, at 6.1 s a unit that is 41 minutes of one core, 20 minutes on 2 cores, which leaves 15 minutes of the 35 for the other benches. The count must therefore come down before the remaining benches are added, for instance by a release run that stops stepping once VOUT is quiet.
+The threshold bench is the only spec bench on bsamp so far. It takes about 20 units a state (Second cut of bsamp, Threshold bench), so 200 units at the five corners and as many again for the rfb_short fault, which simulates the same row. Once the row runs on the extracted block, at 6.1 s a unit that is 41 minutes of one core, 20 minutes on 2 cores, which leaves 15 minutes of the 35 for the other benches. The count must therefore come down before the remaining benches are added, for instance by a release run that stops stepping once VOUT is quiet.
 
 In `bash .ci/run` on a clean clone held to 2 cores (taskset), with the threshold row and the rfb_short fault still on the schematic, signoff took 480 s, of which 227 s for the spec check and 251 s for the faults, and the unit took 6.82 s. The whole CI run took 541 s.
+
+## The unit on the extracted bsamp
+
+With all three cells drawn, `make unit-time` runs the unit on the flat extracted bsamp (build/extracted/bsamp.spice) alone. With the present sizing the unit took 12.76 s, run alone after the figures of `make second-cut` on the 8-core machine.
+
+The generator and the top cell's wiring more than double the unit. The runs below were made one after another with the first sizing of the second cut, by `azomid unit-time` and by scratch calls of the same runner.
+
+| Netlist | Unit (s) |
+|---|---|
+| extracted bsamp_core inside the schematics of bsamp and bsamp_vgen | 4.64 and 4.98 |
+| extracted bsamp_core and bsamp_vgen inside the schematic of bsamp | 10.21 |
+| flat extracted bsamp | 14.08 and 14.85 |
+| flat extracted bsamp, VSS pieces merged in a scratch copy | 8.59 |
+
+ngspice's own accounting (rusage all) of one unit on the flat bsamp gave 9.2 s of 16.6 s to factoring the matrix and 5.6 s to loading it. The VSS net alone holds 295 of the 531 wiring resistors, since Magic extracts the substrate ties, rings and tracks as one mesh with nothing simplified. Merging its pieces cut the unit by 40 %, which says where a layout with fewer VSS branches would save time. The KLU solver (`.options klu`) took 6.9 s against 14.6 s for the sparse solver in one pair of units, but the threshold bench on the extracted bsamp then found nothing toggling up to 150 mV at tt, where the sparse solver finds 32 mV, and a shortened copy of the bench had not finished one corner after 10 minutes. The sparse solver is kept.
+
+The threshold bench ends its release run at the first quiet step and settles for 10 cycles in place of 30 (Second cut of bsamp, Threshold bench). `make second-cut` then gave 104 units for the row at the five corners on the extracted bsamp, counted as each corner's seconds over the unit and with the twelve runs of the study sharing 8 cores, so the count is high. signoff runs the whole row again for the rfb_short fault, so sign-off takes about 208 units, against the 329 that 35 minutes on 2 cores hold at 12.76 s.
