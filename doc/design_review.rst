@@ -163,8 +163,8 @@ One reviewer who had no part in the second cut read the specification, the plan,
    * - R3
      - A fault proves little at a corner where the design already fails. rfb_short is caught at ff_hot only, where the short lifts the threshold to about 64 mV by hand, a few mV past the limit, and a stronger degeneration would take that margin away. vh_vl_short leaves the dynamic share of the threshold, about 27 mV at ss_cold, which passes there. cutoff_pmos_removed would leave about 26 uA in standby through the replica, RB and the divider, but there is no standby bench yet.
      - medium
-     - None to the design. signoff counts a fault only when it turns a passing item into a failing one, and the threshold row's schematic item passes on the clean design at every corner. The dcbias bench of a later part should carry the rfb_short fault too, since the short doubles the distance between the two rest points of VI at every corner.
-     - signoff's faults check: rfb_short lifted ff_hot to 65 mV and was caught. vh_vl_short and cutoff_pmos_removed wait for the layout of bsamp and the standby bench (azomid:fault:vh_vl_short, azomid:fault:cutoff_pmos_removed).
+     - None to the design. signoff counts a fault only when it turns a passing item into a failing one, and the threshold row passes on the clean design at every corner, on the schematic item before the layout and on the extracted bsamp now. The dcbias bench of a later part should carry the rfb_short fault too, since the short doubles the distance between the two rest points of VI at every corner.
+     - signoff's faults check: rfb_short lifted ff_hot to 65 mV on the schematic and was caught. With both views shorted and the row on the extracted bsamp it lifts ff_hot to 80 mV and is caught by the threshold row (`signoff run signoff/bsamp.toml --only faults`), now that the clean row passes at every corner. vh_vl_short and cutoff_pmos_removed wait for the layout of bsamp and the standby bench (azomid:fault:vh_vl_short, azomid:fault:cutoff_pmos_removed).
    * - R4
      - At ss_cold the low state's rest offset grows by only 0.6 mV at VIN from code 2 to code 3, under the bisection's 1 mV, so the four codes may tie and the selv_monotonic stretch row fail.
      - low
