@@ -160,7 +160,7 @@ In `bash .ci/run` on a clean clone held to 2 cores (taskset), with the threshold
 
 ## The unit on the extracted bsamp
 
-With all three cells drawn, `make unit-time` runs the unit on the flat extracted bsamp (build/extracted/bsamp.spice) alone. With the present sizing the unit took 12.76 s, run alone after the figures of `make second-cut` on the 8-core machine.
+With all three cells drawn, `make unit-time` runs the unit on the flat extracted bsamp (build/extracted/bsamp.spice) alone. With the present sizing the unit took 12.76 s and 15.10 s in two runs of `make second-cut`, each run alone after the study's figures on the 8-core machine.
 
 The generator and the top cell's wiring more than double the unit. The runs below were made one after another with the first sizing of the second cut, by `azomid unit-time` and by scratch calls of the same runner.
 
@@ -173,4 +173,4 @@ The generator and the top cell's wiring more than double the unit. The runs belo
 
 ngspice's own accounting (rusage all) of one unit on the flat bsamp gave 9.2 s of 16.6 s to factoring the matrix and 5.6 s to loading it. The VSS net alone holds 295 of the 531 wiring resistors, since Magic extracts the substrate ties, rings and tracks as one mesh with nothing simplified. Merging its pieces cut the unit by 40 %, which says where a layout with fewer VSS branches would save time. The KLU solver (`.options klu`) took 6.9 s against 14.6 s for the sparse solver in one pair of units, but the threshold bench on the extracted bsamp then found nothing toggling up to 150 mV at tt, where the sparse solver finds 32 mV, and a shortened copy of the bench had not finished one corner after 10 minutes. The sparse solver is kept.
 
-The threshold bench ends its release run at the first quiet step and settles for 10 cycles in place of 30 (Second cut of bsamp, Threshold bench). `make second-cut` then gave 104 units for the row at the five corners on the extracted bsamp, counted as each corner's seconds over the unit and with the twelve runs of the study sharing 8 cores, so the count is high. signoff runs the whole row again for the rfb_short fault, so sign-off takes about 208 units, against the 329 that 35 minutes on 2 cores hold at 12.76 s.
+The threshold bench ends its release run at the first quiet step and settles for 10 cycles in place of 30 (Second cut of bsamp, Threshold bench). The second run of `make second-cut` then gave 100 units for the row at the five corners on the extracted bsamp, counted as each corner's seconds over the unit and with the twelve runs of the study sharing 8 cores, so the count is high (the first gave 104). signoff runs the whole row again for the rfb_short fault, so sign-off takes about 200 units, against the 278 that 35 minutes on 2 cores hold at 15.10 s.
