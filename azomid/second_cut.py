@@ -121,9 +121,9 @@ def beside(found):
     formats = (("va", ".1f"), ("offset", "+.1f"), ("vm", ".1f"), ("vx", ".1f"), ("nw", ".1f"), ("vth_rest", ".0f"), ("vth_release", ".0f"), ("idd", ".1f"))
     for name, result in found["extracted"].items():
         for state in STATES:
-            pair = [dict(kind[name][state], offset=kind[name][state]["vi"] - kind[name][state]["vm"]) for kind in (found["extracted"], found["schematic"])]
-            cells = [f"{pair[0][key]:{form}} ({pair[1][key]:{form}})" for key, form in formats]
-            lines.append(f"| {name} | {state} | " + " | ".join(cells) + " |")
+            both = [dict(kind[name][state], offset=kind[name][state]["vi"] - kind[name][state]["vm"]) for kind in (found["extracted"], found["schematic"])]
+            entries = [f"{both[0][key]:{form}} ({both[1][key]:{form}})" for key, form in formats]
+            lines.append(f"| {name} | {state} | " + " | ".join(entries) + " |")
     return lines
 
 
