@@ -174,3 +174,5 @@ The generator and the top cell's wiring more than double the unit. The runs belo
 ngspice's own accounting (rusage all) of one unit on the flat bsamp gave 9.2 s of 16.6 s to factoring the matrix and 5.6 s to loading it. The VSS net alone holds 295 of the 531 wiring resistors, since Magic extracts the substrate ties, rings and tracks as one mesh with nothing simplified. Merging its pieces cut the unit by 40 %, which says where a layout with fewer VSS branches would save time. The KLU solver (`.options klu`) took 6.9 s against 14.6 s for the sparse solver in one pair of units, but the threshold bench on the extracted bsamp then found nothing toggling up to 150 mV at tt, where the sparse solver finds 32 mV, and a shortened copy of the bench had not finished one corner after 10 minutes. The sparse solver is kept.
 
 The threshold bench ends its release run at the first quiet step and settles for 10 cycles in place of 30 (Second cut of bsamp, Threshold bench). The second run of `make second-cut` then gave 100 units for the row at the five corners on the extracted bsamp, counted as each corner's seconds over the unit and with the twelve runs of the study sharing 8 cores, so the count is high (the first gave 104). signoff runs the whole row again for the rfb_short fault, so sign-off takes about 200 units, against the 278 that 35 minutes on 2 cores hold at 15.10 s.
+
+In `bash .ci/run` on a clean clone of afcf813 held to 2 cores (taskset), with a second such run on two other cores beside it, signoff took 1905 s, of which 878 s for the spec check and 1026 s for the rfb_short fault, and the unit took 13.90 s. The whole CI run took 1983 s. That leaves about 10 % of the 35 minutes, so the next benches need the count to come down, most cheaply by fewer VSS branches in the layout (above).
