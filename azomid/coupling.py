@@ -71,7 +71,7 @@ def main():
     for net in CHAIN:
         name = named(pairs, net)
         signal = sum(value for nets, value in pairs.items() if name in nets and not set(nets) & set(supplies))
-        each = " ".join(f"{supply} {pairs.get(pair(name, supply), 0.0):.2f}" for supply in SUPPLIES)
+        each = " ".join(f"{supply} {pairs.get(pair(name, spelt), 0.0):.2f}" for supply, spelt in zip(SUPPLIES, supplies))
         print(f"{net} total {net_total(pairs, net):.2f} signal {signal:.2f} {each}")
 
     print("# PAIRS")

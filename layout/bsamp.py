@@ -2,8 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import klayout.db as db
-from draw import CAP, PITCH, ROOT, SIZING, VIA, WIRE, M3_LENGTH, LAYERS, LABEL_TYPE, box, build, centred
+from draw import CAP, M3_LENGTH, PITCH, ROOT, SIZING, WIRE, Canvas, box, build, via
 
 import bsamp_core
 import bsamp_vgen
@@ -66,14 +65,9 @@ def main():
     x_of = {net: first + index * PITCH for net, index in order.items()}
     core_x = max(x_of.values()) + MARGIN - core.edge[0]
     right_y = {net: core.tracks[net][0] for net in nets}
-    top.insert(db.CellInstArray(vgen.top.cell_index(), db.Trans(0, shift)))
-    top.insert(db.CellInstArray(core.top.cell_index(), db.Trans(core_x, 0)))
-
-    def add(layer, shape):
-        top.shapes(layout.layer(*LAYERS[layer])).insert(shape)
-
-    def label(text, layer, x, y):
-        top.shapes(layout.layer(LAYERS[layer][0], LABEL_TYPE)).insert(db.Text(text, db.Trans(int(x), int(y))))
+    canvas = Canvas(layout, top)
+    canvas.place(vgen.top, 0, shift)
+    canvas.place(core.top, core_x, 0)
 
     # JOINING WIRES
     # Metal4 stubs continue each cell's track to the net's Metal3 column in the gap.
@@ -82,13 +76,13 @@ def main():
         start = vgen.tracks[net][2]
         end = core.tracks[net][1] + core_x
         low, high = sorted((left_y[net], right_y[net]))
-        add("Metal4", box(start - CAP, left_y[net] - WIRE // 2, x + CAP, left_y[net] + WIRE // 2))
-        add("Metal4", box(x - CAP, right_y[net] - WIRE // 2, end + CAP, right_y[net] + WIRE // 2))
+        canvas.add("Metal4", box(start - CAP, left_y[net] - WIRE // 2, x + CAP, left_y[net] + WIRE // 2))
+        canvas.add("Metal4", box(x - CAP, right_y[net] - WIRE // 2, end + CAP, right_y[net] + WIRE // 2))
         if high - low < M3_LENGTH - 2 * CAP:
             high = low + M3_LENGTH - 2 * CAP
-        add("Metal3", box(x - WIRE // 2, low - CAP, x + WIRE // 2, high + CAP))
+        canvas.add("Metal3", box(x - WIRE // 2, low - CAP, x + WIRE // 2, high + CAP))
         for y in (left_y[net], right_y[net]):
-            add("Via3", centred(x, y, VIA, VIA))
+            via(canvas, "Via3", x, y)
 
     # LABELS
     # Every port and each probed inner net is labelled once in the top cell, on a track of a cell below.
@@ -104,7 +98,7 @@ def main():
         raise SystemExit(f"{CELL}: no track to label for {missing}")
     for net in wanted:
         x, y = where[net]
-        label(net, "Metal3" if net in nets else "Metal4", x, y)
+        canvas.label(net, "Metal3" if net in nets else "Metal4", x, y)
 
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
