@@ -5,7 +5,7 @@ CELLS := bsamp_core bsamp_vgen bsamp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup lock netlist layout extract signoff test unit-time tables figures mismatch finger-study second-cut crossings clean
+.PHONY: all setup lock netlist layout extract signoff test unit-time tables figures mismatch finger-study second-cut crossings gain clean
 
 all: signoff
 
@@ -56,3 +56,6 @@ second-cut: extract
 
 crossings: netlist
 	$(PYTHON) -m azomid crossings
+
+gain: extract
+	$(PYTHON) -m azomid gain-study

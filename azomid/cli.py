@@ -42,6 +42,11 @@ def main(argv=None):
     cross.add_argument("--folder", default="build/crossings")
     cross.add_argument("--report", default="doc/reports/crossings.md")
     cross.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    gains = commands.add_parser("gain-study", help="run the gain bench on the extracted bsamp, and both benches at the crossings, and write the figures into the gain report")
+    gains.add_argument("--extracted", default="build/extracted/bsamp.spice")
+    gains.add_argument("--folder", default="build/gain_study")
+    gains.add_argument("--report", default="doc/reports/gain.md")
+    gains.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
     try:
@@ -83,6 +88,12 @@ def main(argv=None):
             text = second_cut.crossings_report(found, corners, "make crossings", min(args.jobs, second_cut.cores()))
             print(text)
             Path(args.report).write_text(text)
+        elif args.command == "gain-study":
+            from . import gain, second_cut
+            found, crossings = gain.study(args.extracted, args.folder, args.jobs)
+            text = gain.report(found, crossings, "make gain", min(args.jobs, second_cut.cores()), args.extracted)
+            print(text)
+            second_cut.write(args.report, text, "gain")
         elif args.command == "figures":
             from . import figures
             for path in figures.plot_all(args.tables, args.out):

@@ -166,7 +166,7 @@ def report(found, command, cores, unit_s=None, pairs=None, extracted="build/extr
         units, allowed = budget(found, unit_s)
         seconds = [found["extracted"][name]["seconds"] for name in CORNERS]
         out += ["### Time", "",
-                f"One transient unit on {extracted} took {unit_s:.2f} s (`azomid unit-time`, run alone after the figures). "
+                f"One transient unit on {extracted} took {unit_s:.2f} s (`azomid unit-time`, run after the figures, when no run of this command shares the cores). "
                 f"The threshold bench took {min(seconds):.0f} to {max(seconds):.0f} s a corner on the extracted bsamp, "
                 f"{units:.0f} units at the {len(CORNERS)} corners, and signoff runs the row again at every corner for the rfb_short fault, "
                 f"{2 * units:.0f} units in all. The runs shared the cores with each other, so these counts are high. "
@@ -174,10 +174,10 @@ def report(found, command, cores, unit_s=None, pairs=None, extracted="build/extr
     return "\n".join(out)
 
 
-def write(path, text):
+def write(path, text, name="second-cut"):
     """Puts TEXT between the report's generated markers, leaving the written notes around it."""
     path = Path(path)
-    start, end = "<!-- second-cut figures -->", "<!-- end of second-cut figures -->"
+    start, end = f"<!-- {name} figures -->", f"<!-- end of {name} figures -->"
     document = path.read_text() if path.is_file() else f"{start}\n{end}\n"
     if document.count(start) != 1 or document.count(end) != 1 or document.index(start) > document.index(end):
         raise ngspice.SimulationError(f"{path}: the markers of the generated figures are missing or out of order")

@@ -45,9 +45,13 @@ CORE = (
     Device("rnwb", RHIGH, ("NW", "VSS", "VSS"), "n-well divider, NW to VSS"),
 
     # SUB AMPLIFIER BETWEEN VH AND VL
+    # Equal rhigh legs set the pull-up against the pull-down while the carrier toggles VO, since msp and msn differ
+    # by several times in strength between the cold and the hot corners.
     Device("mshc", NMOS, ("VH", "STBY_N", "SH", "VSS"), "cut-off of the sub amplifier on VH"),
-    Device("msp", PMOS, ("VS", "VO", "SH", "VDD"), "sub amplifier PMOS"),
-    Device("msn", NMOS, ("VS", "VO", "SL", "VSS"), "sub amplifier NMOS"),
+    Device("rsu", RHIGH, ("SH", "SU", "VSS"), "pull-up leg of the sub amplifier"),
+    Device("msp", PMOS, ("VS", "VO", "SU", "VDD"), "sub amplifier PMOS"),
+    Device("msn", NMOS, ("VS", "VO", "SD", "VSS"), "sub amplifier NMOS"),
+    Device("rsd", RHIGH, ("SD", "SL", "VSS"), "pull-down leg of the sub amplifier"),
     Device("mslc", NMOS, ("SL", "STBY_N", "VL", "VSS"), "cut-off of the sub amplifier on VL"),
 
     # FEEDBACK AND BIAS OF VI

@@ -71,13 +71,35 @@ def value_at(time, signal, moment):
     return float(numpy.interp(moment, time, signal))
 
 
-def fourier_amplitude(time, signal, frequency, cycles=20):
-    """Amplitude of the FREQUENCY component of SIGNAL over its last CYCLES periods."""
-    period = 1.0 / frequency
-    start = time[-1] - cycles * period
-    if start < time[0]:
-        raise WaveError(f"the run is shorter than {cycles} carrier cycles")
-    grid = numpy.linspace(start, time[-1], cycles * 200, endpoint=False)
+def window(time, end, frequency, cycles=20):
+    """The span of the CYCLES carrier periods that end at END, which must lie inside the run."""
+    start = end - cycles / frequency
+    if start < time[0] or end > time[-1] * (1 + 1e-9):
+        raise WaveError(f"{cycles} carrier cycles before {end:g} s do not lie inside the run ({time[0]:g} to {time[-1]:g} s)")
+    return start, end
+
+
+def fourier_amplitude(time, signal, frequency, cycles=20, end=None):
+    """Amplitude of the FREQUENCY component of SIGNAL over the CYCLES periods that end at END (by default the
+    run's end)."""
+    start, end = window(time, time[-1] if end is None else end, frequency, cycles)
+    grid = numpy.linspace(start, end, cycles * 400, endpoint=False)
     samples = numpy.interp(grid, time, signal)
     phase = 2 * math.pi * frequency * grid
     return 2 * math.hypot(numpy.mean(samples * numpy.cos(phase)), numpy.mean(samples * numpy.sin(phase)))
+
+
+def duty_cycle(time, signal, level, frequency, cycles=20, end=None):
+    """Share of the CYCLES periods that end at END during which SIGNAL lies above LEVEL, from its crossings."""
+    start, end = window(time, time[-1] if end is None else end, frequency, cycles)
+    rising, falling = crossings(time, signal, level)
+    edges = sorted([(moment, 1) for moment in rising if start < moment < end] + [(moment, 0) for moment in falling if start < moment < end])
+    high = float(numpy.interp(start, time, signal)) > level
+    above, since = 0.0, start
+    for moment, rise in edges:
+        if high:
+            above += moment - since
+        high, since = bool(rise), moment
+    if high:
+        above += end - since
+    return above / (end - start)

@@ -1,9 +1,10 @@
 bsamp threshold from rest by bisection, and release from a toggling carrier, from each stable state
 * Each state is set with .ic on VI (no uic). A first run of 400 ns with no carrier finds the rest point,
 * which is then the .ic of every later run. Each later run settles for 10 cycles with no carrier, and a
-* rest run then holds one amplitude for 50 cycles. The release run holds 80 mV for 60 cycles and
-* steps down through the list below, 45 cycles a step, because VI's mean takes about 20 cycles to
-* settle after a step, and it stops at the first step that no longer toggles. VOUT toggles when it
+* rest run then holds one amplitude for 50 cycles. The bisection tests the ends of its first bracket only
+* when it reaches them. The release run holds 60 mV for 60 cycles and steps down through the list below,
+* 45 cycles a step, because VI's mean takes about 20 cycles to settle after a step, and it stops at the
+* first step that no longer toggles. VOUT toggles when it
 * crosses VDD/2 in both directions in each of the last 20 cycles of a run or a step, judged on two
 * grids of cycles half a period apart, so that an edge near a cycle boundary is not lost.
 
@@ -15,7 +16,7 @@ bsamp threshold from rest by bisection, and release from a toggling carrier, fro
 .param vi0=0.5
 
 * RELEASE STEPS, mV, also listed in the control section
-.param r1=60 r2=48 r3=40 r4=35 r5=31 r6=28 r7=26 r8=25 r9=24 r10=20
+.param r1=48 r2=40 r3=35 r4=31 r5=28 r6=26 r7=25 r8=24 r9=20
 .param t0='tsettle + 60*period'
 .param tstep='45*period'
 .param ramp=20p
@@ -26,10 +27,9 @@ VSTBY stby 0 0
 VSTBYN stby_n 0 1.2
 VSELV0 selv0 0 {vdd}
 VSELV1 selv1 0 0
-VENV env 0 pwl(0 80 {t0} 80 {t0+ramp} {r1} {t0+tstep} {r1} {t0+tstep+ramp} {r2} {t0+2*tstep} {r2} {t0+2*tstep+ramp} {r3}
+VENV env 0 pwl(0 60 {t0} 60 {t0+ramp} {r1} {t0+tstep} {r1} {t0+tstep+ramp} {r2} {t0+2*tstep} {r2} {t0+2*tstep+ramp} {r3}
 + {t0+3*tstep} {r3} {t0+3*tstep+ramp} {r4} {t0+4*tstep} {r4} {t0+4*tstep+ramp} {r5} {t0+5*tstep} {r5} {t0+5*tstep+ramp} {r6}
-+ {t0+6*tstep} {r6} {t0+6*tstep+ramp} {r7} {t0+7*tstep} {r7} {t0+7*tstep+ramp} {r8} {t0+8*tstep} {r8} {t0+8*tstep+ramp} {r9}
-+ {t0+9*tstep} {r9} {t0+9*tstep+ramp} {r10})
++ {t0+6*tstep} {r6} {t0+6*tstep+ramp} {r7} {t0+7*tstep} {r7} {t0+7*tstep+ramp} {r8} {t0+8*tstep} {r8} {t0+8*tstep+ramp} {r9})
 BIN vin 0 v='vdd/2 + u(time - tsettle) * sin(2*pi*fc*(time - tsettle)) * (release > 0.5 ? 1e-3 * v(env) : amp)'
 
 xdut vdd vddh 0 vin vout stby stby_n selv0 selv1 bsamp
@@ -50,9 +50,9 @@ let x = $tsettle + 60 * $period
 set t0 = "$&x"
 let x = 45 * $period
 set tstep = "$&x"
-let x = $t0 + 10 * $tstep
+let x = $t0 + 9 * $tstep
 set trelease = "$&x"
-set steps = ( 60 48 40 35 31 28 26 25 24 20 )
+set steps = ( 48 40 35 31 28 26 25 24 20 )
 
 * Starting points a distance Va from VM, one on each side
 op
@@ -101,9 +101,11 @@ foreach state high low
   set idd_rest = "$&x"
 
   * Phases: 0 tests the bracket's top, 1 its bottom, 2 bisects, 3 is the release run, 4 ends
-  set lo = 28
-  set hi = 44
-  set phase = 0
+  set lo = 30
+  set hi = 46
+  set lo_tested = 0
+  set hi_tested = 0
+  set phase = 2
   set runs = 0
   while $phase < 4
     if $phase = 3
@@ -133,16 +135,16 @@ foreach state high low
     set runs = "$&x"
 
     * JUDGE: both crossings of VDD/2 in each of the 20 cycles before a window's end
-    * A rest run has one window, the release run one for 80 mV and one for each step. The release run pauses
+    * A rest run has one window, the release run one for 60 mV and one for each step. The release run pauses
     * at each window's end and goes on only while VOUT still toggles, since a quiet step ends the search.
     if $phase = 3
-      set windows = 11
+      set windows = 10
     else
       set windows = 1
     end
     set window = 0
     set release = 150
-    set previous = 80
+    set previous = 60
     set stepping = 1
     while $window < $windows
       if $phase = 3
@@ -192,7 +194,7 @@ foreach state high low
       let ok = ((up_a + up_b) gt 0) * ((down_a + down_b) gt 0)
       set ok = "$&ok"
 
-      * Release: the last step that still toggles, once 80 mV has toggled
+      * Release: the last step that still toggles, once 60 mV has toggled
       if $phase = 3
         if $stepping = 1
           if $ok = 0
@@ -200,7 +202,7 @@ foreach state high low
             if $window > 0
               set release = $previous
             else
-              echo "threshold: $state state, 80 mV does not toggle, so there is no release and the bracket end is printed"
+              echo "threshold: $state state, 60 mV does not toggle, so there is no release and the bracket end is printed"
             end
           else
             if $window > 0
@@ -225,49 +227,64 @@ foreach state high low
     end
 
     * NEXT PHASE
+    * An end of the first bracket is tested only once the bisection has narrowed to it. Where it fails, the
+    * bracket widens to 150 or 5 mV, whose ends are again tested last.
     if $phase = 3
       set phase = 4
     else
       if $phase = 0
-        if $ok = 1
-          set phase = 1
-        else
+        set hi_tested = 1
+        if $ok = 0
           if $hi >= 150
             echo "threshold: $state state, nothing up to 150 mV toggles, so the bracket end is printed"
             set rest = 150
             set phase = 3
           else
             set lo = $hi
+            set lo_tested = 1
             set hi = 150
+            set hi_tested = 0
           end
         end
-      else
-        if $phase = 1
-          if $ok = 0
-            set phase = 2
+      end
+      if $phase = 1
+        set lo_tested = 1
+        if $ok = 1
+          if $lo <= 5
+            echo "threshold: $state state, 5 mV already toggles, so the bracket end is printed"
+            set rest = 5
+            set phase = 3
           else
-            if $lo <= 5
-              echo "threshold: $state state, 5 mV already toggles, so the bracket end is printed"
-              set rest = 5
-              set phase = 3
-            else
-              set hi = $lo
-              set lo = 5
-            end
-          end
-        else
-          if $ok = 1
-            set hi = $amv
-          else
-            set lo = $amv
+            set hi = $lo
+            set hi_tested = 1
+            set lo = 5
+            set lo_tested = 0
           end
         end
       end
       if $phase = 2
+        if $ok = 1
+          set hi = $amv
+          set hi_tested = 1
+        else
+          set lo = $amv
+          set lo_tested = 1
+        end
+      end
+      if $phase < 3
+        set phase = 2
         let x = $hi - $lo
         if x <= 1
-          set rest = $hi
-          set phase = 3
+          if $hi_tested = 0
+            set phase = 0
+          else
+            if $lo_tested = 0
+              set phase = 1
+            else
+              set rest = $hi
+              set phase = 3
+            end
+          end
         end
       end
     end

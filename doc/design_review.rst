@@ -1,7 +1,7 @@
 Design review of the BSAMP
 ==========================
 
-The plan of the BSAMP was read by three reviewers, each looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added two cases later, and the second cut of the central cells was read twice more against the specification by one reviewer each, once as a plan and once as built. These tables keep each finding with its fix and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and its row stays in signoff/pending.
+The plan of the BSAMP was read by three reviewers, each looking for one kind of failure: ordinary operation, limits and mode changes, and budgets. A second reading of the plan and the specification added two cases later, the second cut of the central cells was read twice more against the specification by one reviewer each, once as a plan and once as built, and the mend of the gain row was read by one more. These tables keep each finding with its fix and the test or run that covers it. Where that test belongs to a part not built yet, the part is named and its row stays in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -172,4 +172,62 @@ One reviewer who had no part in the second cut read the specification, the plan,
      - The selv bench and the selv_monotonic stretch row (later part). benches/vgen.sp prints Va at the four codes, 7.6, 12.7, 16.8 and 20.1 mV at ss_cold.
 
 The reviewer also found sound: VM against MA1 with rsn 9 % longer than rsp (within 1 mV at ss_cold by hand), the resistors' and switches' mismatch (under 0.2 mV each against 3.76 mV), the offset budget at tt and 0.9 V, the current at code 3 (about 231 uA at ff_hot by hand), the state after standby and the wake-up time. It noted that mcp and mcn cut nothing in standby while MPH works, since VX is already down.
+
+
+Findings of the review of the gain mend
+---------------------------------------
+
+One reviewer who had no part in the gain work read the specification, the sections Where the duty cycle went and The mend of the report Gain of bsamp, the device list and the sizing, at a stage when MA1 was 9/18 um and RB and RFB 7.5 um, and worked failing cases through with runs of its own on the schematic. Its figures below are from those runs. The fixes were checked afterwards on the extracted bsamp, and the runs that cover them are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The threshold row fails at ss_cold. With the wider MA1 and RB and RFB halved, the schematic read 19/23 mV from rest and 20 mV at release there, and 24 mV at release at tt and ss_hot. msp and msn take about 122 kohm each at ss_cold, so the shorter RB and RFB give more of Va to the sub amplifier, and the longer RG does not make that up.
+     - high
+     - MA1 back to 6/12 um (a wider MA1 lowered the release at every corner in attempts 5 and 11 to 15), RB and RFB at 10 um, and rsn at 15.0 um.
+     - The threshold row on the extracted bsamp at the five corners (signoff's spec check, and the table Extracted bsamp beside its schematic in Second cut of bsamp).
+   * - G2
+     - A shorted RFB no longer fails the threshold row. On the schematic it gave 55/57 mV at ff_hot, inside the row, where it had given 69/71 mV before.
+     - high
+     - RB and RFB at 10 um. RFB replaced by 1 ohm in the extracted netlist of attempt 18 with RB and RFB at 10 um gave 64/59 mV from rest at ff_hot (Gain of bsamp, Attempts).
+     - signoff's faults check with rfb_short, which plants the short in both views and runs the threshold row at the five corners.
+   * - G3
+     - The blind range at tt and 0.9 V, which the detect Monte Carlo needs at 15 mV, shrank from 29/29 to 22/22 mV from rest on the schematic.
+     - medium
+     - None beyond G1. The threshold at tt and 0.9 V is printed by `make second-cut` for each state.
+     - The detect_mc row, not built yet (bsamp:spec:detect_mc).
+   * - G4
+     - The wider MA1 raised the current at ff_hot from 185 to 262 uA on the schematic, against 300 uA.
+     - medium
+     - MA1 back to 6/12 um (G1).
+     - The rest current that the threshold bench prints at each corner (Second cut of bsamp). The active_current row waits for the supply bench (bsamp:spec:active_current).
+   * - G5
+     - The plan's reasoning was wrong in three places. The MOS devices of the sub amplifier do not only switch (at ss_cold about 120 of the 140 kohm of each path), the rest offset fell by a fifth to a third rather than a little, and the longer RG did not hold the threshold.
+     - medium
+     - The report's section The mend was corrected.
+     - Reading of the report.
+   * - G6
+     - At the passive crossings the threshold spreads from 12 mV (ss with bcs passives at -20 C) to 50 mV (ff with wcs at 85 C) on the schematic, and at ss -20 C and 0.9 V Va is 7.8 mV and the gain 17.36 dB.
+     - medium
+     - None to the design. The crossings are run on the extracted bsamp by `make gain` and each miss is listed in signoff/pending with its figure.
+     - `make gain` (Gain of bsamp, Crossings) and the azomid:miss:crossing rows.
+   * - G7
+     - The threshold bench prints vth_mv four times, and ngspice.read_printed refuses a name printed twice.
+     - low
+     - None. signoff judges each value printed under a name, so the rest and release thresholds of both states each hold the row. Azomid's own runs read the named figures vth_rest_STATE_mv and vth_release_STATE_mv instead.
+     - signoff's spec check, which lists each of the four values.
+   * - G8
+     - The gain margin is thin, and the schematic gave 18.25 dB at ss_cold where the extracted block before the mend gave 17.87 dB, so the mend must be confirmed on the extracted block.
+     - low
+     - The gain row is measured on the extracted bsamp.
+     - signoff's spec check of the gain row at the five corners, and `make gain` (Gain of bsamp, Figures).
+
+The reviewer also found sound: the main_nmos_half fault (VOUT stuck, the gain row fails at tt and ss_cold), VH shorted to VL (7 mV at tt and 14 mV at ss_cold, so the threshold row fails), the balance of the two legs over the passive corners and temperature (pull-up against pull-down 0.88 to 1.08 at eleven corners), standby with the legs inside the cut-offs, a removed header switch (the replica alone draws about 12 uA in standby), and the area. It did not check the extracted netlist, the layout, the other benches or the Monte Carlo.
 

@@ -33,7 +33,7 @@ PLAN = Plan(
     # RESISTOR BANK
     # A row holds one segment, or single segments end to end. A resistor of several segments takes as many rows and
     # turns at alternate ends; neighbouring ends of one net are joined in Metal1 and share one pin.
-    bank=(("rfb", "rb"), ("rnwt",), ("rnwb",)),
+    bank=(("rfb", "rb"), ("rsu",), ("rsd",), ("rnwt",), ("rnwb",)),
 
     chain=("VI", "N1", "N2", "VO", "VB1", "VOUT"),
     supplies=frozenset({"VSS", "VDD", "VDDH", "VX"}),

@@ -68,3 +68,16 @@ def test_rfb_short_patch_joins_the_ends_of_rfb(tmp_path):
     text = (tmp_path / "azomid/topology.py").read_text()
     assert 'Device("rfb", RHIGH, ("VI", "VI", "VSS")' in text and '"VS"' not in text
     assert '"VS"' not in (tmp_path / "layout/bsamp_core.py").read_text()
+
+
+def test_main_nmos_half_patch_halves_ma1n(tmp_path):
+    import shutil
+    import subprocess
+
+    shutil.copytree("design", tmp_path / "design")
+    patch = Path("tests/faults/main_nmos_half.patch")
+    assert "deliberate test bug" in patch.read_text().split("\n", 1)[0].lower()
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch.resolve())], cwd=tmp_path, check=True)
+    before, after = load("design/bsamp.toml", "bsamp_core"), load(tmp_path / "design/bsamp.toml", "bsamp_core")
+    assert after["ma1n"]["w"] == before["ma1n"]["w"] / 2 and after["ma1n"]["ng"] == before["ma1n"]["ng"]
+    assert {name: size for name, size in after.items() if name != "ma1n"} == {name: size for name, size in before.items() if name != "ma1n"}

@@ -42,7 +42,7 @@ def test_bracket_widens_when_the_threshold_lies_outside(tmp_path, hysteresis_mv,
 def test_nothing_toggles_prints_the_top_of_the_bracket(tmp_path):
     found, log = run_fake(tmp_path, 200)
     assert set(found.values()) == {150}
-    assert "nothing up to 150 mV toggles" in log and "80 mV does not toggle" in log
+    assert "nothing up to 150 mV toggles" in log and "60 mV does not toggle" in log
 
 
 def test_everything_toggles_prints_the_bottom_of_the_bracket(tmp_path):

@@ -1,6 +1,6 @@
 # Hand sizing of the second cut
 
-The second cut of the BSAMP is sized by hand until the equations and the yield loop exist. The sizes are in design/bsamp.toml. Each sum below is set beside an ngspice figure of the schematic netlists written by `azomid netlist` (ngspice 45, the kit's corner libraries). Operating points come from benches/vgen.sp on bsamp_vgen and from a scratch operating-point deck of bsamp with its state set on VI. The thresholds come from the report Second cut of bsamp.
+The second cut of the BSAMP is sized by hand until the equations and the yield loop exist. The sizes are in design/bsamp.toml. The gain work (report Gain of bsamp) added the legs rsu and rsd, halved RB and RFB, and lengthened RG and rsn, and the table below gives those sizes. The sums and figures in the later sections were made with the sizes before that work (RB and RFB 15 um, RG 10.5 um, rsn 14.175 um, no legs). Each sum below is set beside an ngspice figure of the schematic netlists written by `azomid netlist` (ngspice 45, the kit's corner libraries). Operating points come from benches/vgen.sp on bsamp_vgen and from a scratch operating-point deck of bsamp with its state set on VI. The thresholds come from the report Second cut of bsamp.
 
 ## Circuit
 
@@ -12,13 +12,14 @@ The second cut of the BSAMP is sized by hand until the equations and the yield l
 | CX | cap_cmim | 36 x 36 | |
 | N-well divider, VX to NW to VSS | rnwt, rnwb | rhigh 0.5 x 50, 2 and 3 segments | |
 | Sub amplifier and its cut-offs | msp, msn, mshc, mslc | 1.5, 4.8, 4.0, 4.0 at L = 0.13 | 1 each |
-| RFB, RB | rfb, rb | rhigh 0.5 x 15 each | |
+| Legs of the sub amplifier, SH to msp and msn to SL | rsu, rsd | rhigh 0.5 x 4 each | |
+| RFB, RB | rfb, rb | rhigh 0.5 x 7.5 each | |
 | CFB | cap_cmim | 7 x 7 | |
 | Replica of MA1, every code (NMOS/PMOS) | mrn/mrp | 2/4 | 2/2 |
 | Replica fingers of SELV0 and SELV1 | mrn0/mrp0, mrn1/mrp1 | 2/4, 4/8 | 2/2, 4/4 |
 | SELV switches, cut-offs of the code fingers | msn0/msp0, msn1/msp1, mcn/mcp | 2/4, 4/8, 8/16 | 1/2, 2/4, 2/4 |
-| Source degeneration of the replica | rsp, rsn | rhigh 4 x 13.05, 4 x 14.175 | |
-| RG | rgh, rgl | rhigh 4 x 10.5 each | |
+| Source degeneration of the replica | rsp, rsn | rhigh 4 x 13.05, 4 x 16.0 | |
+| RG | rgh, rgl | rhigh 4 x 13 each | |
 | VH and VL decoupling | ch, cl | cap_cmim 10 x 10 each | |
 
 The chain, the buffer's first stage and every replica PMOS have their n-wells on NW. The replica's fingers have the finger width of MA1 (1 um NMOS, 2 um PMOS). The default code 1 switches in the SELV0 fingers, so the replica then holds 4/8 um, two thirds of MA1.

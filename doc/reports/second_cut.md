@@ -8,11 +8,11 @@ The three cell scripts in layout/ hold only a floorplan each. layout/draw.py hol
 
 | Cell | Size (um) | Area (um2) | Floorplan |
 |---|---|---|---|
-| bsamp_core | 69.52 x 64.73 | 4500 | MA1 at the left edge, the chain in stage order, the header switch above the channel, CIN, CFB and CX on the resistor bank |
+| bsamp_core | 70.00 x 68.80 | 4816 | MA1 at the left edge, the chain in stage order, the header switch above the channel, CIN, CFB and CX on the resistor bank |
 | bsamp_vgen | 40.65 x 40.21 | 1634 | SELV inverters in a well on VDD, the NMOS switches and cut-off, the code fingers and the replica PMOS in one well on NW ringed by substrate ties, the replica NMOS at the right edge, RG and the source resistors in the bank, CH and CL on it |
-| bsamp | 119.81 x 65.92 | 7898 | bsamp_vgen on the left, bsamp_core on the right |
+| bsamp | 119.33 x 70.00 | 8354 | bsamp_vgen on the left, bsamp_core on the right |
 
-Sizes are from `make layout` and the areas from signoff's lvs check, which gives 7898.5 um2 for bsamp against the area row's 12000 um2.
+Sizes are from `make layout` and the areas from signoff's lvs check, which gives 8353.7 um2 for bsamp against the area row's 12000 um2. The legs of the sub amplifier that the gain work added (report Gain of bsamp) take two rows of the core's resistor bank, and bsamp grew from 7898.5 um2 with them.
 
 - bsamp_core is the drawing of the schematic cut with one change. Its nets that the top cell joins (VDD, VSS, VX, NW, STBY, STBY_N, VH, VM and VL) now run their tracks to the left side, which takes six more tracks and makes the cell 1.93 um taller. Its chain wiring is in the table Wiring of the chain below.
 - In bsamp_vgen the replica uses MA1's finger widths (1 um NMOS, 2 um PMOS), L of 0.13 um and orientation. No dummies stand beside MA1 or the replica yet.
@@ -27,43 +27,43 @@ benches/threshold.sp runs on bsamp and prints vth_mv four times, once for each s
 - Each state is set with .ic on VI at VM plus or minus Va. A first run of 400 ns with no carrier finds the rest point, which is the .ic of every later run.
 - A run settles for 10 carrier cycles and then holds one amplitude for 50 cycles. VOUT toggles when it crosses VDD/2 in both directions in each of the last 20 cycles.
 - The 20 cycles are judged on two grids half a period apart, and an edge type passes when every cycle of either grid holds one. An edge that sits near a cycle boundary of one grid can land on either side of it from one cycle to the next, which leaves one cycle empty and the next with two edges although the loop toggles on every cycle. The same edge lies mid-cycle in the other grid. A missed cycle leaves two periods between edges, which empties a cycle of each grid.
-- The threshold from rest is found by bisection to 1 mV. The bracket starts at 28 and 44 mV and widens to 5 or 150 mV when the threshold lies outside it. Where nothing up to 150 mV toggles, or 5 mV already does, the bracket end is printed and the log says so.
-- The release run holds 80 mV for 60 cycles and then steps down through 60, 48, 40, 35, 31, 28, 26, 25, 24 and 20 mV, 45 cycles a step. The release is the last step that still toggles. Where 80 mV does not toggle, 150 is printed. The run pauses at the end of each step (ngspice's stop and resume) and ends at the first step that no longer toggles, since later steps cannot change the result. Steps of 25 cycles after a hold of 40 were tried first. They left VI's mean too little time to settle after each step (about 20 cycles on the schematic), and the release at ss_hot and ff_hot moved by 4 mV between the two lengths.
+- The threshold from rest is found by bisection to 1 mV. The bracket starts at 30 and 46 mV, which holds every threshold from rest of the present sizing at the five corners, and an end is run only once the bisection has narrowed to it, so a threshold inside the bracket takes four runs. Where an end fails, the bracket widens to 5 or 150 mV, whose ends are again run last. Where nothing up to 150 mV toggles, or 5 mV already does, the bracket end is printed and the log says so.
+- The release run holds 60 mV for 60 cycles and then steps down through 48, 40, 35, 31, 28, 26, 25, 24 and 20 mV, 45 cycles a step. The release is the last step that still toggles. Where 60 mV does not toggle, 150 is printed, which fails the row as the rest search would. The run pauses at the end of each step (ngspice's stop and resume) and ends at the first step that no longer toggles, since later steps cannot change the result. Steps of 25 cycles after a hold of 40 were tried first. They left VI's mean too little time to settle after each step (about 20 cycles on the schematic), and the release at ss_hot and ff_hot moved by 4 mV between the two lengths.
 - The bench also prints the rest voltages of VI, VM, VX and NW, Va as (VH - VL)/2 and the mean supply current over the last 100 ns of the first run, for each state.
 
 tests/test_threshold.py runs the bench on a stand-in for bsamp, a Schmitt trigger whose hysteresis is set to a known amplitude, and checks the bisection just above and just below it, the widened bracket at both ends, the bracket ends, and that a missing or garbled waveform fails the run. A second stand-in delays the trigger's output so that its edges sit on the cycle boundaries of one grid or the other near 34 and 35 mV. Judged on one grid, its release read 40 mV for a hysteresis of 33.4 mV, and on two it reads 35 mV.
 
-A normal search takes six runs of 60 cycles in each state (two bracket ends and four bisection steps) and a release run of at most 520 cycles. With a release of 31 mV the release run ends after 340 cycles, settling included. On the extracted bsamp before the present sizing, one corner on one thread took 7.6 minutes at tt with 30 cycles of settling and the whole release run, 6.0 minutes with the release run ended early, and 5.3 minutes with 10 cycles of settling as well, four corners running at once (`signoff sim signoff/bsamp.toml threshold --corner tt`). The figures at tt, ss_hot and ff_hot were the same in all three.
+A normal search takes four runs of 60 cycles in each state and a release run of at most 465 cycles. Until the gain work (report Gain of bsamp) it ran both bracket ends first and started the release run at 80 mV, which took two more runs and 45 more cycles in each state. Wherever the threshold lies inside the bracket the bisection visits the same amplitudes in both orders. A release run that starts at 60 mV passes through the same steps from 48 mV down, after a hold at 60 instead of 80 mV. With a release of 31 mV the release run ends after 340 cycles, settling included. On the extracted bsamp before the present sizing, one corner on one thread took 7.6 minutes at tt with 30 cycles of settling and the whole release run, 6.0 minutes with the release run ended early, and 5.3 minutes with 10 cycles of settling as well, four corners running at once (`signoff sim signoff/bsamp.toml threshold --corner tt`). The figures at tt, ss_hot and ff_hot were the same in all three.
 
 ## Figures
 
 The tables below are written by `make second-cut`, which runs the threshold bench itself through Azomid's ngspice runner with the kit's corner sections. signoff runs the same deck on the same schematic netlists for the threshold row's schematic item.
 
 <!-- second-cut figures -->
-<!-- generated by `make second-cut` at commit 585e5ea; do not edit by hand -->
+<!-- generated by `make second-cut` at commit 871fe89 with uncommitted changes; do not edit by hand -->
 
 ### Extracted bsamp beside its schematic
 
-Run: `make second-cut`, benches/threshold.sp on build/extracted/bsamp.spice (signoff extract, parasitics rc, flat) and, in parentheses, on the schematic netlists build/netlist/bsamp.spice, bsamp_core.spice and bsamp_vgen.spice, at the 5 corners of the row and tt at 0.9 V, on 8 cores with one ngspice thread each. The verdicts below the table are over the row's corners only.
+Run: `make second-cut`, benches/threshold.sp on build/extracted/bsamp.spice (signoff extract, parasitics rc, flat) and, in parentheses, on the schematic netlists build/netlist/bsamp.spice, bsamp_core.spice and bsamp_vgen.spice, at the 5 corners of the row and tt at 0.9 V, on 3 cores with one ngspice thread each. The verdicts below the table are over the row's corners only.
 
 | Corner | State | Va (mV) | VI - VM (mV) | VM (mV) | VX (mV) | NW (mV) | Threshold from rest (mV) | Release (mV) | Current (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | high | 43.6 (45.0) | +18.9 (+19.6) | 545.0 (548.5) | 990.6 (996.8) | 594.9 (598.1) | 35 (33) | 40 (35) | 65.9 (69.8) |
-| tt | low | 43.6 (45.0) | -19.7 (-20.5) | 544.9 (548.4) | 990.5 (996.8) | 594.9 (598.1) | 42 (37) | 40 (35) | 66.2 (70.2) |
-| ss_cold | high | 18.0 (18.2) | +4.9 (+5.0) | 536.4 (537.2) | 997.5 (999.1) | 598.7 (599.5) | 46 (28) | 40 (26) | 16.3 (16.6) |
-| ss_cold | low | 18.0 (18.2) | -5.0 (-5.2) | 536.3 (537.2) | 997.6 (999.1) | 598.7 (599.5) | 45 (34) | 40 (26) | 15.9 (16.3) |
-| ss_hot | high | 36.9 (37.8) | +15.1 (+15.6) | 543.0 (545.4) | 992.9 (997.3) | 599.4 (601.7) | 39 (33) | 40 (31) | 45.8 (47.8) |
-| ss_hot | low | 36.9 (37.8) | -16.1 (-16.6) | 542.8 (545.3) | 992.6 (997.1) | 599.0 (601.4) | 42 (34) | 40 (31) | 47.8 (50.0) |
-| ff_cold | high | 50.6 (52.9) | +22.6 (+23.7) | 546.3 (551.6) | 986.7 (996.2) | 592.9 (597.7) | 35 (35) | 40 (40) | 100.2 (108.7) |
-| ff_cold | low | 50.7 (52.9) | -23.5 (-24.7) | 546.5 (551.6) | 987.4 (996.4) | 593.3 (597.8) | 44 (41) | 40 (40) | 95.1 (102.8) |
-| ff_hot | high | 67.9 (71.7) | +30.6 (+32.4) | 550.1 (558.9) | 977.3 (993.1) | 589.4 (597.6) | 45 (46) | 48 (40) | 167.9 (184.8) |
-| ff_hot | low | 68.0 (71.6) | -32.1 (-34.0) | 550.2 (558.8) | 977.8 (993.2) | 589.5 (597.5) | 48 (47) | 48 (40) | 164.5 (182.0) |
-| tt at 0.9 V | high | 26.9 (27.5) | +10.6 (+10.9) | 493.1 (494.9) | 894.8 (898.0) | 537.2 (538.8) | 35 (29) | 31 (28) | 33.3 (34.4) |
-| tt at 0.9 V | low | 26.9 (27.5) | -10.3 (-10.6) | 493.0 (494.8) | 894.6 (897.9) | 537.1 (538.8) | 37 (29) | 31 (28) | 34.4 (35.7) |
+| tt | high | 52.3 (54.1) | +18.2 (+18.9) | 546.9 (550.6) | 990.5 (996.8) | 594.9 (598.1) | 36 (33) | 31 (31) | 65.3 (69.2) |
+| tt | low | 52.2 (54.0) | -19.0 (-19.9) | 546.6 (550.4) | 990.3 (996.7) | 594.8 (598.1) | 35 (31) | 31 (31) | 66.9 (71.1) |
+| ss_cold | high | 21.8 (22.1) | +4.5 (+4.6) | 537.1 (538.0) | 997.5 (999.1) | 598.7 (599.5) | 36 (28) | 28 (26) | 16.0 (16.3) |
+| ss_cold | low | 21.8 (22.1) | -4.5 (-4.6) | 537.1 (538.0) | 997.5 (999.1) | 598.6 (599.5) | 36 (28) | 28 (26) | 16.2 (16.7) |
+| ss_hot | high | 44.4 (45.6) | +14.4 (+15.0) | 544.7 (547.2) | 992.9 (997.3) | 599.4 (601.7) | 39 (34) | 35 (31) | 45.4 (47.3) |
+| ss_hot | low | 44.3 (45.5) | -15.5 (-16.0) | 544.4 (547.0) | 992.5 (997.1) | 598.9 (601.4) | 35 (29) | 35 (31) | 48.0 (50.3) |
+| ff_cold | high | 60.5 (63.4) | +21.7 (+22.9) | 548.4 (553.9) | 986.7 (996.2) | 592.9 (597.7) | 36 (35) | 28 (31) | 99.2 (107.4) |
+| ff_cold | low | 60.6 (63.3) | -22.8 (-24.1) | 548.4 (553.8) | 987.0 (996.3) | 593.1 (597.8) | 37 (35) | 28 (31) | 96.5 (104.7) |
+| ff_hot | high | 81.2 (85.9) | +29.4 (+31.3) | 553.1 (562.2) | 977.3 (993.2) | 589.5 (597.7) | 46 (46) | 28 (35) | 165.5 (181.8) |
+| ff_hot | low | 81.1 (85.7) | -31.1 (-33.2) | 552.6 (561.8) | 977.0 (993.0) | 589.2 (597.5) | 41 (39) | 28 (35) | 167.2 (185.9) |
+| tt at 0.9 V | high | 32.4 (33.1) | +10.0 (+10.4) | 494.4 (496.2) | 894.8 (898.0) | 537.2 (538.8) | 34 (29) | 35 (28) | 32.9 (34.1) |
+| tt at 0.9 V | low | 32.4 (33.2) | -9.6 (-10.0) | 494.1 (496.1) | 894.5 (897.9) | 537.0 (538.7) | 31 (25) | 35 (28) | 34.7 (36.0) |
 
-Extracted: Thresholds span 35 to 48 mV, inside the row's 25 to 60 mV and outside the target of 30 to 42 mV. The greatest current at rest is 167.9 uA against 300 uA.
+Extracted: Thresholds span 28 to 46 mV, inside the row's 25 to 60 mV and outside the target of 30 to 42 mV. The greatest current at rest is 167.2 uA against 300 uA.
 
-Schematic: Thresholds span 26 to 47 mV, inside the row's 25 to 60 mV and outside the target of 30 to 42 mV. The greatest current at rest is 184.8 uA against 300 uA.
+Schematic: Thresholds span 26 to 46 mV, inside the row's 25 to 60 mV and outside the target of 30 to 42 mV. The greatest current at rest is 185.9 uA against 300 uA.
 
 ### Wiring of the chain
 
@@ -71,28 +71,32 @@ Run: `python3 -m azomid.coupling build/extracted/bsamp.spice`. The schematic car
 
 | Net | Wiring (fF) | to VSS (fF) | to VDD (fF) | to VX (fF) |
 |---|---|---|---|---|
-| VI | 20.68 | 10.71 | 1.46 | 2.51 |
-| N1 | 10.46 | 5.65 | 0.00 | 3.10 |
-| N2 | 11.08 | 4.85 | 0.00 | 3.91 |
+| VI | 21.71 | 11.00 | 1.46 | 2.51 |
+| N1 | 10.46 | 5.66 | 0.00 | 3.10 |
+| N2 | 11.08 | 4.84 | 0.00 | 3.91 |
 | VO | 11.53 | 7.04 | 1.16 | 1.53 |
-| VB1 | 11.33 | 3.30 | 3.14 | 3.11 |
+| VB1 | 11.27 | 3.31 | 3.14 | 3.11 |
 | VOUT | 3.33 | 0.71 | 1.12 | 0.00 |
 
 ### Time
 
-One transient unit on build/extracted/bsamp.spice took 15.10 s (`azomid unit-time`, run alone after the figures). The threshold bench took 260 to 408 s a corner on the extracted bsamp, 100 units at the 5 corners, and signoff runs the row again at every corner for the rfb_short fault, 200 units in all. The runs shared the cores with each other, so these counts are high. The budget of 35 minutes on 2 cores holds 278 units of this length.
+One transient unit on build/extracted/bsamp.spice took 16.04 s (`azomid unit-time`, run after the figures, when no run of this command shares the cores). The threshold bench took 194 to 337 s a corner on the extracted bsamp, 77 units at the 5 corners, and signoff runs the row again at every corner for the rfb_short fault, 155 units in all. The runs shared the cores with each other, so these counts are high. The budget of 35 minutes on 2 cores holds 262 units of this length.
 
 <!-- end of second-cut figures -->
 
 ## What the figures show
 
-- On the extracted bsamp every threshold, from rest and at release, lies between 35 and 48 mV at the five corners, inside the row's 25 to 60 mV. The threshold row therefore holds on the extracted block and gates CI. The plan's target of 30 to 42 mV is missed at ss_cold (46/45 mV from rest) and ff_hot (45/48 mV from rest, 48 mV at release).
-- On the schematic the thresholds span 26 to 47 mV. ss_cold moves most with extraction, from 28/34 to 46/45 mV from rest and from 26 to 40 mV at release. The other corners move by 0 to 9 mV.
-- The low state's threshold from rest lies 2 to 7 mV above the high state's at tt, ss_cold, ss_hot and ff_cold on the extracted block.
-- At tt and 0.9 V each state's threshold from rest is 35 and 37 mV on the extracted block, above the 27.4 mV that the offset budget asks (Hand sizing of the second cut, Offset between VM and MA1).
-- The greatest current at rest is 168 uA at ff_hot on the extracted block, against 300 uA.
-- VX rests 22 mV below VDD at ff_hot on the extracted block, against 7 mV on the schematic and the 10 mV for which the plan sizes the header switch. VM follows VX, so the generator keeps tracking, but the drop is listed (azomid:miss:header_drop) until the VX and VDD wiring is measured apart from MPH.
-- VI, the input of the chain, carries 20.7 fF of wiring, about twice as much as each of N1 to VB1. Half of it is to VSS.
+The figures above are those of the sizing after the gain work (report Gain of bsamp), which added the sub amplifier's legs, shortened RB and RFB to 10 um and lengthened RG and rsn.
+
+- On the extracted bsamp every threshold, from rest and at release, lies between 28 and 46 mV at the five corners, inside the row's 25 to 60 mV. The plan's target of 30 to 42 mV is missed at ff_hot (46 mV from rest in the high state) and by the releases of 28 mV at ss_cold, ff_cold and ff_hot.
+- The release lies 0 to 18 mV below the threshold from rest. A loop whose VI mean stays near MA1's switching point while it toggles keeps toggling at a smaller amplitude, and the gain work centred that mean.
+- On the schematic the thresholds span 26 to 46 mV. ss_cold moves most with extraction, from 28/28 to 36/36 mV from rest.
+- The two states' thresholds from rest lie within 5 mV of each other at every corner on the extracted block.
+- At tt and 0.9 V the thresholds from rest are 34 and 31 mV on the extracted block, above the 27.4 mV that the offset budget asks (Hand sizing of the second cut, Offset between VM and MA1).
+- The greatest current at rest is 167 uA at ff_hot on the extracted block, against 300 uA.
+- VX rests 23 mV below VDD at ff_hot on the extracted block, against 7 mV on the schematic and the 10 mV for which the plan sizes the header switch. VM follows VX, so the generator keeps tracking, but the drop is listed (azomid:miss:header_drop) until the VX and VDD wiring is measured apart from MPH.
+- `make gain` and a whole signoff run shared the machine with this run of `make second-cut`, so its times and its unit time (16.04 s against 12.76 and 15.10 s alone in Transient unit time and the CI budget) are high.
+- VI, the input of the chain, carries 21.7 fF of wiring, about twice as much as each of N1 to VB1. Half of it is to VSS.
 
 ## Extraction at ss_cold
 
