@@ -2,7 +2,7 @@ bsamp threshold from rest by bisection, and release from a toggling carrier, fro
 * Each state is set with .ic on VI (no uic). A first run of 400 ns with no carrier finds the rest point,
 * which is then the .ic of every later run. Each later run settles for 10 cycles with no carrier, and a
 * rest run then holds one amplitude for 50 cycles. The bisection tests the ends of its first bracket only
-* when it reaches them. The release run holds 60 mV for 60 cycles and steps down through the list below,
+* when it reaches them, and a bracket of 32 mV takes five runs. The release run holds 60 mV for 60 cycles and steps down through the list below,
 * 45 cycles a step, because VI's mean takes about 20 cycles to settle after a step, and it stops at the
 * first step that no longer toggles. VOUT toggles when it
 * crosses VDD/2 in both directions in each of the last 20 cycles of a run or a step, judged on two
@@ -102,7 +102,7 @@ foreach state high low
 
   * Phases: 0 tests the bracket's top, 1 its bottom, 2 bisects, 3 is the release run, 4 ends
   set lo = 30
-  set hi = 46
+  set hi = 62
   set lo_tested = 0
   set hi_tested = 0
   set phase = 2
@@ -228,7 +228,7 @@ foreach state high low
 
     * NEXT PHASE
     * An end of the first bracket is tested only once the bisection has narrowed to it. Where it fails, the
-    * bracket widens to 150 or 5 mV, whose ends are again tested last.
+    * bracket moves up by 32 mV, at most to 150, or widens down to 5 mV, and its new end is again tested last.
     if $phase = 3
       set phase = 4
     else
@@ -242,7 +242,11 @@ foreach state high low
           else
             set lo = $hi
             set lo_tested = 1
-            set hi = 150
+            let x = $hi + 32
+            if x > 150
+              let x = 150
+            end
+            set hi = "$&x"
             set hi_tested = 0
           end
         end

@@ -31,7 +31,7 @@ def test_bisection_lands_just_above_the_known_amplitude(tmp_path, hysteresis_mv,
         assert found[f"vth_release_{state}_mv"] == 35   # the last step of 60 48 40 35 31 ... above 33.4 to 34.2
 
 
-@pytest.mark.parametrize("hysteresis_mv, rest_mv, release_mv", [(52.3, 53, 60), (12.3, 13, 20)])
+@pytest.mark.parametrize("hysteresis_mv, rest_mv, release_mv", [(70.3, 71, 150), (100.3, 101, 150), (12.3, 13, 20)])
 def test_bracket_widens_when_the_threshold_lies_outside(tmp_path, hysteresis_mv, rest_mv, release_mv):
     found, _ = run_fake(tmp_path, hysteresis_mv)
     for state in STATES:

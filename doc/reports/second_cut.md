@@ -27,20 +27,20 @@ benches/threshold.sp runs on bsamp and prints vth_mv four times, once for each s
 - Each state is set with .ic on VI at VM plus or minus Va. A first run of 400 ns with no carrier finds the rest point, which is the .ic of every later run.
 - A run settles for 10 carrier cycles and then holds one amplitude for 50 cycles. VOUT toggles when it crosses VDD/2 in both directions in each of the last 20 cycles.
 - The 20 cycles are judged on two grids half a period apart, and an edge type passes when every cycle of either grid holds one. An edge that sits near a cycle boundary of one grid can land on either side of it from one cycle to the next, which leaves one cycle empty and the next with two edges although the loop toggles on every cycle. The same edge lies mid-cycle in the other grid. A missed cycle leaves two periods between edges, which empties a cycle of each grid.
-- The threshold from rest is found by bisection to 1 mV. The bracket starts at 30 and 46 mV, which holds every threshold from rest of the present sizing at the five corners, and an end is run only once the bisection has narrowed to it, so a threshold inside the bracket takes four runs. Where an end fails, the bracket widens to 5 or 150 mV, whose ends are again run last. Where nothing up to 150 mV toggles, or 5 mV already does, the bracket end is printed and the log says so.
+- The threshold from rest is found by bisection to 1 mV. The bracket starts at 30 and 62 mV, which holds every threshold from rest of the present sizing at the five corners and most of those under the rfb_short fault, and an end is run only once the bisection has narrowed to it, so a threshold inside the bracket takes five runs. Where the top fails, the bracket moves up by 32 mV at a time, at most to 150 mV, and where the bottom toggles it widens down to 5 mV. Each new end is again run last. Where nothing up to 150 mV toggles, or 5 mV already does, the bracket end is printed and the log says so.
 - The release run holds 60 mV for 60 cycles and then steps down through 48, 40, 35, 31, 28, 26, 25, 24 and 20 mV, 45 cycles a step. The release is the last step that still toggles. Where 60 mV does not toggle, 150 is printed, which fails the row as the rest search would. The run pauses at the end of each step (ngspice's stop and resume) and ends at the first step that no longer toggles, since later steps cannot change the result. Steps of 25 cycles after a hold of 40 were tried first. They left VI's mean too little time to settle after each step (about 20 cycles on the schematic), and the release at ss_hot and ff_hot moved by 4 mV between the two lengths.
 - The bench also prints the rest voltages of VI, VM, VX and NW, Va as (VH - VL)/2 and the mean supply current over the last 100 ns of the first run, for each state.
 
 tests/test_threshold.py runs the bench on a stand-in for bsamp, a Schmitt trigger whose hysteresis is set to a known amplitude, and checks the bisection just above and just below it, the widened bracket at both ends, the bracket ends, and that a missing or garbled waveform fails the run. A second stand-in delays the trigger's output so that its edges sit on the cycle boundaries of one grid or the other near 34 and 35 mV. Judged on one grid, its release read 40 mV for a hysteresis of 33.4 mV, and on two it reads 35 mV.
 
-A normal search takes four runs of 60 cycles in each state and a release run of at most 465 cycles. Until the gain work (report Gain of bsamp) it ran both bracket ends first and started the release run at 80 mV, which took two more runs and 45 more cycles in each state. Wherever the threshold lies inside the bracket the bisection visits the same amplitudes in both orders. A release run that starts at 60 mV passes through the same steps from 48 mV down, after a hold at 60 instead of 80 mV. With a release of 31 mV the release run ends after 340 cycles, settling included. On the extracted bsamp before the present sizing, one corner on one thread took 7.6 minutes at tt with 30 cycles of settling and the whole release run, 6.0 minutes with the release run ended early, and 5.3 minutes with 10 cycles of settling as well, four corners running at once (`signoff sim signoff/bsamp.toml threshold --corner tt`). The figures at tt, ss_hot and ff_hot were the same in all three.
+A normal search takes five runs of 60 cycles in each state and a release run of at most 465 cycles. Until the gain work (report Gain of bsamp) it ran both ends of a 16 mV bracket first, widened straight to 150 mV, and started the release run at 80 mV. A version in between ran the ends last but still widened straight to 150 mV. Under the rfb_short fault the thresholds lie at 37 to 63 mV, so that version took 12 or 13 runs in each state at ff_cold and ff_hot, and signoff took about 2360 s on 2 cores in a CI run on a clean clone, over the 2100 s of its budget. A release run that starts at 60 mV passes through the same steps from 48 mV down, after a hold at 60 instead of 80 mV. With a release of 31 mV the release run ends after 340 cycles, settling included. On the extracted bsamp before the present sizing, one corner on one thread took 7.6 minutes at tt with 30 cycles of settling and the whole release run, 6.0 minutes with the release run ended early, and 5.3 minutes with 10 cycles of settling as well, four corners running at once (`signoff sim signoff/bsamp.toml threshold --corner tt`). The figures at tt, ss_hot and ff_hot were the same in all three.
 
 ## Figures
 
 The tables below are written by `make second-cut`, which runs the threshold bench itself through Azomid's ngspice runner with the kit's corner sections. signoff runs the same deck on the same schematic netlists for the threshold row's schematic item.
 
 <!-- second-cut figures -->
-<!-- generated by `make second-cut` at commit 871fe89 with uncommitted changes; do not edit by hand -->
+<!-- generated by `make second-cut` at commit 6941282; do not edit by hand -->
 
 ### Extracted bsamp beside its schematic
 
@@ -80,7 +80,7 @@ Run: `python3 -m azomid.coupling build/extracted/bsamp.spice`. The schematic car
 
 ### Time
 
-One transient unit on build/extracted/bsamp.spice took 16.04 s (`azomid unit-time`, run after the figures, when no run of this command shares the cores). The threshold bench took 194 to 337 s a corner on the extracted bsamp, 77 units at the 5 corners, and signoff runs the row again at every corner for the rfb_short fault, 155 units in all. The runs shared the cores with each other, so these counts are high. The budget of 35 minutes on 2 cores holds 262 units of this length.
+One transient unit on build/extracted/bsamp.spice took 19.01 s (`azomid unit-time`, run after the figures, when no run of this command shares the cores). The threshold bench took 214 to 298 s a corner on the extracted bsamp, 66 units at the 5 corners, and signoff runs the row again at every corner for the rfb_short fault, 133 units in all. The runs shared the cores with each other, so these counts are high. The budget of 35 minutes on 2 cores holds 221 units of this length.
 
 <!-- end of second-cut figures -->
 
@@ -95,7 +95,7 @@ The figures above are those of the sizing after the gain work (report Gain of bs
 - At tt and 0.9 V the thresholds from rest are 34 and 31 mV on the extracted block, above the 27.4 mV that the offset budget asks (Hand sizing of the second cut, Offset between VM and MA1).
 - The greatest current at rest is 167 uA at ff_hot on the extracted block, against 300 uA.
 - VX rests 23 mV below VDD at ff_hot on the extracted block, against 7 mV on the schematic and the 10 mV for which the plan sizes the header switch. VM follows VX, so the generator keeps tracking, but the drop is listed (azomid:miss:header_drop) until the VX and VDD wiring is measured apart from MPH.
-- `make gain` and a whole signoff run shared the machine with this run of `make second-cut`, so its times and its unit time (16.04 s against 12.76 and 15.10 s alone in Transient unit time and the CI budget) are high.
+- `make gain` and a whole CI run, signoff included, shared the machine with this run of `make second-cut`, so its times and its unit time (19.01 s against 12.76 and 15.10 s alone in Transient unit time and the CI budget) are high.
 - VI, the input of the chain, carries 21.7 fF of wiring, about twice as much as each of N1 to VB1. Half of it is to VSS.
 
 ## Extraction at ss_cold

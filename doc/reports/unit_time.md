@@ -176,3 +176,16 @@ ngspice's own accounting (rusage all) of one unit on the flat bsamp gave 9.2 s o
 The threshold bench ends its release run at the first quiet step and settles for 10 cycles in place of 30 (Second cut of bsamp, Threshold bench). The second run of `make second-cut` then gave 100 units for the row at the five corners on the extracted bsamp, counted as each corner's seconds over the unit and with the twelve runs of the study sharing 8 cores, so the count is high (the first gave 104). signoff runs the whole row again for the rfb_short fault, so sign-off takes about 200 units, against the 278 that 35 minutes on 2 cores hold at 15.10 s.
 
 In `bash .ci/run` on a clean clone of afcf813 held to 2 cores (taskset), with a second such run on two other cores beside it, signoff took 1905 s, of which 878 s for the spec check and 1026 s for the rfb_short fault, and the unit took 13.90 s. The whole CI run took 1983 s. That leaves about 10 % of the 35 minutes, so the next benches need the count to come down, most cheaply by fewer VSS branches in the layout (above).
+
+## The gain row in CI
+
+The gain bench adds a 60 mV run of 70 cycles and a staircase of up to six 35-cycle steps in each state, and the main_nmos_half fault reruns the gain row at the five corners, where the planted fault leaves VOUT quiet after the 60 mV step. In `bash .ci/run` on a clean clone at commit 6941282, held to 2 cores by taskset while `make gain` and `make second-cut` ran on the other cores, the runs took these times (from the timestamps of signoff's run folders):
+
+| Part | Time a corner (s) | Wall time (s) |
+|---|---|---|
+| spec, gain bench | 103 to 136 | about 1000 for the whole spec check |
+| spec, threshold bench | 223 to 269 | |
+| faults, rfb_short (threshold row) | 219 to 676 | about 1300 for the whole faults check |
+| faults, main_nmos_half (gain row) | | done within the first 160 s of the faults check |
+
+signoff ran past the 2100 s of its budget and the run was stopped. The threshold searches under rfb_short were the long pole: at ff_cold and ff_hot the fault's thresholds (48 to 63 mV) lay above the bracket, which then widened straight to 150 mV, and each state took 12 or 13 runs. The bracket now starts at 30 and 62 mV and moves up 32 mV at a time (Second cut of bsamp, Threshold bench). The unit took 16.25 s in the same run.
