@@ -95,6 +95,7 @@ The figures above are those of the sizing after the gain work (report Gain of bs
 - At tt and 0.9 V the thresholds from rest are 34 and 31 mV on the extracted block, above the 27.4 mV that the offset budget asks (Hand sizing of the second cut, Offset between VM and MA1).
 - The greatest current at rest is 167 uA at ff_hot on the extracted block, against 300 uA.
 - VX rests 23 mV below VDD at ff_hot on the extracted block, against 7 mV on the schematic and the 10 mV for which the plan sizes the header switch. VM follows VX, so the generator keeps tracking, but the drop is listed (azomid:miss:header_drop) until the VX and VDD wiring is measured apart from MPH.
+- The table was made at 6941282, whose threshold bench began its bisection at 30 and 46 mV and jumped to 150 mV above it. The bench now begins at 30 and 62 mV, and it has run on this sizing only in signoff's checks. A search that lands inside both brackets can pass through other amplitudes on the way, and near the threshold the criterion is not always monotonic (below), so the two versions can differ by a mV.
 - `make gain` and a whole CI run, signoff included, shared the machine with this run of `make second-cut`, so its times and its unit time (19.01 s against 12.76 and 15.10 s alone in Transient unit time and the CI budget) are high.
 - VI, the input of the chain, carries 21.7 fF of wiring, about twice as much as each of N1 to VB1. Half of it is to VSS.
 
