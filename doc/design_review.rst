@@ -191,7 +191,7 @@ One reviewer who had no part in the gain work read the specification, the sectio
    * - G1
      - The threshold row fails at ss_cold. With the wider MA1 and RB and RFB halved, the schematic read 19/23 mV from rest and 20 mV at release there, and 24 mV at release at tt and ss_hot. msp and msn take about 122 kohm each at ss_cold, so the shorter RB and RFB give more of Va to the sub amplifier, and the longer RG does not make that up.
      - high
-     - MA1 back to 6/12 um (a wider MA1 lowered the release at every corner in attempts 5 and 11 to 15), RB and RFB at 10 um, and rsn at 15.0 um.
+     - MA1 back to 6/12 um (with a wider MA1 the release fell to 24 to 26 mV at tt, ss_cold, ss_hot or ff_cold in attempts 5 and 11 to 15 of Gain of bsamp), RB and RFB at 10 um, and rsn at 15.0 um.
      - The threshold row on the extracted bsamp at the five corners (signoff's spec check, and the table Extracted bsamp beside its schematic in Second cut of bsamp).
    * - G2
      - A shorted RFB no longer fails the threshold row. On the schematic it gave 55/57 mV at ff_hot, inside the row, where it had given 69/71 mV before.

@@ -44,7 +44,7 @@ The chain's own unequal rising and falling delays and the buffer were not a caus
 
 ## Attempts
 
-Each attempt below edited a copy of the flat extracted netlist of bsamp as committed before this work (device widths and resistor lengths changed in place, the sub amplifier's legs added as ideal 10 or 20 kohm resistors), so the wiring is the old layout's. The gain figures are from the gain bench's 60 mV step alone, from both states, and the thresholds from benches/threshold.sp, all at the five corners unless the table says otherwise, one ngspice thread each, several runs sharing the cores.
+Attempts 12 and 18 are drawn, extracted layouts. Every other attempt edited a copy of a flat extracted netlist (device widths and resistor lengths changed in place, the sub amplifier's legs added as ideal 10 or 20 kohm resistors): that of bsamp as committed before this work for attempts 1 to 11 and 13 to 17, and that of attempt 18 for attempts 19 and 20. Its wiring is therefore the layout's it came from. The gain figures are from the gain bench's 60 mV step alone, from both states, and the thresholds from benches/threshold.sp, all at the five corners unless the table says otherwise, one ngspice thread each, several runs sharing the cores.
 
 | Attempt | Changes | Worst gain at 60 mV (dB), where | VOUT high (%) | Thresholds from rest / release (mV) |
 |---|---|---|---|---|
@@ -68,8 +68,6 @@ Each attempt below edited a copy of the flat extracted netlist of bsamp as commi
 | 18 | attempt 17 drawn (legs of rhigh) | 18.12, ss_hot high | 43.0 to 50.6 | 26 to 46 / 28 to 40, and 34/24 / 35 at tt and 0.9 V |
 | 19 | attempt 18 with RB and RFB 10 um and rsn 15.0 um | 18.17, ss_hot high | 43.7 to 53.8 | 35 to 46 / 28 to 35 |
 | 20 | attempt 18 with RB and RFB 12.5 um and rsn 15.0 um | 18.08, ss_hot high | 42.3 to 54.8 | 37 to 41 / 31 to 40 at tt, ss_cold, ss_hot and ff_cold |
-
-Attempts 18 to 20 edited the flat extracted netlist of attempt 18's layout in the same way.
 
 Every change that centred VOUT's duty cycle also lowered the release, the amplitude at which a toggling loop falls quiet. A loop whose VI mean sits on MA1's switching point keeps toggling at a smaller amplitude, and a wider MA1 flips faster at ss_cold. A wider MA1 was therefore dropped, and the last attempts move VM instead. rsn, the replica NMOS's source resistor, was lengthened from 14.175 to 16.0 um. Against attempt 10 the mid-point of VI's two rest points rose by 1.8 mV at ss_cold, 4.3 mV at tt and 6.5 mV at ff_hot, and while the loop toggled the high state's VI mean lay 1.9 to 3.4 mV above VM instead of -2.5 to +1.3 mV. That costs the high state a few percent of duty cycle and gives the release back. It also turns round the split between the two states' thresholds from rest. The low state's had lain 2 to 8 mV above the high state's, and in attempt 17 the high state's lies 4 to 14 mV above the low state's.
 
