@@ -189,3 +189,5 @@ The gain bench adds a 60 mV run of 70 cycles and a staircase of up to six 35-cyc
 | faults, main_nmos_half (gain row) | | done within the first 160 s of the faults check |
 
 signoff ran past the 2100 s of its budget and the run was stopped. The threshold searches under rfb_short were the long pole: at ff_cold and ff_hot the fault's thresholds (48 to 63 mV) lay above the bracket, which then widened straight to 150 mV, and each state took 12 or 13 runs. The bracket now starts at 30 and 62 mV and moves up 32 mV at a time (Second cut of bsamp, Threshold bench). The unit took 16.25 s in the same run.
+
+With that bracket, `bash .ci/run` on a clean clone at commit 9e6f86d, held to 2 cores by taskset with nothing else running, passed the tests and ended signoff with SIGNOFF OPEN and both faults caught. But signoff took 2333 s, so the run failed on the 2100 s budget, and the whole run took 2429 s. The spec check took 1053 s, of which the gain bench 85 to 126 s a corner. The faults check took 1279 s, of which rfb_short's threshold row 298 to 516 s a corner. The overrun is listed in signoff/pending (azomid:miss:ci_time). The levers not yet taken are the VSS mesh of the extracted bsamp (40 % of the unit above), the length of the release run's steps, and the gain bench's staircase, which feeds only the stretch row gain_peak.
