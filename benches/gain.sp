@@ -11,7 +11,7 @@ bsamp gain at 433 MHz and 60 mV from each stable state, then down a staircase of
 .param vi0=0.5
 .param carrier=0
 
-* STEPS, mV, also listed in the control section
+* STEPS, mV
 .param s1=48 s2=40 s3=34 s4=29 s5=25 s6=21
 .param t0='tsettle + 60*period'
 .param tstep='35*period'
@@ -43,7 +43,6 @@ let x = 35 * $period
 set tstep = "$&x"
 let x = $t0 + 6 * $tstep
 set tend = "$&x"
-set steps = ( 48 40 34 29 25 21 )
 set wr_singlescale
 set wr_vecnames
 

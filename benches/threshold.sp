@@ -2,9 +2,9 @@ bsamp threshold from rest by bisection, and release from a toggling carrier, fro
 * Each state is set with .ic on VI (no uic). A first run of 400 ns with no carrier finds the rest point,
 * which is then the .ic of every later run. Each later run settles for 10 cycles with no carrier, and a
 * rest run then holds one amplitude for 50 cycles. The bisection tests the ends of its first bracket only
-* when it reaches them, and a bracket of 32 mV takes five runs. The release run holds 60 mV for 60 cycles and steps down through the list below,
-* 45 cycles a step, because VI's mean takes about 20 cycles to settle after a step, and it stops at the
-* first step that no longer toggles. VOUT toggles when it
+* when it reaches them, and a bracket of 32 mV takes five runs. The release run holds 60 mV for 60
+* cycles and steps down through the list below, 45 cycles a step, because VI's mean takes about 20
+* cycles to settle after a step, and it stops at the first step that no longer toggles. VOUT toggles when it
 * crosses VDD/2 in both directions in each of the last 20 cycles of a run or a step, judged on two
 * grids of cycles half a period apart, so that an edge near a cycle boundary is not lost.
 
