@@ -1,24 +1,25 @@
 bsamp threshold from rest by bisection, and release from a toggling carrier, from each stable state
 * Each state is set with .ic on VI (no uic). A first run of 400 ns with no carrier finds the rest point,
-* which is then the .ic of every later run. Each later run settles for 10 cycles with no carrier, and a
+* which is then the .ic of every later run. Each later run settles for 2 cycles with no carrier, and a
 * rest run then holds one amplitude for 50 cycles. The bisection tests the ends of its first bracket only
-* when it reaches them, and a bracket of 32 mV takes five runs. The release run holds 60 mV for 60
-* cycles and steps down through the list below, 45 cycles a step, because VI's mean takes about 20
-* cycles to settle after a step, and it stops at the first step that no longer toggles. VOUT toggles when it
-* crosses VDD/2 in both directions in each of the last 20 cycles of a run or a step, judged on two
-* grids of cycles half a period apart, so that an edge near a cycle boundary is not lost.
+* when it reaches them, and a bracket of 32 mV takes five runs. The release run holds 60 mV for 50
+* cycles, steps to the threshold just found from rest and then down through the steps of the list below
+* it, 40 cycles a step, because VI's mean takes about 20 cycles to settle after a step, and it stops at the
+* first step that no longer toggles. VOUT toggles when it crosses VDD/2 in both directions in each of the
+* last 20 cycles of a run or a step, judged on two grids of cycles half a period apart, so that an edge near
+* a cycle boundary is not lost.
 
 .param fc=433e6
 .param period='1/fc'
-.param tsettle='10*period'
+.param tsettle='2*period'
 .param amp=0.04
 .param release=0
 .param vi0=0.5
 
-* RELEASE STEPS, mV, also listed in the control section
-.param r1=48 r2=40 r3=35 r4=31 r5=28 r6=26 r7=25 r8=24 r9=20
-.param t0='tsettle + 60*period'
-.param tstep='45*period'
+* RELEASE STEPS, mV, set by the control section before the release run
+.param r1=60 r2=48 r3=40 r4=35 r5=31 r6=28 r7=26 r8=25 r9=24 r10=20
+.param t0='tsettle + 50*period'
+.param tstep='40*period'
 .param ramp=20p
 
 VDD vdd 0 {vdd}
@@ -29,7 +30,8 @@ VSELV0 selv0 0 {vdd}
 VSELV1 selv1 0 0
 VENV env 0 pwl(0 60 {t0} 60 {t0+ramp} {r1} {t0+tstep} {r1} {t0+tstep+ramp} {r2} {t0+2*tstep} {r2} {t0+2*tstep+ramp} {r3}
 + {t0+3*tstep} {r3} {t0+3*tstep+ramp} {r4} {t0+4*tstep} {r4} {t0+4*tstep+ramp} {r5} {t0+5*tstep} {r5} {t0+5*tstep+ramp} {r6}
-+ {t0+6*tstep} {r6} {t0+6*tstep+ramp} {r7} {t0+7*tstep} {r7} {t0+7*tstep+ramp} {r8} {t0+8*tstep} {r8} {t0+8*tstep+ramp} {r9})
++ {t0+6*tstep} {r6} {t0+6*tstep+ramp} {r7} {t0+7*tstep} {r7} {t0+7*tstep+ramp} {r8} {t0+8*tstep} {r8} {t0+8*tstep+ramp} {r9}
++ {t0+9*tstep} {r9} {t0+9*tstep+ramp} {r10})
 BIN vin 0 v='vdd/2 + u(time - tsettle) * sin(2*pi*fc*(time - tsettle)) * (release > 0.5 ? 1e-3 * v(env) : amp)'
 
 xdut vdd vddh 0 vin vout stby stby_n selv0 selv1 bsamp
@@ -40,17 +42,17 @@ CLOAD vout 0 20f
 .control
 * Carrier period, run lengths and release steps; kept in shell variables, since every run makes a new plot
 set period = 2.3094688e-09
-let x = 10 * $period
+let x = 2 * $period
 set tsettle = "$&x"
 set tlong = 400e-9
 set tquiet = 300e-9
 let x = $tsettle + 50 * $period
 set trest = "$&x"
-let x = $tsettle + 60 * $period
+let x = $tsettle + 50 * $period
 set t0 = "$&x"
-let x = 45 * $period
+let x = 40 * $period
 set tstep = "$&x"
-let x = $t0 + 9 * $tstep
+let x = $t0 + 10 * $tstep
 set trelease = "$&x"
 set steps = ( 48 40 35 31 28 26 25 24 20 )
 
@@ -109,6 +111,25 @@ foreach state high low
   set runs = 0
   while $phase < 4
     if $phase = 3
+      * The threshold from rest comes first, since it toggles from the harder start, then the list below it
+      set shifted = ( $rest )
+      set nsteps = 1
+      foreach step $steps
+        if $step < $rest
+          set shifted = ( $shifted $step )
+          let x = $nsteps + 1
+          set nsteps = "$&x"
+        end
+      end
+      set k = 1
+      while $k <= 10
+        if $k <= $nsteps
+          set value = $shifted[$k]
+        end
+        alterparam r$k=$value
+        let x = $k + 1
+        set k = "$&x"
+      end
       alterparam release=1
       reset
       delete all
@@ -138,7 +159,8 @@ foreach state high low
     * A rest run has one window, the release run one for 60 mV and one for each step. The release run pauses
     * at each window's end and goes on only while VOUT still toggles, since a quiet step ends the search.
     if $phase = 3
-      set windows = 10
+      let x = $nsteps + 1
+      set windows = "$&x"
     else
       set windows = 1
     end
@@ -201,12 +223,15 @@ foreach state high low
             set stepping = 0
             if $window > 0
               set release = $previous
+              if $window = 1
+                echo "threshold: $state state, the threshold from rest does not toggle after 60 mV, so 60 is printed"
+              end
             else
               echo "threshold: $state state, 60 mV does not toggle, so there is no release and the bracket end is printed"
             end
           else
             if $window > 0
-              set previous = $steps[$window]
+              set previous = $shifted[$window]
             end
           end
         end

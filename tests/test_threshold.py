@@ -28,10 +28,21 @@ def test_bisection_lands_just_above_the_known_amplitude(tmp_path, hysteresis_mv,
         assert found[f"vth_rest_{state}_mv"] == rest_mv
         assert f"{state} state, {rest_mv} mV, toggles 1" in log
         assert f"{state} state, {rest_mv - 1} mV, toggles 0" in log
-        assert found[f"vth_release_{state}_mv"] == 35   # the last step of 60 48 40 35 31 ... above 33.4 to 34.2
+        assert found[f"vth_release_{state}_mv"] == rest_mv   # the first step, since the next, 31 mV, is below 33.4 to 34.2
 
 
-@pytest.mark.parametrize("hysteresis_mv, rest_mv, release_mv", [(70.3, 71, 150), (100.3, 101, 150), (12.3, 13, 20)])
+# The stand-in's hysteresis changes once the rest runs are over (120.1 ns), so only the release run sees it
+@pytest.mark.parametrize("scale, release_mv", [(0.8, 28), (1.5, 60)])
+def test_release_steps_down_from_the_threshold_from_rest(tmp_path, scale, release_mv):
+    text = FAKE.read_text().replace("fake_k*tanh", f"fake_k*(1 + {scale - 1}*u(time - 121n))*tanh")
+    found, log = run_fake(tmp_path, 33.4, text)
+    for state in STATES:
+        assert found[f"vth_rest_{state}_mv"] == 34
+        assert found[f"vth_release_{state}_mv"] == release_mv
+    assert ("does not toggle after 60 mV" in log) == (release_mv == 60)
+
+
+@pytest.mark.parametrize("hysteresis_mv, rest_mv, release_mv", [(70.3, 71, 150), (100.3, 101, 150), (12.3, 13, 13)])
 def test_bracket_widens_when_the_threshold_lies_outside(tmp_path, hysteresis_mv, rest_mv, release_mv):
     found, _ = run_fake(tmp_path, hysteresis_mv)
     for state in STATES:
@@ -49,7 +60,7 @@ def test_everything_toggles_prints_the_bottom_of_the_bracket(tmp_path):
     found, log = run_fake(tmp_path, 2)
     for state in STATES:
         assert found[f"vth_rest_{state}_mv"] == 5
-        assert found[f"vth_release_{state}_mv"] == 20
+        assert found[f"vth_release_{state}_mv"] == 5
     assert "5 mV already toggles" in log and "still toggling at the last step" in log
 
 
@@ -67,10 +78,10 @@ def test_garbled_waveform_fails(tmp_path):
 
 
 def test_edges_on_the_cycle_boundaries_still_count(tmp_path):
-    # VOUT's edges sit on the cycle boundaries of one grid or the other near 34 and 35 mV. Judged on the first grid
-    # alone, the release read 40 mV here.
+    # VOUT's edges sit near the cycle boundaries of one grid or the other at 34 mV. Judged on the first grid alone,
+    # both the threshold from rest and the release read 35 mV here.
     late = (ROOT / "tests/cases/threshold_fake_late.spice").read_text()
     found, _ = run_fake(tmp_path, 33.4, late)
     for state in STATES:
         assert found[f"vth_rest_{state}_mv"] == 34
-        assert found[f"vth_release_{state}_mv"] == 35
+        assert found[f"vth_release_{state}_mv"] == 34

@@ -1,9 +1,10 @@
 * Stand-in for bsamp whose output comes late: the Schmitt trigger of threshold_fake.spice behind an ideal
 * delay line of fake_delay. At 34 mV a hysteresis of 33.4 mV switches 0.22 of a period after the carrier's
-* upward zero crossing, so a delay of 0.78 of a period puts VOUT's falling edges on the cycle boundaries of the
-* bench's first grid and its rising edges on those of the second.
+* upward zero crossing, so a delay of 0.77 of a period puts VOUT's falling edges about 20 ps before the cycle
+* boundaries of the bench's first grid, where the time step can move them to either side, and its rising edges
+* near those of the second.
 .param fake_k=0.0334
-.param fake_delay=1.801n
+.param fake_delay=1.78n
 .subckt bsamp VDD VDDH VSS VIN VOUT STBY STBY_N SELV0 SELV1
 XCORE VIN VOUT VDD VSS fake_core
 BVM VM VSS v=0.5*v(VDD)
