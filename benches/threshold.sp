@@ -2,12 +2,12 @@ bsamp threshold from rest by bisection, and release from a toggling carrier, fro
 * Each state is set with .ic on VI (no uic). A first run of 400 ns with no carrier finds the rest point,
 * which is then the .ic of every later run. Each later run settles for 2 cycles with no carrier, and a
 * rest run then holds one amplitude for 50 cycles. The bisection tests the ends of its first bracket only
-* when it reaches them, and a bracket of 32 mV takes five runs. The release run holds 60 mV for 50
-* cycles, steps to the threshold just found from rest and then down through the steps of the list below
-* it, 40 cycles a step, because VI's mean takes about 20 cycles to settle after a step, and it stops at the
-* first step that no longer toggles. VOUT toggles when it crosses VDD/2 in both directions in each of the
-* last 20 cycles of a run or a step, judged on two grids of cycles half a period apart, so that an edge near
-* a cycle boundary is not lost.
+* when it reaches them, so a bracket of 32 mV takes five runs and one of 16 mV four. The release run holds
+* 60 mV for 50 cycles, steps to the threshold just found from rest and then down through the steps of the
+* list below it, 40 cycles a step, because VI's mean takes about 20 cycles to settle after a step, and it
+* stops at the first step that no longer toggles. VOUT toggles when it crosses VDD/2 in both directions in
+* each of the last 20 cycles of a run or a step, judged on two grids of cycles half a period apart, so that
+* an edge near a cycle boundary is not lost.
 
 .param fc=433e6
 .param period='1/fc'
@@ -103,8 +103,24 @@ foreach state high low
   set idd_rest = "$&x"
 
   * Phases: 0 tests the bracket's top, 1 its bottom, 2 bisects, 3 is the release run, 4 ends
-  set lo = 30
-  set hi = 62
+  * The low state's threshold lies within a few mV of the high state's, so its bracket is half as wide around it
+  if $is_low = 0
+    set width = 16
+    let x = $rest - 8
+    if x < 5
+      let x = 5
+    end
+    set lo = "$&x"
+    let x = $lo + 16
+    if x > 150
+      let x = 150
+    end
+    set hi = "$&x"
+  else
+    set width = 32
+    set lo = 30
+    set hi = 62
+  end
   set lo_tested = 0
   set hi_tested = 0
   set phase = 2
@@ -253,7 +269,7 @@ foreach state high low
 
     * NEXT PHASE
     * An end of the first bracket is tested only once the bisection has narrowed to it. Where it fails, the
-    * bracket moves up by 32 mV, at most to 150, or widens down to 5 mV, and its new end is again tested last.
+    * bracket moves up by its width, at most to 150, or widens down to 5 mV, and its new end is again tested last.
     if $phase = 3
       set phase = 4
     else
@@ -267,7 +283,7 @@ foreach state high low
           else
             set lo = $hi
             set lo_tested = 1
-            let x = $hi + 32
+            let x = $hi + $width
             if x > 150
               let x = 150
             end

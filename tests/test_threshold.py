@@ -42,6 +42,16 @@ def test_release_steps_down_from_the_threshold_from_rest(tmp_path, scale, releas
     assert ("does not toggle after 60 mV" in log) == (release_mv == 60)
 
 
+# A node that holds VI's state from the operating point through each run adds +-12 mV to the hysteresis, so the
+# two states' thresholds lie 24 mV apart and the low state's bracket of 16 mV must move to reach its own
+@pytest.mark.parametrize("sense, high_mv, low_mv", [(1, 46, 22), (-1, 22, 46)])
+def test_low_state_bracket_moves_to_a_threshold_far_from_the_high_state(tmp_path, sense, high_mv, low_mv):
+    text = FAKE.read_text().replace("fake_k*tanh", f"(fake_k + {sense}*0.012*tanh(50*(v(M) - 0.5)))*tanh")
+    text = text.replace("CQ VI VSS 10f", "CQ VI VSS 10f\nRM VI M 1g\nCM M VSS 1p")
+    found, _ = run_fake(tmp_path, 33.4, text)
+    assert (found["vth_rest_high_mv"], found["vth_rest_low_mv"]) == (high_mv, low_mv)
+
+
 @pytest.mark.parametrize("hysteresis_mv, rest_mv, release_mv", [(70.3, 71, 150), (100.3, 101, 150), (12.3, 13, 13)])
 def test_bracket_widens_when_the_threshold_lies_outside(tmp_path, hysteresis_mv, rest_mv, release_mv):
     found, _ = run_fake(tmp_path, hysteresis_mv)

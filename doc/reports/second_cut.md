@@ -27,12 +27,12 @@ benches/threshold.sp runs on bsamp and prints vth_mv four times, once for each s
 - Each state is set with .ic on VI at VM plus or minus Va. A first run of 400 ns with no carrier finds the rest point, which is the .ic of every later run.
 - A run settles for 2 carrier cycles and then holds one amplitude for 50 cycles. It starts from the rest point, since the .ic holds VI at the first run's end and the operating point puts every other node at rest with it. VOUT toggles when it crosses VDD/2 in both directions in each of the last 20 cycles.
 - The 20 cycles are judged on two grids half a period apart, and an edge type passes when every cycle of either grid holds one. An edge that sits near a cycle boundary of one grid can land on either side of it from one cycle to the next, which leaves one cycle empty and the next with two edges although the loop toggles on every cycle. The same edge lies mid-cycle in the other grid. A missed cycle leaves two periods between edges, which empties a cycle of each grid.
-- The threshold from rest is found by bisection to 1 mV. The bracket starts at 30 and 62 mV, which holds every threshold from rest of the present sizing at the five corners and most of those under the rfb_short fault, and an end is run only once the bisection has narrowed to it, so a threshold inside the bracket takes five runs. Where the top fails, the bracket moves up by 32 mV at a time, at most to 150 mV, and where the bottom toggles it widens down to 5 mV. Each new end is again run last. Where nothing up to 150 mV toggles, or 5 mV already does, the bracket end is printed and the log says so.
+- The threshold from rest is found by bisection to 1 mV. The bracket starts at 30 and 62 mV, which holds every threshold from rest of the present sizing at the five corners and most of those under the rfb_short fault, and an end is run only once the bisection has narrowed to it, so a threshold inside the bracket takes five runs. The low state's threshold has lain within 5 mV of the high state's at every corner so far, with or without the rfb_short fault, so its bracket is 16 mV wide, from 8 mV below the high state's threshold, and takes four runs. Where the top fails, the bracket moves up by its width at a time, at most to 150 mV, and where the bottom toggles it widens down to 5 mV. Each new end is again run last. Where nothing up to 150 mV toggles, or 5 mV already does, the bracket end is printed and the log says so.
 - The release run holds 60 mV for 50 cycles, steps to the threshold just found from rest, and then steps down through those of 48, 40, 35, 31, 28, 26, 25, 24 and 20 mV that lie below it, 40 cycles a step. The release is the last step that still toggles. The threshold from rest comes first because a loop that toggles there from rest should keep toggling there once it toggles. Where it does not, 60 is printed and the log says so. Where 60 mV does not toggle, 150 is printed, which fails the row as the rest search would. The run pauses at the end of each step (ngspice's stop and resume) and ends at the first step that no longer toggles, since later steps cannot change the result.
 - Steps of 25 cycles after a hold of 40 were tried first. They left VI's mean too little time to settle after each step (about 20 cycles on the schematic), and the release at ss_hot and ff_hot moved by 4 mV between the two lengths. Steps of 40 cycles, 20 to settle and 20 judged, gave the same figures as 45 at the five corners on the extracted bsamp (below).
 - The bench also prints the rest voltages of VI, VM, VX and NW, Va as (VH - VL)/2 and the mean supply current over the last 100 ns of the first run, for each state.
 
-tests/test_threshold.py runs the bench on a stand-in for bsamp, a Schmitt trigger whose hysteresis is set to a known amplitude, and checks the bisection just above and just below it, the widened bracket at both ends, the bracket ends, and that a missing or garbled waveform fails the run. For the release run the stand-in's hysteresis is changed after the rest runs, down to 0.8 times, where the run must step down the list to 28 mV, and up to 1.5 times, where the threshold from rest no longer toggles after 60 mV and 60 is printed. A second stand-in delays the trigger's output so that its edges sit near the cycle boundaries of one grid or the other at 34 mV. Judged on one grid, in a copy of the bench, it read 35 mV both from rest and at release for a hysteresis of 33.4 mV, and on two grids it reads 34 mV.
+tests/test_threshold.py runs the bench on a stand-in for bsamp, a Schmitt trigger whose hysteresis is set to a known amplitude, and checks the bisection just above and just below it, the widened bracket at both ends, a low state whose threshold lies 24 mV above or below the high state's, the bracket ends, and that a missing or garbled waveform fails the run. For the release run the stand-in's hysteresis is changed after the rest runs, down to 0.8 times, where the run must step down the list to 28 mV, and up to 1.5 times, where the threshold from rest no longer toggles after 60 mV and 60 is printed. A second stand-in delays the trigger's output so that its edges sit near the cycle boundaries of one grid or the other at 34 mV. Judged on one grid, in a copy of the bench, it read 35 mV both from rest and at release for a hysteresis of 33.4 mV, and on two grids it reads 34 mV.
 
 A normal search takes five runs of 60 cycles in each state and a release run of at most 460 cycles, settling included. Until the gain work (report Gain of bsamp) it ran both ends of a 16 mV bracket first, widened straight to 150 mV, and started the release run at 80 mV. A version in between ran the ends last but still widened straight to 150 mV. Under the rfb_short fault the thresholds lie at 37 to 63 mV, so that version took 12 or 13 runs in each state at ff_cold and ff_hot, and signoff took about 2360 s on 2 cores in a CI run on a clean clone, over the 2100 s of its budget. The release run then held 60 mV for 60 cycles and stepped through the whole list from 48 mV, 45 cycles a step, so that with a release of 31 mV it ended after 340 cycles. The present one ends after 220 cycles there when the threshold from rest is 36 mV. On the extracted bsamp before the present sizing, one corner on one thread took 7.6 minutes at tt with 30 cycles of settling and the whole release run, 6.0 minutes with the release run ended early, and 5.3 minutes with 10 cycles of settling as well, four corners running at once (`signoff sim signoff/bsamp.toml threshold --corner tt`). The figures at tt, ss_hot and ff_hot were the same in all three.
 
