@@ -125,16 +125,29 @@ foreach state high low
   set hi_tested = 0
   set phase = 2
   set runs = 0
+  set whole = 0
   while $phase < 4
     if $phase = 3
-      * The threshold from rest comes first, since it toggles from the harder start, then the list below it
-      set shifted = ( $rest )
-      set nsteps = 1
+      * The threshold from rest comes first, then the list below it. Where the loop falls quiet there, the
+      * release lies above the threshold from rest, and the run is repeated through the whole list.
+      if $whole = 0
+        set shifted = ( $rest )
+        set nsteps = 1
+      else
+        set shifted = ( )
+        set nsteps = 0
+      end
       foreach step $steps
         if $step < $rest
           set shifted = ( $shifted $step )
           let x = $nsteps + 1
           set nsteps = "$&x"
+        else
+          if $whole = 1
+            set shifted = ( $shifted $step )
+            let x = $nsteps + 1
+            set nsteps = "$&x"
+          end
         end
       end
       set k = 1
@@ -240,7 +253,12 @@ foreach state high low
             if $window > 0
               set release = $previous
               if $window = 1
-                echo "threshold: $state state, the threshold from rest does not toggle after 60 mV, so 60 is printed"
+                if $whole = 0
+                  echo "threshold: $state state, the threshold from rest does not toggle after 60 mV, so the whole list follows"
+                  set whole = 2
+                else
+                  echo "threshold: $state state, $shifted[1] mV does not toggle after 60 mV, so 60 is printed"
+                end
               end
             else
               echo "threshold: $state state, 60 mV does not toggle, so there is no release and the bracket end is printed"
@@ -272,6 +290,10 @@ foreach state high low
     * bracket moves up by its width, at most to 150, or widens down to 5 mV, and its new end is again tested last.
     if $phase = 3
       set phase = 4
+      if $whole = 2
+        set whole = 1
+        set phase = 3
+      end
     else
       if $phase = 0
         set hi_tested = 1

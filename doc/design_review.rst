@@ -153,7 +153,7 @@ One reviewer who had no part in the second cut read the specification, the plan,
    * - R1
      - At ss_cold the sub amplifier runs in weak inversion with both devices held back by body effect. It can carry about 0.4 to 0.7 uA, enough for the DC rest (94 nA) but a third to a fifth of what swinging VS at 433 MHz needs, so CFB gives no kick and the chain alone must flip the loop. The extracted core already misses there, and the gain at 60 mV is likely to miss too. Rest offsets of 3.3 and 4.7 mV at ss_cold lie near one sigma of the offset.
      - high
-     - Proposed, not applied in this cut: the n-well of msp on SH, msn two to three times wider with MA3 resized for the load, and RB and RFB doubled. In a scratch run msn at 8 um (with mslc at 6 um) made the extracted core worse at ss_cold (77/55 mV from rest), so the next part must size these together. The layout cut found the cause elsewhere and narrowed msp to 1.5 um instead, which keeps VI's mean within 1 mV of VM while the loop toggles at ss_cold, with RG and the replica's degeneration lengthened to hold tt at 0.9 V. The reviewer also found the release steps too short for VI's mean to settle (about 18 cycles), and the bench now holds 45 cycles a step, which moved the release at ss_hot and ff_hot by 4 mV on the schematic.
+     - Proposed, not applied in this cut: the n-well of msp on SH, msn two to three times wider with MA3 resized for the load, and RB and RFB doubled. In a scratch run msn at 8 um (with mslc at 6 um) made the extracted core worse at ss_cold (77/55 mV from rest), so the next part must size these together. The layout cut found the cause elsewhere and narrowed msp to 1.5 um instead, which keeps VI's mean within 1 mV of VM while the loop toggles at ss_cold, with RG and the replica's degeneration lengthened to hold tt at 0.9 V. The reviewer also found the release steps too short for VI's mean to settle (about 18 cycles), and the bench then held 45 cycles a step, which moved the release at ss_hot and ff_hot by 4 mV on the schematic. It now holds 40, which gave the same figures on the extracted bsamp (Second cut of bsamp, Threshold bench).
      - The threshold row on the extracted bsamp, met at ss_cold with 46/45 mV from rest and 40/40 mV at release after msp was narrowed to 1.5 um (Second cut of bsamp, Extraction at ss_cold). The gain row from both states (bsamp:spec:gain) and the detect Monte Carlo (bsamp:spec:detect_mc) are still open.
    * - R2
      - The degeneration cancels only about a third of rhigh's spread, so at the passive crossings Va moves with rhigh. By hand, ff_hot with wcs passives reads about 54 mV and ss_hot with bcs about 26 mV.

@@ -32,14 +32,15 @@ def test_bisection_lands_just_above_the_known_amplitude(tmp_path, hysteresis_mv,
 
 
 # The stand-in's hysteresis changes once the rest runs are over (120.1 ns), so only the release run sees it
-@pytest.mark.parametrize("scale, release_mv", [(0.8, 28), (1.5, 60)])
+@pytest.mark.parametrize("scale, release_mv", [(0.8, 28), (1.1, 40), (1.5, 60)])
 def test_release_steps_down_from_the_threshold_from_rest(tmp_path, scale, release_mv):
     text = FAKE.read_text().replace("fake_k*tanh", f"fake_k*(1 + {scale - 1}*u(time - 121n))*tanh")
     found, log = run_fake(tmp_path, 33.4, text)
     for state in STATES:
         assert found[f"vth_rest_{state}_mv"] == 34
         assert found[f"vth_release_{state}_mv"] == release_mv
-    assert ("does not toggle after 60 mV" in log) == (release_mv == 60)
+    assert ("so the whole list follows" in log) == (scale > 1)
+    assert ("so 60 is printed" in log) == (release_mv == 60)
 
 
 # A node that holds VI's state from the operating point through each run adds +-12 mV to the hysteresis, so the

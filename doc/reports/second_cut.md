@@ -28,13 +28,13 @@ benches/threshold.sp runs on bsamp and prints vth_mv four times, once for each s
 - A run settles for 2 carrier cycles and then holds one amplitude for 50 cycles. It starts from the rest point, since the .ic holds VI at the first run's end and the operating point puts every other node at rest with it. VOUT toggles when it crosses VDD/2 in both directions in each of the last 20 cycles.
 - The 20 cycles are judged on two grids half a period apart, and an edge type passes when every cycle of either grid holds one. An edge that sits near a cycle boundary of one grid can land on either side of it from one cycle to the next, which leaves one cycle empty and the next with two edges although the loop toggles on every cycle. The same edge lies mid-cycle in the other grid. A missed cycle leaves two periods between edges, which empties a cycle of each grid.
 - The threshold from rest is found by bisection to 1 mV. The bracket starts at 30 and 62 mV, which holds every threshold from rest of the present sizing at the five corners and most of those under the rfb_short fault, and an end is run only once the bisection has narrowed to it, so a threshold inside the bracket takes five runs. The low state's threshold has lain within 5 mV of the high state's at every corner so far, with or without the rfb_short fault, so its bracket is 16 mV wide, from 8 mV below the high state's threshold, and takes four runs. Where the top fails, the bracket moves up by its width at a time, at most to 150 mV, and where the bottom toggles it widens down to 5 mV. Each new end is again run last. Where nothing up to 150 mV toggles, or 5 mV already does, the bracket end is printed and the log says so.
-- The release run holds 60 mV for 50 cycles, steps to the threshold just found from rest, and then steps down through those of 48, 40, 35, 31, 28, 26, 25, 24 and 20 mV that lie below it, 40 cycles a step. The release is the last step that still toggles. The threshold from rest comes first because a loop that toggles there from rest should keep toggling there once it toggles. Where it does not, 60 is printed and the log says so. Where 60 mV does not toggle, 150 is printed, which fails the row as the rest search would. The run pauses at the end of each step (ngspice's stop and resume) and ends at the first step that no longer toggles, since later steps cannot change the result.
+- The release run holds 60 mV for 50 cycles, steps to the threshold just found from rest, and then steps down through those of 48, 40, 35, 31, 28, 26, 25, 24 and 20 mV that lie below it, 40 cycles a step. The release is the last step that still toggles. The threshold from rest comes first because a loop that toggles there from rest usually keeps toggling there once it toggles. Where it falls quiet there, the release lies above the threshold from rest, and the run is repeated through the whole list from 48 mV, as the schematic at tt and 0.9 V needed in the low state (below). Where the first step of that list is quiet too, 60 is printed and the log says so. Where 60 mV does not toggle, 150 is printed, which fails the row as the rest search would. The run pauses at the end of each step (ngspice's stop and resume) and ends at the first step that no longer toggles, since later steps cannot change the result.
 - Steps of 25 cycles after a hold of 40 were tried first. They left VI's mean too little time to settle after each step (about 20 cycles on the schematic), and the release at ss_hot and ff_hot moved by 4 mV between the two lengths. Steps of 40 cycles, 20 to settle and 20 judged, gave the same figures as 45 at the five corners on the extracted bsamp (below).
 - The bench also prints the rest voltages of VI, VM, VX and NW, Va as (VH - VL)/2 and the mean supply current over the last 100 ns of the first run, for each state.
 
-tests/test_threshold.py runs the bench on a stand-in for bsamp, a Schmitt trigger whose hysteresis is set to a known amplitude, and checks the bisection just above and just below it, the widened bracket at both ends, a low state whose threshold lies 24 mV above or below the high state's, the bracket ends, and that a missing or garbled waveform fails the run. For the release run the stand-in's hysteresis is changed after the rest runs, down to 0.8 times, where the run must step down the list to 28 mV, and up to 1.5 times, where the threshold from rest no longer toggles after 60 mV and 60 is printed. A second stand-in delays the trigger's output so that its edges sit near the cycle boundaries of one grid or the other at 34 mV. Judged on one grid, in a copy of the bench, it read 35 mV both from rest and at release for a hysteresis of 33.4 mV, and on two grids it reads 34 mV.
+tests/test_threshold.py runs the bench on a stand-in for bsamp, a Schmitt trigger whose hysteresis is set to a known amplitude, and checks the bisection just above and just below it, the widened bracket at both ends, a low state whose threshold lies 24 mV above or below the high state's, the bracket ends, and that a missing or garbled waveform fails the run. For the release run the stand-in's hysteresis is changed after the rest runs, down to 0.8 times, where the run must step down the list to 28 mV, up to 1.1 times, where the threshold from rest falls quiet and the whole list gives 40 mV, and up to 1.5 times, where 48 mV falls quiet too and 60 is printed. A second stand-in delays the trigger's output so that its edges sit near the cycle boundaries of one grid or the other at 34 mV. Judged on one grid, in a copy of the bench, it read 35 mV both from rest and at release for a hysteresis of 33.4 mV, and on two grids it reads 34 mV.
 
-A normal search takes five runs of 60 cycles in each state and a release run of at most 460 cycles, settling included. Until the gain work (report Gain of bsamp) it ran both ends of a 16 mV bracket first, widened straight to 150 mV, and started the release run at 80 mV. A version in between ran the ends last but still widened straight to 150 mV. Under the rfb_short fault the thresholds lie at 37 to 63 mV, so that version took 12 or 13 runs in each state at ff_cold and ff_hot, and signoff took about 2360 s on 2 cores in a CI run on a clean clone, over the 2100 s of its budget. The release run then held 60 mV for 60 cycles and stepped through the whole list from 48 mV, 45 cycles a step, so that with a release of 31 mV it ended after 340 cycles. The present one ends after 220 cycles there when the threshold from rest is 36 mV. On the extracted bsamp before the present sizing, one corner on one thread took 7.6 minutes at tt with 30 cycles of settling and the whole release run, 6.0 minutes with the release run ended early, and 5.3 minutes with 10 cycles of settling as well, four corners running at once (`signoff sim signoff/bsamp.toml threshold --corner tt`). The figures at tt, ss_hot and ff_hot were the same in all three.
+A normal search takes five runs of 52 cycles in the high state, four in the low state, and in each state a release run of at most 452 cycles, settling included. Until the gain work (report Gain of bsamp) it ran both ends of a 16 mV bracket first, widened straight to 150 mV, and started the release run at 80 mV. A version in between ran the ends last but still widened straight to 150 mV. Under the rfb_short fault the thresholds lie at 37 to 63 mV, so that version took 12 or 13 runs in each state at ff_cold and ff_hot, and signoff took about 2360 s on 2 cores in a CI run on a clean clone, over the 2100 s of its budget. The release run then held 60 mV for 60 cycles and stepped through the whole list from 48 mV, 45 cycles a step, so that with a release of 31 mV it ended after 340 cycles. The present one ends after 212 cycles there when the threshold from rest is 36 mV. On the extracted bsamp before the present sizing, one corner on one thread took 7.6 minutes at tt with 30 cycles of settling and the whole release run, 6.0 minutes with the release run ended early, and 5.3 minutes with 10 cycles of settling as well, four corners running at once (`signoff sim signoff/bsamp.toml threshold --corner tt`). The figures at tt, ss_hot and ff_hot were the same in all three.
 
 The present release run was checked against signoff's run in CI at commit 9e6f86d by running copies of the bench on the same extracted netlists at the five corners. Every threshold from rest and every release came out the same except the release in the low state at ss_cold, 26 mV against 28. A copy that stepped from 60 mV straight to the largest listed step at or below the threshold from rest gave the same 26 mV with steps of 45 or of 40 cycles, so the path down moves that figure by one step and the step length does not. Settling for 2 cycles in place of 10 then left every figure as it was at the five corners, and at tt and ff_hot under the rfb_short fault.
 
@@ -43,30 +43,30 @@ The present release run was checked against signoff's run in CI at commit 9e6f86
 The tables below are written by `make second-cut`, which runs the threshold bench itself through Azomid's ngspice runner with the kit's corner sections. signoff runs the same deck on the same schematic netlists for the threshold row's schematic item.
 
 <!-- second-cut figures -->
-<!-- generated by `make second-cut` at commit 6941282; do not edit by hand -->
+<!-- generated by `make second-cut` at commit 40f9c33 with uncommitted changes; do not edit by hand -->
 
 ### Extracted bsamp beside its schematic
 
-Run: `make second-cut`, benches/threshold.sp on build/extracted/bsamp.spice (signoff extract, parasitics rc, flat) and, in parentheses, on the schematic netlists build/netlist/bsamp.spice, bsamp_core.spice and bsamp_vgen.spice, at the 5 corners of the row and tt at 0.9 V, on 3 cores with one ngspice thread each. The verdicts below the table are over the row's corners only.
+Run: `make second-cut`, benches/threshold.sp on build/extracted/bsamp.spice (signoff extract, parasitics rc, flat) and, in parentheses, on the schematic netlists build/netlist/bsamp.spice, bsamp_core.spice and bsamp_vgen.spice, at the 5 corners of the row and tt at 0.9 V, on 4 cores with one ngspice thread each. The verdicts below the table are over the row's corners only.
 
 | Corner | State | Va (mV) | VI - VM (mV) | VM (mV) | VX (mV) | NW (mV) | Threshold from rest (mV) | Release (mV) | Current (uA) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | high | 52.3 (54.1) | +18.2 (+18.9) | 546.9 (550.6) | 990.5 (996.8) | 594.9 (598.1) | 36 (33) | 31 (31) | 65.3 (69.2) |
 | tt | low | 52.2 (54.0) | -19.0 (-19.9) | 546.6 (550.4) | 990.3 (996.7) | 594.8 (598.1) | 35 (31) | 31 (31) | 66.9 (71.1) |
-| ss_cold | high | 21.8 (22.1) | +4.5 (+4.6) | 537.1 (538.0) | 997.5 (999.1) | 598.7 (599.5) | 36 (28) | 28 (26) | 16.0 (16.3) |
-| ss_cold | low | 21.8 (22.1) | -4.5 (-4.6) | 537.1 (538.0) | 997.5 (999.1) | 598.6 (599.5) | 36 (28) | 28 (26) | 16.2 (16.7) |
+| ss_cold | high | 21.8 (22.1) | +4.5 (+4.6) | 537.1 (538.0) | 997.5 (999.1) | 598.7 (599.5) | 36 (28) | 28 (25) | 16.0 (16.3) |
+| ss_cold | low | 21.8 (22.1) | -4.5 (-4.6) | 537.1 (538.0) | 997.5 (999.1) | 598.6 (599.5) | 36 (28) | 26 (25) | 16.2 (16.7) |
 | ss_hot | high | 44.4 (45.6) | +14.4 (+15.0) | 544.7 (547.2) | 992.9 (997.3) | 599.4 (601.7) | 39 (34) | 35 (31) | 45.4 (47.3) |
-| ss_hot | low | 44.3 (45.5) | -15.5 (-16.0) | 544.4 (547.0) | 992.5 (997.1) | 598.9 (601.4) | 35 (29) | 35 (31) | 48.0 (50.3) |
+| ss_hot | low | 44.3 (45.5) | -15.5 (-16.0) | 544.4 (547.0) | 992.5 (997.1) | 598.9 (601.4) | 35 (29) | 35 (29) | 48.0 (50.3) |
 | ff_cold | high | 60.5 (63.4) | +21.7 (+22.9) | 548.4 (553.9) | 986.7 (996.2) | 592.9 (597.7) | 36 (35) | 28 (31) | 99.2 (107.4) |
 | ff_cold | low | 60.6 (63.3) | -22.8 (-24.1) | 548.4 (553.8) | 987.0 (996.3) | 593.1 (597.8) | 37 (35) | 28 (31) | 96.5 (104.7) |
 | ff_hot | high | 81.2 (85.9) | +29.4 (+31.3) | 553.1 (562.2) | 977.3 (993.2) | 589.5 (597.7) | 46 (46) | 28 (35) | 165.5 (181.8) |
 | ff_hot | low | 81.1 (85.7) | -31.1 (-33.2) | 552.6 (561.8) | 977.0 (993.0) | 589.2 (597.5) | 41 (39) | 28 (35) | 167.2 (185.9) |
-| tt at 0.9 V | high | 32.4 (33.1) | +10.0 (+10.4) | 494.4 (496.2) | 894.8 (898.0) | 537.2 (538.8) | 34 (29) | 35 (28) | 32.9 (34.1) |
-| tt at 0.9 V | low | 32.4 (33.2) | -9.6 (-10.0) | 494.1 (496.1) | 894.5 (897.9) | 537.0 (538.7) | 31 (25) | 35 (28) | 34.7 (36.0) |
+| tt at 0.9 V | high | 32.4 (33.1) | +10.0 (+10.4) | 494.4 (496.2) | 894.8 (898.0) | 537.2 (538.8) | 34 (29) | 34 (28) | 32.9 (34.1) |
+| tt at 0.9 V | low | 32.4 (33.2) | -9.6 (-10.0) | 494.1 (496.1) | 894.5 (897.9) | 537.0 (538.7) | 31 (25) | 31 (60) | 34.7 (36.0) |
 
-Extracted: Thresholds span 28 to 46 mV, inside the row's 25 to 60 mV and outside the target of 30 to 42 mV. The greatest current at rest is 167.2 uA against 300 uA.
+Extracted: Thresholds span 26 to 46 mV, inside the row's 25 to 60 mV and outside the target of 30 to 42 mV. The greatest current at rest is 167.2 uA against 300 uA.
 
-Schematic: Thresholds span 26 to 46 mV, inside the row's 25 to 60 mV and outside the target of 30 to 42 mV. The greatest current at rest is 185.9 uA against 300 uA.
+Schematic: Thresholds span 25 to 46 mV, inside the row's 25 to 60 mV and outside the target of 30 to 42 mV. The greatest current at rest is 185.9 uA against 300 uA.
 
 ### Wiring of the chain
 
@@ -83,7 +83,7 @@ Run: `python3 -m azomid.coupling build/extracted/bsamp.spice`. The schematic car
 
 ### Time
 
-One transient unit on build/extracted/bsamp.spice took 19.01 s (`azomid unit-time`, run after the figures, when no run of this command shares the cores). The threshold bench took 214 to 298 s a corner on the extracted bsamp, 66 units at the 5 corners, and signoff runs the row again at every corner for the rfb_short fault, 133 units in all. The runs shared the cores with each other, so these counts are high. The budget of 35 minutes on 2 cores holds 221 units of this length.
+One transient unit on build/extracted/bsamp.spice took 14.85 s (`azomid unit-time`, run after the figures, when no run of this command shares the cores). The threshold bench took 182 to 247 s a corner on the extracted bsamp, 72 units at the 5 corners, and signoff runs the row again at every corner for the rfb_short fault, 145 units in all. The runs shared the cores with each other, so these counts are high. The budget of 35 minutes on 2 cores holds 283 units of this length.
 
 <!-- end of second-cut figures -->
 

@@ -171,11 +171,11 @@ The generator and the top cell's wiring more than double the unit. The runs belo
 | flat extracted bsamp | 14.08 and 14.85 |
 | flat extracted bsamp, VSS pieces merged in a scratch copy | 8.59 |
 
-ngspice's own accounting (rusage all) of one unit on the flat bsamp gave 9.2 s of 16.6 s to factoring the matrix and 5.6 s to loading it. The VSS net alone holds 295 of the 531 wiring resistors, since Magic extracts the substrate ties, rings and tracks as one mesh with nothing simplified. Merging its pieces cut the unit by 40 %, which says where a layout with fewer VSS branches would save time. The KLU solver (`.options klu`) took 6.9 s against 14.6 s for the sparse solver in one pair of units, but the threshold bench on the extracted bsamp then found nothing toggling up to 150 mV at tt, where the sparse solver finds 32 mV, and a shortened copy of the bench had not finished one corner after 10 minutes. The sparse solver is kept.
+ngspice's own accounting (rusage all) of one unit on the flat bsamp gave 9.2 s of 16.6 s to factoring the matrix and 5.6 s to loading it. The VSS net alone holds 295 of the 531 wiring resistors, since Magic extracts the substrate ties, rings and tracks as one mesh with nothing simplified. Merging its pieces cut the unit by 40 %. A later study found that the layout cannot give that saving (The VSS mesh, below). The KLU solver (`.options klu`) took 6.9 s against 14.6 s for the sparse solver in one pair of units, but the threshold bench on the extracted bsamp then found nothing toggling up to 150 mV at tt, where the sparse solver finds 32 mV, and a shortened copy of the bench had not finished one corner after 10 minutes. The sparse solver is kept.
 
 The threshold bench ends its release run at the first quiet step and settles for 10 cycles in place of 30 (Second cut of bsamp, Threshold bench). The second run of `make second-cut` then gave 100 units for the row at the five corners on the extracted bsamp, counted as each corner's seconds over the unit and with the twelve runs of the study sharing 8 cores, so the count is high (the first gave 104). signoff runs the whole row again for the rfb_short fault, so sign-off takes about 200 units, against the 278 that 35 minutes on 2 cores hold at 15.10 s.
 
-In `bash .ci/run` on a clean clone of afcf813 held to 2 cores (taskset), with a second such run on two other cores beside it, signoff took 1905 s, of which 878 s for the spec check and 1026 s for the rfb_short fault, and the unit took 13.90 s. The whole CI run took 1983 s. That leaves about 10 % of the 35 minutes, so the next benches need the count to come down, most cheaply by fewer VSS branches in the layout (above).
+In `bash .ci/run` on a clean clone of afcf813 held to 2 cores (taskset), with a second such run on two other cores beside it, signoff took 1905 s, of which 878 s for the spec check and 1026 s for the rfb_short fault, and the unit took 13.90 s. The whole CI run took 1983 s. That leaves about 10 % of the 35 minutes, so the next benches need the count to come down.
 
 ## The gain row in CI
 
@@ -190,4 +190,44 @@ The gain bench adds a 60 mV run of 70 cycles and a staircase of up to six 35-cyc
 
 signoff ran past the 2100 s of its budget and the run was stopped. The threshold searches under rfb_short were the long pole: at ff_cold and ff_hot the fault's thresholds (48 to 63 mV) lay above the bracket, which then widened straight to 150 mV, and each state took 12 or 13 runs. The bracket now starts at 30 and 62 mV and moves up 32 mV at a time (Second cut of bsamp, Threshold bench). The unit took 16.25 s in the same run.
 
-With that bracket, `bash .ci/run` on a clean clone at commit 9e6f86d, held to 2 cores by taskset with nothing else running, passed the tests and ended signoff with SIGNOFF OPEN and both faults caught. But signoff took 2333 s, so the run failed on the 2100 s budget, and the whole run took 2429 s. The spec check took 1053 s, of which the gain bench 85 to 126 s a corner. The faults check took 1279 s, of which rfb_short's threshold row 298 to 516 s a corner. The overrun is listed in signoff/pending (azomid:miss:ci_time). The levers not yet taken are the VSS mesh of the extracted bsamp (40 % of the unit above), the length of the release run's steps, and the gain bench's staircase, which feeds only the stretch row gain_peak.
+With that bracket, `bash .ci/run` on a clean clone at commit 9e6f86d, held to 2 cores by taskset with nothing else running, passed the tests and ended signoff with SIGNOFF OPEN and both faults caught. But signoff took 2333 s, so the run failed on the 2100 s budget, and the whole run took 2429 s. The spec check took 1053 s, of which the gain bench 85 to 126 s a corner. The faults check took 1279 s, of which rfb_short's threshold row 298 to 516 s a corner. The overrun was listed in signoff/pending until the cuts of the last section brought signoff back within its budget.
+
+## The VSS mesh
+
+signoff does not simulate Magic's netlist as written. Before a run it removes the inner wire nodes of each net and keeps the device terminals and the ports. Applied to the flat netlist of the CI run at 9e6f86d, that reduction gave the simulated netlist exactly, and it takes VSS from 413 resistors and 263 nodes down to 216 resistors and 69 nodes. The 69 are 56 device terminals (31 NMOS bodies, 12 NMOS sources or drains, 10 rhigh bodies or ends and 3 MIM bottom plates), the port and 12 junctions. Most of the nodes that the reduction removes are the contact rows of the tap and ring strips. Magic also joins the ties, the ring strips and the device bodies to one another through the substrate (13 ohm to 83 kohm), so every tie closes a loop with the metal.
+
+Copies of the simulated netlist with VSS rewired were timed against it in pairs (one rest run and one 60-cycle run at 40 mV at tt on one thread, five pairs, whole-process wall time, on the shared 8-core machine):
+
+| Copy | VSS resistors / nodes | Time against the original, median (range) |
+|---|---|---|
+| Same network, written out again (noise check) | 216 / 69 | 1.09 (0.81 to 1.23) |
+| All VSS pieces merged | 0 / 0 | 0.62 (0.51 to 0.82) |
+| Each terminal wired straight to the port | 56 / 57 | 0.67 (0.66 to 0.95) |
+| Terminals to their own junction, junctions to the port | 68 / 69 | 0.76 (0.72 to 0.82) |
+| Metal4 track and via stacks merged | 158 / 65 | 0.88 (0.73 to 0.98) |
+| Substrate links cut | 147 / 64 | 1.00 (0.79 to 1.09) |
+| Each tap strip merged | 149 / 66 | 1.06 (0.73 to 1.17) |
+| Both rings merged | 167 / 65 | 1.21 (1.11 to 1.28) |
+
+Only a VSS net without loops saves time, and the substrate links keep the loops as long as the ties stay. Three layout trials confirmed it. Shorter group taps left the router without a free column for a VSS pin. Ring side strips without their Metal1 join gave 308 VSS resistors after the reduction, and dropping the second Via3 on VSS pins gave 221, within the spread of Magic's output order. The layout is therefore kept, and the cost is cut in the benches instead. A netlist of our own with a tree-shaped VSS would no longer be the extracted block, so it is not simulated in its place.
+
+## Cost cuts in the threshold bench
+
+The layout could not cut the unit (The VSS mesh), so the threshold bench was made cheaper without changing what it measures (Second cut of bsamp, Threshold bench):
+
+- The release run holds 60 mV for 50 cycles in place of 60, then steps to the threshold from rest and down the listed steps below it, 40 cycles a step in place of 45. It used to walk the whole list from 48 mV.
+- Every run settles for 2 cycles in place of 10.
+- The low state's bisection starts from a 16 mV bracket around the high state's threshold, four runs in place of five.
+
+Instrumented copies of the bench (ngspice's own analysis time after each run and step) showed where the time went before the cuts. At tt, ss_cold and ff_hot on the extracted bsamp, the release runs took 1.20 to 1.37 times as long as the five bisection runs of their state. Run side by side at tt on the same netlist, the old bench took 274.5 s, the bench with the new release run 230.3 s and with 2 cycles of settling as well 226.7 s. At ff_hot under the rfb_short fault, where the bisection of the high state takes 11 runs, the three took 335.9, 319.2 and 295.3 s. Every copy gave the same thresholds and releases as signoff's CI run at 9e6f86d except the release in the low state at ss_cold, 26 mV against 28.
+
+`bash .ci/run` on a clean clone at commit 40f9c33, held to 2 cores by taskset with nothing else running, passed, and signoff ended SIGNOFF OPEN with both faults caught and the gain and threshold rows met at all five corners:
+
+| Part | Time a corner (s) | Wall time (s) |
+|---|---|---|
+| spec, gain bench | 105 to 134 | 868 for the whole spec check |
+| spec, threshold bench | 168 to 240 | |
+| faults, rfb_short (threshold row) | 211 to 462 | 1032 for the whole faults check |
+| faults, main_nmos_half (gain row) | 28 to 62 | |
+
+signoff took 1901 s against the 2100 s of its budget, down from 2333 s at 9e6f86d, and the whole run took 1994 s. The unit took 14.72 s. The margin is 10 %, so the benches still to come need the equations' prediction to narrow the first bracket, as the plan intends, and the OOK and wake-up benches should end at the flag.
