@@ -1,13 +1,13 @@
 bsamp threshold from rest by bisection, and release from a toggling carrier, from each stable state
 * Each state is set with .ic on VI (no uic). A first run of 400 ns with no carrier finds the rest point,
 * which is then the .ic of every later run. Each later run settles for 2 cycles with no carrier, and a
-* rest run then holds one amplitude for 50 cycles. The bisection tests the ends of its first bracket only
-* when it reaches them, so a bracket of 32 mV takes five runs and one of 16 mV four. The release run holds
-* 60 mV for 50 cycles, steps to the threshold just found from rest and then down through the steps of the
-* list below it, 40 cycles a step, because VI's mean takes about 20 cycles to settle after a step, and it
-* stops at the first step that no longer toggles. VOUT toggles when it crosses VDD/2 in both directions in
-* each of the last 20 cycles of a run or a step, judged on two grids of cycles half a period apart, so that
-* an edge near a cycle boundary is not lost.
+* rest run then holds one amplitude for 50 cycles. The bisection tests the ends of its bracket only when it
+* reaches them, or the top once within a quarter of the width, so a bracket of 32 mV mostly takes five runs
+* and one of 16 mV four. The release run holds 60 mV for 50 cycles, steps to the threshold just found from
+* rest and then down through the steps of the list below it, 40 cycles a step, because VI's mean takes about
+* 20 cycles to settle after a step, and it stops at the first step that no longer toggles. VOUT toggles when
+* it crosses VDD/2 in both directions in each of the last 20 cycles of a run or a step, judged on two grids
+* of cycles half a period apart, so that an edge near a cycle boundary is not lost.
 
 .param fc=433e6
 .param period='1/fc'
@@ -350,6 +350,15 @@ foreach state high low
             else
               set rest = $hi
               set phase = 3
+            end
+          end
+        else
+          * Faults and the slow crossings put thresholds above the bracket, so its top is run early, once the
+          * bisection has climbed to within a quarter of the bracket's width of it
+          let x = 4 * x
+          if $hi_tested = 0
+            if x <= $width
+              set phase = 0
             end
           end
         end

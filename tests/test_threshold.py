@@ -61,6 +61,15 @@ def test_bracket_widens_when_the_threshold_lies_outside(tmp_path, hysteresis_mv,
         assert found[f"vth_release_{state}_mv"] == release_mv
 
 
+@pytest.mark.parametrize("hysteresis_mv, amplitudes", [
+    (70.3, [46, 54, 62, 78, 70, 74, 72, 71]),   # the top fails early and the bracket moves up at once
+    (56.3, [46, 54, 62, 58, 56, 57]),           # the top toggles and the bisection goes on below it
+])
+def test_top_of_the_bracket_runs_once_the_bisection_nears_it(tmp_path, hysteresis_mv, amplitudes):
+    _, log = run_fake(tmp_path, hysteresis_mv)
+    assert [int(value) for value in re.findall(r"high state, (\d+) mV, toggles", log)] == amplitudes
+
+
 def test_nothing_toggles_prints_the_top_of_the_bracket(tmp_path):
     found, log = run_fake(tmp_path, 200)
     assert set(found.values()) == {150}

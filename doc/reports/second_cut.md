@@ -27,7 +27,7 @@ benches/threshold.sp runs on bsamp and prints vth_mv four times, once for each s
 - Each state is set with .ic on VI at VM plus or minus Va. A first run of 400 ns with no carrier finds the rest point, which is the .ic of every later run.
 - A run settles for 2 carrier cycles and then holds one amplitude for 50 cycles. It starts from the rest point, since the .ic holds VI at the first run's end and the operating point puts every other node at rest with it. VOUT toggles when it crosses VDD/2 in both directions in each of the last 20 cycles.
 - The 20 cycles are judged on two grids half a period apart, and an edge type passes when every cycle of either grid holds one. An edge that sits near a cycle boundary of one grid can land on either side of it from one cycle to the next, which leaves one cycle empty and the next with two edges although the loop toggles on every cycle. The same edge lies mid-cycle in the other grid. A missed cycle leaves two periods between edges, which empties a cycle of each grid.
-- The threshold from rest is found by bisection to 1 mV. The bracket starts at 30 and 62 mV, which holds every threshold from rest of the present sizing at the five corners and most of those under the rfb_short fault, and an end is run only once the bisection has narrowed to it, so a threshold inside the bracket takes five runs. The low state's threshold has lain within 5 mV of the high state's at every corner so far, with or without the rfb_short fault, so its bracket is 16 mV wide, from 8 mV below the high state's threshold, and takes four runs. Where the top fails, the bracket moves up by its width at a time, at most to 150 mV, and where the bottom toggles it widens down to 5 mV. Each new end is again run last. Where nothing up to 150 mV toggles, or 5 mV already does, the bracket end is printed and the log says so.
+- The threshold from rest is found by bisection to 1 mV. The bracket starts at 30 and 62 mV, which holds every threshold from rest of the present sizing at the five corners and most of those under the rfb_short fault, and an end is run only once the bisection has narrowed to it, so a threshold inside the bracket takes five runs. The low state's threshold has lain within 5 mV of the high state's at every corner so far, with or without the rfb_short fault, so its bracket is 16 mV wide, from 8 mV below the high state's threshold, and takes four runs. Where the top fails, the bracket moves up by its width at a time, at most to 150 mV, and where the bottom toggles it widens down to 5 mV. A new end is again run last, except that the top is run as soon as the bisection has climbed to within a quarter of the bracket's width of it, since faults and the slow crossings put thresholds above the bracket (63 mV under rfb_short at ff_hot, 78 mV at ss -20 C and 0.9 V). That saves three runs where the top fails and costs one where a threshold lies in the top quarter and the top toggles. Where nothing up to 150 mV toggles, or 5 mV already does, the bracket end is printed and the log says so.
 - The release run holds 60 mV for 50 cycles, steps to the threshold just found from rest, and then steps down through those of 48, 40, 35, 31, 28, 26, 25, 24 and 20 mV that lie below it, 40 cycles a step. The release is the last step that still toggles. The threshold from rest comes first because a loop that toggles there from rest usually keeps toggling there once it toggles. Where it falls quiet there, the release lies above the threshold from rest, and the run is repeated through the whole list from 48 mV, as the schematic at tt and 0.9 V needed in the low state (below). Where the first step of that list is quiet too, 60 is printed and the log says so. Where 60 mV does not toggle, 150 is printed, which fails the row as the rest search would. The run pauses at the end of each step (ngspice's stop and resume) and ends at the first step that no longer toggles, since later steps cannot change the result.
 - Steps of 25 cycles after a hold of 40 were tried first. They left VI's mean too little time to settle after each step (about 20 cycles on the schematic), and the release at ss_hot and ff_hot moved by 4 mV between the two lengths. Steps of 40 cycles, 20 to settle and 20 judged, gave the same figures as 45 at the five corners on the extracted bsamp (below).
 - The bench also prints the rest voltages of VI, VM, VX and NW, Va as (VH - VL)/2 and the mean supply current over the last 100 ns of the first run, for each state.

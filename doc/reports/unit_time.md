@@ -218,6 +218,7 @@ The layout could not cut the unit (The VSS mesh), so the threshold bench was mad
 - The release run holds 60 mV for 50 cycles in place of 60, then steps to the threshold from rest and down the listed steps below it, 40 cycles a step in place of 45. It used to walk the whole list from 48 mV.
 - Every run settles for 2 cycles in place of 10.
 - The low state's bisection starts from a 16 mV bracket around the high state's threshold, four runs in place of five.
+- The top of a bracket is run as soon as the bisection comes within a quarter of the bracket's width of it. At ff_hot under the rfb_short fault the high state's search then takes 8 runs in place of 11, with the same figures at ff_hot with and without the fault in copies of the bench.
 
 Instrumented copies of the bench (ngspice's own analysis time after each run and step) showed where the time went before the cuts. At tt, ss_cold and ff_hot on the extracted bsamp, the release runs took 1.20 to 1.37 times as long as the five bisection runs of their state. Run side by side at tt on the same netlist, the old bench took 274.5 s, the bench with the new release run 230.3 s and with 2 cycles of settling as well 226.7 s. At ff_hot under the rfb_short fault, where the bisection of the high state takes 11 runs, the three took 335.9, 319.2 and 295.3 s. Every copy gave the same thresholds and releases as signoff's CI run at 9e6f86d except the release in the low state at ss_cold, 26 mV against 28.
 
