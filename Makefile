@@ -5,7 +5,7 @@ CELLS := bsamp_core bsamp_vgen bsamp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup lock netlist layout extract signoff test unit-time tables figures mismatch finger-study second-cut crossings gain clean
+.PHONY: all setup lock netlist layout extract signoff test unit-time units tables figures mismatch finger-study second-cut crossings gain clean
 
 all: signoff
 
@@ -38,6 +38,9 @@ clean:
 
 unit-time: extract
 	$(PYTHON) -m azomid unit-time build/extracted/bsamp.spice
+
+units: setup
+	$(PYTHON) -m azomid units build/signoff/bsamp
 
 tables: setup
 	$(PYTHON) -m azomid tables

@@ -18,6 +18,9 @@ def main(argv=None):
     timing.add_argument("cell_netlist", metavar="NETLIST")
     timing.add_argument("--netlist", default="build/netlist", help="folder of the schematic netlists of bsamp and bsamp_vgen")
     timing.add_argument("--folder", default="build/unit_time")
+    count = commands.add_parser("units", help="count the transient units that signoff's runs simulated, per bench and corner and per fault, and gate CI on the count")
+    count.add_argument("root", nargs="?", default="build/signoff/bsamp", metavar="FOLDER", help="signoff's folder of the run")
+    count.add_argument("--pending", default="signoff/pending")
     table = commands.add_parser("tables", help="run the device sweeps at the corners and write the tables")
     table.add_argument("--kit", default=ngspice.KIT)
     table.add_argument("--out", default="tables")
@@ -56,12 +59,25 @@ def main(argv=None):
         elif args.command == "unit-time":
             others = [os.path.join(args.netlist, f"{cell}.spice") for cell in ("bsamp", "bsamp_vgen")]
             found = unit.measure(args.cell_netlist, others, args.folder)
+            print(f"reference_time_s = {found['reference_time_s']:.2f}")
             print(f"unit_time_s = {found['unit_time_s']:.2f}")
+            print(f"unit_ratio = {found['unit_time_s'] / found['reference_time_s']:.2f}")
             print(f"mos = {found['mos']}")
             print(f"resistors = {found['resistors']}")
             print(f"rhigh = {found['rhigh']}")
             print(f"capacitors = {found['capacitors']}")
             print(f"cores = {len(os.sched_getaffinity(0))}")
+        elif args.command == "units":
+            found = unit.tally(args.root)
+            for line, units in found.items():
+                print(f"units: {line} {units:.1f}")
+            total = sum(found.values())
+            count = unit.counted(total)
+            print(f"units: total {total:.1f}, counted as {count} against the target of {unit.TARGET_UNITS} and the gate of {unit.GATE_UNITS}")
+            passed, why = unit.gate(count, unit.pending_reason(args.pending))
+            print(f"units: {'pass' if passed else 'FAIL'}, {why}")
+            if not passed:
+                return 1
         elif args.command == "tables":
             for path in tables.build(jobs=args.jobs, build_folder=args.build, folder=args.out, kit=args.kit):
                 print(path)
@@ -98,7 +114,7 @@ def main(argv=None):
             from . import figures
             for path in figures.plot_all(args.tables, args.out):
                 print(path)
-    except (SizingError, waves.WaveError, ngspice.SimulationError, tables.TableError) as error:
+    except (SizingError, waves.WaveError, ngspice.SimulationError, tables.TableError, unit.CountError) as error:
         print(f"azomid: {error}", file=sys.stderr)
         return 1
     return 0

@@ -114,4 +114,18 @@ foreach state high low
   wrdata gain_{$state}.txt v(vout) v(xdut.xcore.vi) v(xdut.vm) v(vdd) amp
   echo "gain: $state state, written to gain_{$state}.txt"
 end
+
+* SIMULATED TIME of each analysis, which CI counts in transient units
+foreach name $plots
+  setplot $name
+  strslice kind $name 0 4
+  strcmp other $kind "tran"
+  if $other = 0
+    let x = 1e9 * time[length(time) - 1]
+    echo "simulated: $name $&x ns"
+  else
+    echo "simulated: $name"
+  end
+end
+echo "simulated: end"
 .endc

@@ -379,4 +379,17 @@ foreach state high low
   echo "idd_{$state}_ua = $idd_rest"
   echo "threshold: $state state, $runs runs"
 end
+* SIMULATED TIME of each analysis, which CI counts in transient units
+foreach name $plots
+  setplot $name
+  strslice kind $name 0 4
+  strcmp other $kind "tran"
+  if $other = 0
+    let x = 1e9 * time[length(time) - 1]
+    echo "simulated: $name $&x ns"
+  else
+    echo "simulated: $name"
+  end
+end
+echo "simulated: end"
 .endc

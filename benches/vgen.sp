@@ -48,4 +48,18 @@ foreach code 0 1 2 3
   let x = 500 * (v(vh) - v(vl))
   echo "va_code{$code}_mv = $&x"
 end
+
+* SIMULATED TIME of each analysis, which CI counts in transient units
+foreach name $plots
+  setplot $name
+  strslice kind $name 0 4
+  strcmp other $kind "tran"
+  if $other = 0
+    let x = 1e9 * time[length(time) - 1]
+    echo "simulated: $name $&x ns"
+  else
+    echo "simulated: $name"
+  end
+end
+echo "simulated: end"
 .endc

@@ -34,3 +34,19 @@ def test_unknown_card_fails(tmp_path):
     garbled.write_text(open(CASE).read().replace("sg13_lv_pmos w=1u", "nokit_pmos w=1u"))
     with pytest.raises(ngspice.SimulationError, match="can't read 'x2"):
         unit.count(garbled)
+
+
+def test_ratio_is_the_unit_over_the_reference(monkeypatch, capsys):
+    seconds = {unit.REFERENCE: 3.0, unit.DECK: 12.0}
+    monkeypatch.setattr(unit, "timed", lambda netlists, folder, deck=unit.DECK, **rest: seconds[deck])
+    assert main(["unit-time", CASE]) == 0
+    out = capsys.readouterr().out
+    assert "reference_time_s = 3.00" in out
+    assert "unit_time_s = 12.00" in out
+    assert "unit_ratio = 4.00" in out
+
+
+def test_reference_deck_runs_its_sixty_cycles(tmp_path):
+    assert unit.timed([], tmp_path / "reference", deck=unit.REFERENCE) > 0
+    log = (tmp_path / "reference/run.log").read_text()
+    assert log.count("Initial Transient Solution") == 1

@@ -1,0 +1,2 @@
+gain run in miniature
+.end

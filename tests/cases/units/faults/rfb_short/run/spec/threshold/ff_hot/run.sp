@@ -1,0 +1,2 @@
+threshold run in miniature
+.end

@@ -1,0 +1,2 @@
+vgen run in miniature
+.end
