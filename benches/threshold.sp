@@ -5,7 +5,8 @@ bsamp threshold from rest by bisection, and release from a toggling carrier, fro
 * reaches them, or the top once within a quarter of the width, so a bracket of 32 mV mostly takes five runs
 * and one of 16 mV four. The release run holds 60 mV for 50 cycles, steps to the threshold just found from
 * rest and then down through the steps of the list below it, 40 cycles a step, because VI's mean takes about
-* 20 cycles to settle after a step, and it stops at the first step that no longer toggles. VOUT toggles when
+* 20 cycles to settle after a step, and it stops at the first step that no longer toggles. It is not made where
+* a run from rest at 60 mV or above stayed quiet, since its first 52 cycles are such a run. VOUT toggles when
 * it crosses VDD/2 in both directions in each of the last 20 cycles of a run or a step, judged on two grids
 * of cycles half a period apart, so that an edge near a cycle boundary is not lost.
 
@@ -126,6 +127,7 @@ foreach state high low
   set phase = 2
   set runs = 0
   set whole = 0
+  set quiet = 0
   while $phase < 4
     if $phase = 3
       * The threshold from rest comes first, then the list below it. Where the loop falls quiet there, the
@@ -283,6 +285,11 @@ foreach state high low
       end
     else
       echo "threshold: $state state, $amv mV, toggles $ok"
+      if $ok = 0
+        if $amv >= 60
+          set quiet = $amv
+        end
+      end
     end
 
     * NEXT PHASE
@@ -363,6 +370,16 @@ foreach state high low
           end
         end
       end
+
+      * The release run's first 52 cycles are a run from rest at 60 mV. Where a run from rest at 60 mV or above
+      * stayed quiet, so will that, and the release run would print the bracket end, so it is not made
+      if $phase = 3
+        if $quiet > 0
+          echo "threshold: $state state, $quiet mV from rest stays quiet, so there is no release and the bracket end is printed without a release run"
+          set release = 150
+          set phase = 4
+        end
+      end
     end
   end
 
@@ -379,6 +396,7 @@ foreach state high low
   echo "idd_{$state}_ua = $idd_rest"
   echo "threshold: $state state, $runs runs"
 end
+
 * SIMULATED TIME of each analysis, which CI counts in transient units
 foreach name $plots
   setplot $name

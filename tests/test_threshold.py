@@ -73,7 +73,25 @@ def test_top_of_the_bracket_runs_once_the_bisection_nears_it(tmp_path, hysteresi
 def test_nothing_toggles_prints_the_top_of_the_bracket(tmp_path):
     found, log = run_fake(tmp_path, 200)
     assert set(found.values()) == {150}
-    assert "nothing up to 150 mV toggles" in log and "60 mV does not toggle" in log
+    assert "nothing up to 150 mV toggles" in log and "150 mV from rest stays quiet" in log
+
+
+# The release run's first 52 cycles are a run from rest at 60 mV, so it is left out once a run from rest at 60 mV
+# or above stayed quiet. The bisection from 30 to 62 mV runs 60 for a threshold of 61, and 62 but not 60 for 63.
+@pytest.mark.parametrize("hysteresis_mv, rest_mv, release_mv, quiet_mv, runs", [
+    (60.3, 61, 150, 60, 6),     # 46 54 62 58 60 61: the release run is left out
+    (62.3, 63, 150, 62, 8),     # 46 54 62 78 70 66 64 63: the release run is left out
+    (58.3, 59, 59, None, 7),    # 46 54 62 58 60 59 and the release run: only 58 mV was quiet
+])
+def test_release_run_is_left_out_once_sixty_stays_quiet_from_rest(tmp_path, hysteresis_mv, rest_mv, release_mv, quiet_mv, runs):
+    found, log = run_fake(tmp_path, hysteresis_mv)
+    assert (found["vth_rest_high_mv"], found["vth_release_high_mv"]) == (rest_mv, release_mv)
+    assert f"high state, {runs} runs" in log
+    if quiet_mv is None:
+        assert "stays quiet" not in log
+        assert log.count("Initial Transient Solution") == 2 + 7 + 5     # rest runs, high state, low state
+    else:
+        assert f"high state, {quiet_mv} mV from rest stays quiet, so there is no release" in log
 
 
 def test_everything_toggles_prints_the_bottom_of_the_bracket(tmp_path):
