@@ -1,6 +1,8 @@
-fixed reference for the transient unit: a chain of eight inverters driven at 433 MHz for 60 cycles
+fixed reference for the transient unit: a chain of eight inverters driven at 433 MHz for 600 cycles
 * make unit-time runs this deck just before the unit, so that their ratio tracks the unit's netlist and not the
-* host's speed. The deck must never change, or ratios from different commits can't be compared.
+* host's speed. It runs ten times the unit's 60 cycles, which scatter less than one unit's worth on a shared host
+* (Transient unit time and the CI budget, The count of a CI run). The deck must never change, or ratios from
+* different commits can't be compared.
 
 .param tmax=40p
 .csparam maxstep='tmax'
@@ -23,6 +25,6 @@ X7 n6 n7 vdd 0 stage
 X8 n7 vout vdd 0 stage
 
 .control
-tran 20p 138.57n 0 $&maxstep
+tran 20p 1385.7n 0 $&maxstep
 rusage time
 .endc

@@ -46,7 +46,7 @@ def test_ratio_is_the_unit_over_the_reference(monkeypatch, capsys):
     assert "unit_ratio = 4.00" in out
 
 
-def test_reference_deck_runs_its_sixty_cycles(tmp_path):
+def test_reference_deck_runs(tmp_path):
     assert unit.timed([], tmp_path / "reference", deck=unit.REFERENCE) > 0
     log = (tmp_path / "reference/run.log").read_text()
     assert log.count("Initial Transient Solution") == 1
