@@ -1,6 +1,6 @@
 # Transient unit time and the CI budget
 
-Sign-off in CI is budgeted in transient units. One unit is 60 carrier cycles at 433 MHz (138.6 ns) from the high state on the extracted bsamp_core at tt, with one ngspice thread (benches/unit_time.sp, `make unit-time`). Sign-off must fit 35 minutes on 2 cores, which is 4200 core-seconds, so the count of units times the unit time must stay below that.
+Sign-off in CI is budgeted in transient units. One unit is 60 carrier cycles at 433 MHz (138.6 ns) of simulated time. `make unit-time` times one unit from the high state at tt with one ngspice thread (benches/unit_time.sp), first on the extracted bsamp_core and now on the extracted bsamp. Since commit 3279479, CI counts the units that signoff's runs simulated and gates the count, not the seconds (The count of a CI run, the last section). Before that, sign-off had to fit 35 minutes on 2 cores, which is 4200 core-seconds, so the count of units times the unit time had to stay below that, and the sections down to Cost cuts in the threshold bench were written against that line.
 
 The first extracted core took 19.4 s a unit, and about 560 units were expected, so the line was missed by a factor of 2.6 (First view of bsamp_core after extraction, Time of one transient unit). Two changes bring it back:
 
@@ -232,3 +232,91 @@ Instrumented copies of the bench (ngspice's own analysis time after each run and
 | faults, main_nmos_half (gain row) | 28 to 62 | |
 
 signoff took 1901 s against the 2100 s of its budget, down from 2333 s at 9e6f86d, and the whole run took 1994 s. The unit took 14.72 s. The margin is 10 %, so the benches still to come need the equations' prediction to narrow the first bracket, as the plan intends, and the OOK and wake-up benches should end at the flag.
+
+## The count of a CI run
+
+CI no longer reads signoff's seconds. Each bench deck ends by listing its plots (`simulated: tran3 120.092 ns`, `simulated: op1`, then `simulated: end`), under names that no row reads, and `make units` (azomid/unit.py) sums them over signoff's run folders under build/signoff/bsamp, spec and faults: a transient counts its simulated time over 138.57 ns, an operating point 0.025 unit and a DC sweep 0.1, as the table of Units of the full specification counted them. The count fails, with the folder named, where a run has no log, a listed line can't be read, the list has no end line (a run cut short) or it lists fewer transients than ngspice started. CI fails above 600 units; above 450 it passes only while signoff/pending lists azomid:miss:ci_count with the count in its reason, and at or below 450 it fails while that row is listed. The seconds and the cores are printed beside the count and gate nothing.
+
+`bash .ci/run` on a clean clone of main at commit c1b8076, held to 2 cores by taskset, with an empty HOME, while the scratch studies of the cuts below ran on other cores of the 8-core machine, passed: 250 tests, SIGNOFF OPEN with both faults caught, and 316 units. signoff took 2137 s (spec check 1080 s, faults check 1056 s), more than the 2100 s at which the old line would have failed it, and the whole run 2255 s. The table is read from that run's folders. A signoff run of the decks of 3279479 on 6 cores gave the same count at every corner but the one where the first cut below acts (316.7 units in all).
+
+| Bench or fault | tt | ss_cold | ss_hot | ff_cold | ff_hot | Units | Wall time a corner (s) |
+|---|---|---|---|---|---|---|---|
+| spec, threshold | 20.0 | 22.7 | 18.7 | 22.0 | 23.3 | 106.7 | 198 to 307 |
+| spec, gain | 14.0 | 15.1 | 12.8 | 15.1 | 15.1 | 72.2 | 119 to 173 |
+| spec, vgen | 0.1 | 0.1 | 0.1 | 0.1 | 0.1 | 0.6 | 1 |
+| fault rfb_short (threshold row) | 19.3 | 19.3 | 18.0 | 20.0 | 19.1 | 95.7 | 217 to 457 |
+| fault main_nmos_half (gain row) | 8.1 | 8.1 | 8.1 | 8.1 | 8.1 | 40.7 | 33 to 71 |
+| in all | | | | | | 315.8, counted as 316 | |
+
+The wall times run from the writing of each run's deck to the last write of its log, with runs sharing the 2 cores. Where the units go:
+
+| Kind of run | Runs | Units | Share |
+|---|---|---|---|
+| Rest, 400 ns at a 1 ns step with no carrier, 2.89 units (threshold and gain, each state, spec and faults) | 40 | 115.5 | 37 % |
+| Threshold run from rest, 52 cycles, 0.87 unit | 93 | 80.6 | 26 % |
+| Release run, 52 cycles then 40 a step | 19 | 63.8 | 20 % |
+| Gain run, 70 cycles then 35 a step | 20 | 54.8 | 17 % |
+| Operating points (vgen's codes and each deck's start) | 45 | 1.1 | 0 % |
+
+The rest runs are cheap in seconds, since their step is 1 ns and nothing toggles, so the count weighs them more than the host does: 2137 s on 2 cores is 13.5 core-seconds a counted unit, against 19.14 s for the unit itself in the same run.
+
+`make unit-time` in the same run gave the unit as 19.14 s, and the reference deck (benches/unit_reference.sp, eight inverters of the kit driven at 433 MHz) 1.21 s, a ratio of 15.84. The reference then ran one unit's 60 cycles. Five runs of it, one after another on one core of the 8-core machine with other runs on the other cores, took 1.21 to 1.62 s; four runs of 600 cycles took 11.51 to 13.56 s. The deck now runs 600 cycles, and commit 687d2c3 is the first whose ratio uses it.
+
+### Cuts
+
+Each cut was run at the five corners on the extracted bsamp and its figures held against the run before it. Copies of the project served for the studies; only the first cut is kept.
+
+| Cut | Units saved | Figures with the cut against before | Kept |
+|---|---|---|---|
+| Threshold bench: no release run where a run from rest at 60 mV or above stayed quiet, since the release run's first 52 cycles are a run from rest at 60 mV and it then prints the bracket end (150 mV) | 0.87 (rfb_short at ff_hot, high state) | every line that the threshold bench prints as a figure (thresholds, rest voltages and currents) is the same in the CI run above as in a signoff run of the decks of 3279479 on the 8-core machine, at the five corners in spec and under rfb_short; at ff_hot under the fault, 63 / 150 mV (rest / release, high state) and 59 / 48 mV (low state). The spec runs have no quiet run at 60 mV or above, so the cut never acts there | yes |
+| Gain bench: 2 cycles of settling before the carrier in place of 10 | 0.27 a corner, 2.7 with the fault | gain_60mv_db unchanged at all five corners; gain_peak_db 22.258 against 22.257 dB at tt; the staircase's gain at 25 mV moved by up to 0.48 dB (ss_cold, high state: 17.168 against 17.643 dB); a signoff run of the spec check on a copy | no |
+| Rest point from an operating point with a nodeset on VI in place of the 400 ns run, in both benches | 2.86 a state, 115 in all | at ss_cold and ff_hot the operating point fell into the low state from both starting points, so the high state's figures were those of the low state (threshold from rest at ff_hot 41 against 46 mV, release at ss_cold 26 against 28 mV, gain at 60 mV at ss_cold 18.285 against 18.267 dB); at tt, ss_hot and ff_cold the rest voltages agreed within 0.002 mV and the thresholds were the same; a signoff run of the spec check on a copy | no |
+| Shorter rest run | 1.44 a state at 200 ns | at ss_cold VI settles slowly: VI - VM was 7.12, 4.98, 4.47 and 4.45 mV at 100, 200, 400 and 800 ns in the high state, and -7.20, -5.00, -4.49 and -4.48 mV in the low state (a scratch run of the gain deck's rest for 4 us), so a rest of 200 ns moves the rest voltages by 0.5 mV and every later run starts elsewhere | no, not run as a bench |
+
+The faults already run at the least cost that fails their rows: main_nmos_half leaves VOUT quiet at 60 mV, so its gain runs stop after the first 70 cycles, and signoff runs each fault's row at the five corners, which the project can't narrow. The searches already stop when their answer is known: the release run at the first quiet step, the gain staircase at the first quiet step, and the bisection at 1 mV.
+
+### The full specification
+
+The rows not built yet, counted with the run shapes of the plan (Units of the full specification) and the measured cost of the runs above. The plan's column assumed 30 cycles of settling a state (0.5 unit); the benches built so far rest for 400 ns (2.89 units), and the last column counts that.
+
+| Bench or fault | Row | Runs | Plan (units) | With 0.5 unit of settling | With the present 400 ns rest |
+|---|---|---|---|---|---|
+| supply | active_current | each state: settling | 5 | 5.0 | 28.9 |
+| supply, carrier | idd_sig1 (no row) | each state: 60 cycles at 80 mV after the rest | | 10.0 | 10.0 |
+| standby | standby, standby_power | settling in standby | 3 | 2.5 | 14.4 |
+| dcbias | bistable | an operating point and two DC sweeps | 1 | 1.1 | 1.1 |
+| detect | detect_mc | a sample, each state: settling, 40 cycles at 15 mV, 20 at 80 mV; 40 samples | 120 | 120.0 | 310.9 |
+| ook | ook_flag | each state: settling, one 1 us symbol | 77 | 77.2 | 101.0 |
+| wakeup | wakeup | settling in standby, 1.05 us | 38 | 40.4 | 52.3 |
+| selv | selv_monotonic | each state: settling, 4 codes of 90 cycles | 65 | 65.0 | 88.9 |
+| freq | f3db | each state: settling, 4 frequencies of 60 cycles | 45 | 45.0 | 68.9 |
+| fault cutoff_pmos_removed | standby | as standby | 3 | 2.5 | 14.4 |
+| fault vh_vl_short_threshold | threshold | as rfb_short, measured above | 47 | 95.7 | 95.7 |
+| CACE check | one parameter at one corner | the vgen bench at ss_cold | | 0.1 | 0.1 |
+| still to come | | | 404 | 464.5 | 786.6 |
+| built, measured above | | | | 315.8 | 315.8 |
+| in all | | | | 780 | 1102 |
+
+The CACE check runs outside signoff, so its folder must be added to `make units` when it is built. The vh_vl_short_threshold fault counts as rfb_short; where the fault puts the threshold below the bracket, its search widens down to 5 mV and costs a few runs more.
+
+Against the line, at the 13.5 core-seconds a counted unit of the CI run above and at the unit of 19.14 s:
+
+| Count | Units | Sign-off on 2 cores at 13.5 s | at 19.14 s |
+|---|---|---|---|
+| built today | 316 | 36 min (2137 s measured) | 50 min |
+| target | 450 | 51 min | 72 min |
+| gate | 600 | 68 min | 96 min |
+| full specification, 0.5 unit of settling | 780 | 88 min | 124 min |
+| full specification, 400 ns rest | 1102 | 124 min | 176 min |
+
+The whole CI run adds about 2 minutes of set-up and tests to sign-off (2255 s in all above), so 60 minutes of CI on 2 cores hold about 515 counted units at 13.5 s and 364 at 19.14 s. The count built today lies within the target, so signoff/pending lists no ci_count row. The full specification does not fit the gate with the cuts named in the plan, and these cuts would bring it down, with what each would cost:
+
+| Cut | Units saved | What it costs in the figures |
+|---|---|---|
+| The threshold bisection from the equations' prediction with a bracket of 4 mV, in spec and in both threshold faults | about 65 (about 5 runs of 0.87 unit a corner, 15 corners) | none where the prediction holds; each miss of the bracket costs its moves |
+| OOK and wake-up runs end at the flag | about 70, if the flag comes within 400 ns | none: the figure is the flag's time |
+| New benches settle in 30 cycles in place of 400 ns | 322 (the difference of the last two columns) | at ss_cold VI is still 2.7 mV from its rest after 100 ns (43 cycles), so each bench must show that its figure holds with the shorter settling |
+| The gain and threshold benches settle in 30 cycles | 96 | moves the rest voltages at ss_cold by about 3 mV and every threshold and gain run that starts from them; not taken |
+| detect samples start from the typical rest point and settle 30 cycles | included in the row above | the sample's offset moves VI by several mV (4 mV one sigma), so the settling must be shown per sample |
+
+With the bracket, the flag and the new benches settling in 30 cycles the count comes to about 645, still above the gate. Below 600 it needs the present benches' rest shortened too, which moves figures at ss_cold, or a bench whose rest point is found without 400 ns of simulation and without losing the high state, as the operating point did. The detect bench is the largest item in either column and should be built with its own count of a sample.
