@@ -64,7 +64,7 @@ Findings of the first review
      - About 560 transient units must fit 35 minutes on 2 cores, which had not been measured.
      - medium
      - The unit time is measured on the extracted bsamp_core and the line is count times unit time.
-     - First measured at 19.4 s a unit on the extracted core, so the line was missed (First view of bsamp_core after extraction). The repair caps the time step at 40 ps, which a solver study on the core figures at tt, ss_cold and ff_hot showed to move nothing, and cuts the header's fingers. The unit now takes 5.34 s (median of 13 runs) against 705 units counted bench by bench, 31.4 minutes on 2 cores (Transient unit time and the CI budget, `make unit-time`, `make solver-study`). CI's own time is the other check.
+     - First measured at 19.4 s a unit on the extracted core, so the line was missed (First view of bsamp_core after extraction). The repair caps the time step at 40 ps, which a solver study on the core figures at tt, ss_cold and ff_hot showed to move nothing, and cuts the header's fingers. The unit now takes 5.34 s (median of 13 runs) against 705 units counted bench by bench, 31.4 minutes on 2 cores (Transient unit time and the CI budget, `make unit-time`, `make solver-study`). CI now counts the units that signoff's runs simulate and gates on the count (`make units`; 316 units in a CI run at c1b8076, Transient unit time and the CI budget, The count of a CI run).
    * - A
      - Found while fixing: a single inverter at ss -20 C cannot flip the loop at 433 MHz.
      - high
@@ -124,7 +124,7 @@ One reviewer read the plan of the second cut against the specification. The numb
      - The CI time was 2.6 times over budget, and the second cut adds devices.
      - medium
      - The unit-time repair came first. DC devices keep few fingers, and the threshold bench starts its bisection from a narrow bracket.
-     - `make unit-time` on bsamp with the extracted second-cut core (6.1 s a unit, median of three) and the count in Transient unit time and the CI budget, and CI's own time.
+     - `make unit-time` on bsamp with the extracted second-cut core (6.1 s a unit, median of three) and the count in Transient unit time and the CI budget, and since c1b8076 CI's count of the units that signoff simulated (`make units`).
    * - 15
      - The header limit could not hold at ff_hot and still let ss_cold through, and a burst brought back the sag.
      - medium
