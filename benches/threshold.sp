@@ -6,7 +6,8 @@ bsamp threshold from rest by bisection, and release from a toggling carrier, fro
 * and one of 16 mV four. The release run holds 60 mV for 50 cycles, steps to the threshold just found from
 * rest and then down through the steps of the list below it, 40 cycles a step, because VI's mean takes about
 * 20 cycles to settle after a step, and it stops at the first step that no longer toggles. It is not made where
-* a run from rest at 60 mV or above stayed quiet, since its first 52 cycles are such a run. VOUT toggles when
+* a run from rest at 60 mV or above stayed quiet, since its first 52 cycles are a run from rest at 60 mV, and
+* the bisection already takes a quiet amplitude to mean that every smaller one is quiet too. VOUT toggles when
 * it crosses VDD/2 in both directions in each of the last 20 cycles of a run or a step, judged on two grids
 * of cycles half a period apart, so that an edge near a cycle boundary is not lost.
 
@@ -371,8 +372,10 @@ foreach state high low
         end
       end
 
-      * The release run's first 52 cycles are a run from rest at 60 mV. Where a run from rest at 60 mV or above
-      * stayed quiet, so will that, and the release run would print the bracket end, so it is not made
+      * The release run's first 52 cycles are a run from rest at 60 mV. Where a run from rest at 60 mV stayed
+      * quiet, that part is the same run; where only a larger amplitude was run, it counts as quiet as the
+      * bisection counts every amplitude below a quiet one. The release run would print the bracket end, so it is
+      * not made
       if $phase = 3
         if $quiet > 0
           echo "threshold: $state state, $quiet mV from rest stays quiet, so there is no release and the bracket end is printed without a release run"

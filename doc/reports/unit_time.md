@@ -268,7 +268,7 @@ Each cut was run at the five corners on the extracted bsamp and its figures held
 
 | Cut | Units saved | Figures with the cut against before | Kept |
 |---|---|---|---|
-| Threshold bench: no release run where a run from rest at 60 mV or above stayed quiet, since the release run's first 52 cycles are a run from rest at 60 mV and it then prints the bracket end (150 mV) | 0.87 (rfb_short at ff_hot, high state) | every line that the threshold bench prints as a figure (thresholds, rest voltages and currents) is the same in the CI run above as in a signoff run of the decks of 3279479 on the 8-core machine, at the five corners in spec and under rfb_short; at ff_hot under the fault, 63 / 150 mV (rest / release, high state) and 59 / 48 mV (low state). The spec runs have no quiet run at 60 mV or above, so the cut never acts there | yes |
+| Threshold bench: no release run where a run from rest at 60 mV or above stayed quiet, since the release run's first 52 cycles are a run from rest at 60 mV and it then prints the bracket end (150 mV) | 0.87 (rfb_short at ff_hot, high state) | every line that the threshold bench prints as a figure (thresholds, rest voltages and currents) is the same in the CI run above as in a signoff run of the decks of 3279479 on the 8-core machine, at the five corners in spec and under rfb_short; at ff_hot under the fault, 63 / 150 mV (rest / release, high state) and 59 / 48 mV (low state). The spec runs have no quiet run at 60 mV or above, so the cut never acts there. Where only an amplitude above 60 mV was run and stayed quiet, as at ff_hot under the fault (62 mV), the cut takes 60 mV as quiet too, as the bisection takes every amplitude below a quiet one | yes |
 | Gain bench: 2 cycles of settling before the carrier in place of 10 | 0.27 a corner, 2.7 with the fault | gain_60mv_db unchanged at all five corners; gain_peak_db 22.258 against 22.257 dB at tt; the staircase's gain at 25 mV moved by up to 0.48 dB (ss_cold, high state: 17.168 against 17.643 dB); a signoff run of the spec check on a copy | no |
 | Rest point from an operating point with a nodeset on VI in place of the 400 ns run, in both benches | 2.86 a state, 115 in all | at ss_cold and ff_hot the operating point fell into the low state from both starting points, so the high state's figures were those of the low state (threshold from rest at ff_hot 41 against 46 mV, release at ss_cold 26 against 28 mV, gain at 60 mV at ss_cold 18.285 against 18.267 dB); at tt, ss_hot and ff_cold the rest voltages agreed within 0.002 mV and the thresholds were the same; a signoff run of the spec check on a copy | no |
 | Shorter rest run | 1.44 a state at 200 ns | at ss_cold VI settles slowly: VI - VM was 7.12, 4.98, 4.47 and 4.45 mV at 100, 200, 400 and 800 ns in the high state, and -7.20, -5.00, -4.49 and -4.48 mV in the low state (a scratch run of the gain deck's rest for 4 us), so a rest of 200 ns moves the rest voltages by 0.5 mV and every later run starts elsewhere | no, not run as a bench |
