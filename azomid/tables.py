@@ -16,10 +16,11 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_room", "fs_room")
 LENGTHS = (0.13, 0.18, 0.26, 0.5, 1.0)  # um
 VDS = (0.05, 0.25, 0.5, 0.75, 1.0)  # V, magnitude
+BODY = {"sg13_lv_nmos": (0.0, 0.2, 0.4, 0.6, 0.8), "sg13_lv_pmos": (-0.6, -0.4, -0.2, 0.0, 0.2, 0.4)}  # V(source) - V(bulk), signed
 VGS_STEP = 0.01
 VGS_MAX = 1.2
-COLUMNS = ("l_um", "vds_v", "vgs_v", "id_ua_um", "gm_id_v", "gm_gds", "cgg_ff_um", "cgd_ff_um", "cdd_ff_um")
-QUANTITIES = COLUMNS[3:]
+COLUMNS = ("vsb_v", "l_um", "vds_v", "vgs_v", "id_ua_um", "gm_id_v", "gm_gds", "cgg_ff_um", "cgd_ff_um", "cdd_ff_um")
+QUANTITIES = COLUMNS[4:]
 KIT_FILES = (
     "libs.tech/ngspice/models/cornerMOSlv.lib",
     "libs.tech/ngspice/models/sg13g2_moslv_mod.lib",
@@ -29,7 +30,7 @@ KIT_FILES = (
 MADE_BY = "# made by azomid tables from "
 
 # operating-point values saved for each device; the PSP totals need the overlap and junction parts added
-OP_VALUES = ("gm", "gds", "cgg", "cgd", "cdd", "cgsol", "cgdol", "cjd")
+OP_VALUES = ("gm", "gds", "cgg", "cgd", "cdd", "cgsol", "cgdol", "cjd", "ijd")
 
 
 class TableError(Exception):
@@ -54,18 +55,19 @@ def _check(device, corner_name):
 # DECKS
 
 def circuit(device, corner_name):
-    """The circuit of one table run: one device of each length on a shared gate and drain."""
+    """The circuit of one table run: one device of each length on a shared gate, drain and bulk."""
     _check(device, corner_name)
     corner = ngspice.corner(corner_name)
     lines = [
-        f"* {device} at {corner_name}, W = 1 um, ng = 1, VSB = 0",
+        f"* {device} at {corner_name}, W = 1 um, ng = 1, VSB swept",
         f".lib cornerMOSlv.lib mos_{corner.process}",
         f".temp {corner.temp:g}",
         "vg g 0 0",
         "vd d 0 0",
+        "vb b 0 0",
     ]
     for index, length in enumerate(LENGTHS, 1):
-        lines += [f"vm{index} d d{index} 0", f"xm{index} d{index} g 0 0 {device} w=1u l={length:g}u ng=1"]
+        lines += [f"vm{index} d d{index} 0", f"xm{index} d{index} g 0 b {device} w=1u l={length:g}u ng=1"]
     return "\n".join(lines)
 
 
@@ -77,17 +79,24 @@ def _vectors(device):
     return names
 
 
+def sweep_name(body_index, vds_index):
+    return f"vsb_{body_index}_vds_{vds_index}.txt"
+
+
 def control(device):
-    """The control script: one dc sweep of VGS at each VDS, written to vds_N.txt."""
+    """The control script: one dc sweep of VGS at each VSB and VDS, each written to its own file."""
     sign = 1 if device.endswith("nmos") else -1
     vectors = _vectors(device)
     lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save v(g) " + " ".join(vectors)]
-    for index, vds in enumerate(VDS):
-        lines += [
-            f"alter vd dc = {sign * vds:g}",
-            f"dc vg 0 {sign * VGS_MAX:g} {sign * VGS_STEP:g}",
-            f"wrdata vds_{index}.txt v(g) " + " ".join(vectors),
-        ]
+    for body_index, vsb in enumerate(BODY[device]):
+        # the sources sit at 0 V, so the bulk goes to -VSB for either device
+        lines.append(f"alter vb dc = {0.0 - vsb:g}")
+        for index, vds in enumerate(VDS):
+            lines += [
+                f"alter vd dc = {sign * vds:g}",
+                f"dc vg 0 {sign * VGS_MAX:g} {sign * VGS_STEP:g}",
+                f"wrdata {sweep_name(body_index, index)} v(g) " + " ".join(vectors),
+            ]
     return "\n".join(lines)
 
 
@@ -104,21 +113,35 @@ def _read_sweep(path, device):
     return np.column_stack([found[name] for name in ["v(g)"] + _vectors(device)])
 
 
+def forward_junction(device, vsb, vds):
+    """Whether the drain-bulk junction is forward biased, with the source at 0 and VDS a magnitude."""
+    sign = 1 if device.endswith("nmos") else -1
+    return -sign * vsb > vds
+
+
 def rows_of_run(folder, device):
     """Table rows from the sweeps of one run, per width and as magnitudes for the PMOS."""
-    rows = []
-    sweeps = [_read_sweep(Path(folder) / f"vds_{index}.txt", device) for index in range(len(VDS))]
+    sign = 1 if device.endswith("nmos") else -1
     stride = 1 + len(OP_VALUES)
-    for index, length in enumerate(LENGTHS):
-        for vds, data in zip(VDS, sweeps):
-            block = data[:, 1 + index * stride: 1 + (index + 1) * stride]
-            current, gm, gds, cgg, cgd, cdd, cgsol, cgdol, cjd = np.abs(block[:, 0]), *block[:, 1:].T
-            gm, gds = np.abs(gm), np.abs(gds)
-            for vgs, i_d, g_m, g_ds, c_gg, c_gd, c_dd, c_gsol, c_gdol, c_jd in zip(vgs_grid(), current, gm, gds, cgg, cgd, cdd, cgsol, cgdol, cjd):
-                if i_d <= 0 or g_ds <= 0:
-                    raise TableError(f"{folder}: no drain current or output conductance at L = {length} um, VDS = {vds} V, VGS = {vgs} V")
-                rows.append((length, vds, vgs, i_d * 1e6, g_m / i_d, g_m / g_ds,
-                             abs(c_gg + c_gsol + c_gdol) * 1e15, abs(c_gd + c_gdol) * 1e15, abs(c_dd + c_gdol + c_jd) * 1e15))
+    rows = []
+    for body_index, vsb in enumerate(BODY[device]):
+        sweeps = [_read_sweep(Path(folder) / sweep_name(body_index, index), device) for index in range(len(VDS))]
+        for index, length in enumerate(LENGTHS):
+            for vds, data in zip(VDS, sweeps):
+                block = data[:, 1 + index * stride: 1 + (index + 1) * stride]
+                meter, gm, gds, cgg, cgd, cdd, cgsol, cgdol, cjd, junction = block.T
+                current, gm, gds = sign * meter, np.abs(gm), np.abs(gds)
+
+                # A forward-biased drain junction carries its own current through the ammeter, against the
+                # channel's, so PSP's junction current is added back to leave the channel current.
+                if forward_junction(device, vsb, vds):
+                    current = current + junction
+
+                for vgs, i_d, g_m, g_ds, c_gg, c_gd, c_dd, c_gsol, c_gdol, c_jd in zip(vgs_grid(), current, gm, gds, cgg, cgd, cdd, cgsol, cgdol, cjd):
+                    if i_d <= 0 or g_ds <= 0:
+                        raise TableError(f"{folder}: no drain current or output conductance at VSB = {vsb:g} V, L = {length} um, VDS = {vds} V, VGS = {vgs} V")
+                    rows.append((vsb, length, vds, vgs, i_d * 1e6, g_m / i_d, g_m / g_ds,
+                                 abs(c_gg + c_gsol + c_gdol) * 1e15, abs(c_gd + c_gdol) * 1e15, abs(c_dd + c_gdol + c_jd) * 1e15))
     return rows
 
 
@@ -133,12 +156,14 @@ def write(device, corner_name, rows, folder=TABLES, kit=ngspice.KIT):
     corner = ngspice.corner(corner_name)
     path = table_path(device, corner_name, folder)
     path.parent.mkdir(parents=True, exist_ok=True)
+    body = ", ".join(f"{vsb:g}" for vsb in BODY[device])
     head = (f"{MADE_BY}{ngspice.kit_stamp(KIT_FILES, kit)}; {device} at {corner_name} "
-            f"(mos_{corner.process}, {corner.temp:g} C), W = 1 um, ng = 1, VSB = 0")
+            f"(mos_{corner.process}, {corner.temp:g} C), W = 1 um, ng = 1, VSB = V(source) - V(bulk) at {body} V, "
+            "ID from the drain ammeter plus PSP's ijd where the drain junction is forward biased")
     if device.endswith("pmos"):
         head += ", VGS, VDS and ID as magnitudes"
     lines = [head, ",".join(COLUMNS)]
-    lines += [f"{row[0]:g},{row[1]:g},{row[2]:.2f}," + ",".join(f"{value:.5g}" for value in row[3:]) for row in rows]
+    lines += [f"{row[0]:g},{row[1]:g},{row[2]:g},{row[3]:.2f}," + ",".join(f"{value:.5g}" for value in row[4:]) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -159,37 +184,39 @@ def build(devices=DEVICES, corners=CORNERS, jobs=None, build_folder="build/table
 # READING
 
 class Table:
-    """One device at one corner: every quantity on the grid (L, VDS, VGS), with interpolated lookups."""
+    """One device at one corner: every quantity on the grid (VSB, L, VDS, VGS) in grids and at VSB = 0 in grid, with interpolated lookups."""
 
     def __init__(self, device, corner_name, path, head, data):
         self.device, self.corner, self.path, self.head = device, corner_name, path, head
-        self.lengths, self.vds, self.vgs = np.array(LENGTHS), np.array(VDS), vgs_grid()
-        shape = (len(LENGTHS), len(VDS), len(self.vgs))
-        self.grid = {name: data[:, 3 + index].reshape(shape) for index, name in enumerate(QUANTITIES)}
-        axes = (self.lengths, self.vds, self.vgs)
+        self.body, self.lengths, self.vds, self.vgs = np.array(BODY[device]), np.array(LENGTHS), np.array(VDS), vgs_grid()
+        shape = (len(self.body), len(LENGTHS), len(VDS), len(self.vgs))
+        self.grids = {name: data[:, 4 + index].reshape(shape) for index, name in enumerate(QUANTITIES)}
+        zero = BODY[device].index(0.0)
+        self.grid = {name: values[zero] for name, values in self.grids.items()}
+        axes = (self.body, self.lengths, self.vds, self.vgs)
         # the current spans decades below threshold, so it is interpolated as its logarithm
         self._interpolators = {
             name: RegularGridInterpolator(axes, np.log(values) if name == "id_ua_um" else values, method="pchip", bounds_error=True)
-            for name, values in self.grid.items()
+            for name, values in self.grids.items()
         }
 
-    def _where(self, l_um, vds_v, vgs_v):
-        for name, value, axis in (("L", l_um, self.lengths), ("VDS", vds_v, self.vds), ("VGS", vgs_v, self.vgs)):
+    def _where(self, vsb_v, l_um, vds_v, vgs_v):
+        for name, value, axis in (("VSB", vsb_v, self.body), ("L", l_um, self.lengths), ("VDS", vds_v, self.vds), ("VGS", vgs_v, self.vgs)):
             if not (axis[0] <= value <= axis[-1]):
                 raise TableError(f"{self.device} at {self.corner}: {name} = {value:g} is outside the table's {axis[0]:g} to {axis[-1]:g}")
 
-    def at(self, quantity, l_um, vds_v, vgs_v):
-        """QUANTITY (a column name) at L, |VDS| and |VGS|; outside the grid it raises."""
+    def at(self, quantity, l_um, vds_v, vgs_v, vsb_v=0.0):
+        """QUANTITY (a column name) at L, |VDS|, |VGS| and VSB; outside the grid it raises."""
         if quantity not in self._interpolators:
             raise TableError(f"unknown quantity {quantity!r}; the tables hold {', '.join(QUANTITIES)}")
-        self._where(l_um, vds_v, vgs_v)
-        value = float(self._interpolators[quantity]([l_um, vds_v, vgs_v])[0])
+        self._where(vsb_v, l_um, vds_v, vgs_v)
+        value = float(self._interpolators[quantity]([vsb_v, l_um, vds_v, vgs_v])[0])
         return math.exp(value) if quantity == "id_ua_um" else value
 
-    def vgs_at_gm_id(self, gm_id, l_um, vds_v):
+    def vgs_at_gm_id(self, gm_id, l_um, vds_v, vsb_v=0.0):
         """|VGS| at which gm/ID takes GM_ID, on the branch above the peak of gm/ID."""
-        self._where(l_um, vds_v, self.vgs[0])
-        curve = np.array([self.at("gm_id_v", l_um, vds_v, vgs) for vgs in self.vgs])
+        self._where(vsb_v, l_um, vds_v, self.vgs[0])
+        curve = self._interpolators["gm_id_v"]([(vsb_v, l_um, vds_v, vgs) for vgs in self.vgs])
 
         # the branch that falls steadily to the top of the sweep; below it lie the flat weak-inversion
         # plateau and the leakage-bound first points, where one gm/ID has more than one VGS
@@ -197,16 +224,17 @@ class Table:
         while start > 0 and curve[start - 1] > curve[start]:
             start -= 1
         branch_vgs, branch = self.vgs[start:], curve[start:]
+        where = f"L = {l_um:g} um, VDS = {vds_v:g} V, VSB = {vsb_v:g} V"
         if len(branch) < 4:
-            raise TableError(f"{self.device} at {self.corner}: gm/ID does not fall towards the top of the sweep at L = {l_um:g} um, VDS = {vds_v:g} V")
+            raise TableError(f"{self.device} at {self.corner}: gm/ID does not fall towards the top of the sweep at {where}")
         if not (branch[-1] <= gm_id <= branch[0]):
-            raise TableError(f"{self.device} at {self.corner}: gm/ID = {gm_id:g} /V is outside the table's {branch[-1]:.3g} to {branch[0]:.3g} /V at L = {l_um:g} um, VDS = {vds_v:g} V")
+            raise TableError(f"{self.device} at {self.corner}: gm/ID = {gm_id:g} /V is outside the table's {branch[-1]:.3g} to {branch[0]:.3g} /V at {where}")
         inverse = PchipInterpolator(branch[::-1], branch_vgs[::-1], extrapolate=False)
         return float(inverse(gm_id))
 
-    def at_gm_id(self, quantity, gm_id, l_um, vds_v):
-        """QUANTITY at a given gm/ID, L and |VDS|."""
-        return self.at(quantity, l_um, vds_v, self.vgs_at_gm_id(gm_id, l_um, vds_v))
+    def at_gm_id(self, quantity, gm_id, l_um, vds_v, vsb_v=0.0):
+        """QUANTITY at a given gm/ID, L, |VDS| and VSB."""
+        return self.at(quantity, l_um, vds_v, self.vgs_at_gm_id(gm_id, l_um, vds_v, vsb_v), vsb_v)
 
 
 def load(device, corner_name, folder=TABLES):
@@ -234,10 +262,10 @@ def load(device, corner_name, folder=TABLES):
             raise TableError(f"{path}: line {number} is garbled: {line!r}")
         rows.append(values)
     data = np.array(rows)
-    expected = [(length, vds, vgs) for length in LENGTHS for vds in VDS for vgs in vgs_grid()]
-    if len(rows) != len(expected) or not np.allclose(data[:, :3], expected, atol=1e-6):
-        raise TableError(f"{path}: the rows do not cover the grid of L, VDS and VGS in order")
-    if np.any(data[:, 3] <= 0):
+    expected = [(vsb, length, vds, vgs) for vsb in BODY[device] for length in LENGTHS for vds in VDS for vgs in vgs_grid()]
+    if len(rows) != len(expected) or not np.allclose(data[:, :4], expected, atol=1e-6):
+        raise TableError(f"{path}: the rows do not cover the grid of VSB, L, VDS and VGS in order")
+    if np.any(data[:, 4] <= 0):
         raise TableError(f"{path}: a drain current is not positive")
     return Table(device, corner_name, path, lines[0], data)
 
@@ -263,8 +291,8 @@ def switching_point(nmos, pmos, wn_um, wp_um, l_um, vdd):
 POINT = (0.13, 0.5, 0.6)  # L um, |VDS| V, |VGS| V
 
 
-def device_point(device, corner_name, w_um, ng, point=POINT, folder="build/tables_point", kit=ngspice.KIT):
-    """ID/W, gm/ID, gm/gds and Cgg/W of one device of width W in NG fingers, from its own operating point."""
+def device_point(device, corner_name, w_um, ng, point=POINT, folder="build/tables_point", kit=ngspice.KIT, vsb=0.0):
+    """ID/W, gm/ID, gm/gds and Cgg/W of one device of width W in NG fingers at VSB, from its own operating point."""
     _check(device, corner_name)
     corner = ngspice.corner(corner_name)
     l_um, vds, vgs = point
@@ -277,8 +305,9 @@ def device_point(device, corner_name, w_um, ng, point=POINT, folder="build/table
         f".temp {corner.temp:g}",
         f"vg g 0 {sign * vgs:g}",
         f"vd d 0 {sign * vds:g}",
+        f"vb b 0 {0.0 - vsb:g}",
         "vm d d1 0",
-        f"xm1 d1 g 0 0 {device} w={w_um:g}u l={l_um:g}u ng={ng}",
+        f"xm1 d1 g 0 b {device} w={w_um:g}u l={l_um:g}u ng={ng}",
     ]), "op\n" + "\n".join(f"print {vector}" for vector in vectors), kit=kit)
 
     values = dict(zip(vectors, ngspice.read_printed(text, vectors)))

@@ -59,6 +59,36 @@ def test_unknown_quantity_raises(nmos_tt):
         nmos_tt.at("vth", 0.13, 0.5, 0.6)
 
 
+def test_grid_is_the_slice_at_zero_vsb(nmos_tt):
+    assert nmos_tt.grid["gm_gds"].shape == (len(tables.LENGTHS), len(tables.VDS), len(tables.vgs_grid()))
+    assert nmos_tt.grids["gm_gds"].shape == (len(tables.BODY[NMOS]),) + nmos_tt.grid["gm_gds"].shape
+    assert np.array_equal(nmos_tt.grids["id_ua_um"][0], nmos_tt.grid["id_ua_um"])
+    assert list(tables.load(PMOS, "tt").body) == [-0.6, -0.4, -0.2, 0.0, 0.2, 0.4]
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_just_past_each_end_of_vsb_raises(device):
+    table = tables.load(device, "tt")
+    for vsb in (table.body[0] - 0.001, table.body[-1] + 0.001):
+        with pytest.raises(tables.TableError, match="outside the table"):
+            table.at("id_ua_um", 0.13, 0.5, 0.6, vsb)
+
+
+def test_grid_point_at_nonzero_vsb_returns_the_csv_value():
+    table = tables.load(PMOS, "tt")
+    line = next(line for line in table.path.read_text().split("\n") if line.startswith("-0.2,0.26,0.75,0.45,"))
+    for quantity, value in zip(tables.QUANTITIES, line.split(",")[4:]):
+        assert table.at(quantity, 0.26, 0.75, 0.45, -0.2) == pytest.approx(float(value), rel=1e-9)
+
+
+def test_body_bias_moves_the_current():
+    pmos, nmos = tables.load(PMOS, "tt"), tables.load(NMOS, "tt")
+    forward = pmos.at("id_ua_um", 0.13, 0.5, 0.45, 0.4) / pmos.at("id_ua_um", 0.13, 0.5, 0.45)
+    reverse = nmos.at("id_ua_um", 0.13, 0.5, 0.45, 0.4) / nmos.at("id_ua_um", 0.13, 0.5, 0.45)
+    assert 1.5 < forward < 6
+    assert 1 / 6 < reverse < 1 / 1.5
+
+
 def test_lookup_at_gm_id(nmos_tt):
     row, column = tables.LENGTHS.index(0.5), tables.VDS.index(0.5)
     gm_id = nmos_tt.grid["gm_id_v"][row, column, 70]
@@ -103,6 +133,18 @@ def test_short_or_foreign_table_fails(tmp_path):
         tables.load(NMOS, "tt", tmp_path)
 
 
+def test_missing_slice_or_row_out_of_order_fails(tmp_path):
+    text = tables.table_path(PMOS, "tt").read_text().split("\n")
+    copy = tmp_path / f"{PMOS}_tt.csv"
+    copy.write_text("\n".join(line for line in text if not line.startswith("0.2,")))
+    with pytest.raises(tables.TableError, match="do not cover the grid"):
+        tables.load(PMOS, "tt", tmp_path)
+    text[700], text[701] = text[701], text[700]
+    copy.write_text("\n".join(text))
+    with pytest.raises(tables.TableError, match="do not cover the grid"):
+        tables.load(PMOS, "tt", tmp_path)
+
+
 def test_unknown_corner_and_device_fail():
     with pytest.raises(tables.TableError, match="unknown corner 'nocorner'"):
         tables.load(NMOS, "nocorner")
@@ -127,11 +169,12 @@ def test_short_sweep_file_fails(tmp_path):
     folder = tmp_path / "run"
     tables.run(NMOS, "tt", build=tmp_path)
     shutil.copytree(tmp_path / f"{NMOS}_tt", folder)
-    lines = (folder / "vds_2.txt").read_text().split("\n")
-    (folder / "vds_2.txt").write_text("\n".join(lines[:-5]))
+    sweep = folder / tables.sweep_name(1, 2)
+    lines = sweep.read_text().split("\n")
+    sweep.write_text("\n".join(lines[:-5]))
     with pytest.raises(tables.TableError, match="rows where 121 of"):
         tables.rows_of_run(folder, NMOS)
-    (folder / "vds_2.txt").write_text("\n".join(lines).replace("e-", "q-", 1))
+    sweep.write_text("\n".join(lines).replace("e-", "q-", 1))
     with pytest.raises(tables.TableError):
         tables.rows_of_run(folder, NMOS)
 
@@ -141,6 +184,12 @@ def test_rebuild_reproduces_every_table(tmp_path):
     assert len(written) == len(tables.DEVICES) * len(tables.CORNERS)
     for path in written:
         assert path.read_text() == (tables.TABLES / path.name).read_text(), f"{path.name} differs from the kit's; run `make tables`"
+
+
+def test_rebuild_reproduces_the_finger_table(tmp_path):
+    from azomid import fingers
+    path = fingers.build(jobs=2, build_folder=tmp_path / "build", path=tmp_path / "fingers.csv")
+    assert path.read_text() == fingers.PATH.read_text(), "fingers.csv differs from the kit's; run `make tables`"
 
 
 # SECOND SIMULATIONS
@@ -178,6 +227,31 @@ def test_four_um_in_one_micron_fingers_scaled(tmp_path, device):
     found = tables.device_point(device, "tt", 4.0, 4, folder=tmp_path)
     for quantity in ("id_ua_um", "gm_id_v", "gm_gds"):
         assert found[quantity] == pytest.approx(table.at(quantity, *tables.POINT), rel=0.02)
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_off_grid_vsb_against_an_operating_point(tmp_path, device):
+    table = tables.load(device, "tt")
+    found = tables.device_point(device, "tt", 1.0, 1, point=(0.13, 0.5, 0.5), folder=tmp_path, vsb=0.3)
+    assert found["id_ua_um"] == pytest.approx(table.at("id_ua_um", 0.13, 0.5, 0.5, 0.3), rel=0.02)
+    assert found["gm_id_v"] == pytest.approx(table.at("gm_id_v", 0.13, 0.5, 0.5, 0.3), rel=0.02)
+
+
+def test_forward_drain_junction_is_left_out_of_the_current(tmp_path):
+    # at ss_hot the junction carries two thirds of the channel current at this point
+    corner = ngspice.corner("ss_hot")
+    name = "@n.xm1.nsg13_lv_pmos[ids]"
+    text = ngspice.run_control(tmp_path, "\n".join([
+        "* pmos with its drain junction forward biased",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        "vd d 0 -0.05",
+        "vb b 0 -0.4",
+        "xm1 d 0 0 b sg13_lv_pmos w=1u l=1u ng=1",
+    ]), f"op\nprint {name}")
+    channel = ngspice.read_printed(text, [name])[0] * 1e6
+    assert tables.forward_junction(PMOS, 0.4, 0.05)
+    assert tables.load(PMOS, "ss_hot").at("id_ua_um", 1.0, 0.05, 0.0, 0.4) == pytest.approx(channel, rel=0.01)
 
 
 def _ac_capacitances(folder, device):

@@ -6,17 +6,27 @@ The equations of Azomid read sg13_lv_nmos and sg13_lv_pmos from tables rather th
 
 | Axis | Values |
 |---|---|
-| Device | one finger, W = 1 um, ng = 1, VSB = 0 |
+| Device | one finger, W = 1 um, ng = 1 |
+| VSB, sg13_lv_nmos | 0, 0.2, 0.4, 0.6, 0.8 V |
+| VSB, sg13_lv_pmos | -0.6, -0.4, -0.2, 0, 0.2, 0.4 V |
 | L | 0.13, 0.18, 0.26, 0.5, 1.0 um |
 | VDS | 0.05, 0.25, 0.5, 0.75, 1.0 V |
 | VGS | 0 to 1.2 V in 10 mV |
 | Corner | tt, ss_cold, ss_hot, ff_cold, ff_hot, sf_room, fs_room, named as in the specification (MOS section and temperature only) |
 
-The PMOS is tabulated in magnitudes, so its VGS, VDS and current are all positive. The five lengths of a deck sit on one gate and one drain, each with its own 0 V ammeter, and the gate is swept once at each VDS. The control script sets one ngspice thread before it sources the circuit, because ngspice fixes the thread count when a circuit is loaded and takes two when none is set.
+The PMOS is tabulated in magnitudes, so its VGS, VDS and current are all positive. VSB is not a magnitude. It is V(source) - V(bulk) with its sign for both devices, so a positive VSB reverse biases the NMOS and forward biases the PMOS (n-well below the source, as in the BSAMP chain, whose PMOS wells sit about 0.4 V below their sources, Hand sizing of the second cut, section N-well divider). A negative VSB on the PMOS is a well above the source, as for the header switch with its well on 1.2 V and its source on 1.0 V, or the sub amplifier's PMOS with its well on VDD and its source near VH. The NMOS axis reaches 0.8 V for the sub amplifier's cut-offs, whose sources sit on VH and VL.
+
+The five lengths of a deck sit on one gate, one drain and one bulk, each with its own 0 V ammeter. The sources are at 0 V, so the control script sets the bulk source to -VSB and then sweeps the gate once at each VDS, for every VSB in turn. The control script sets one ngspice thread before it sources the circuit, because ngspice fixes the thread count when a circuit is loaded and takes two when none is set.
+
+The rows are ordered by VSB, then L, VDS and VGS. The rows at VSB = 0 are the same, value for value, as in the tables before the VSB axis was added.
 
 | Column | Unit | From |
 |---|---|---|
-| id_ua_um | uA/um | the drain ammeter |
+| vsb_v | V | V(source) - V(bulk), signed |
+| l_um | um | drawn length |
+| vds_v | V | magnitude |
+| vgs_v | V | magnitude |
+| id_ua_um | uA/um | the drain ammeter, plus the drain junction current ijd where that junction is forward biased (see Body bias) |
 | gm_id_v | 1/V | gm of the operating point over the drain current |
 | gm_gds | | gm over gds of the operating point |
 | cgg_ff_um | fF/um | cgg + cgsol + cgdol |
@@ -27,11 +37,59 @@ The PSP operating point gives the intrinsic capacitances apart from the overlap 
 
 ## Lookups
 
-`azomid.tables.load(device, corner)` returns a table whose `at(quantity, L, VDS, VGS)` interpolates with SciPy's RegularGridInterpolator (pchip along each axis). The drain current is interpolated as its logarithm, since it spans eight decades below threshold. A query outside the grid raises, and so does one at a gm/ID that the table does not reach.
+`azomid.tables.load(device, corner)` returns a table whose `at(quantity, L, VDS, VGS, vsb_v=0)` interpolates with SciPy's RegularGridInterpolator (pchip along each of the four axes). The drain current is interpolated as its logarithm, since it spans eight decades below threshold. A query outside the grid on any axis raises, and so does one at a gm/ID that the table does not reach. `table.grids` holds every quantity on the full grid (VSB, L, VDS, VGS), `table.grid` the slice at VSB = 0 and `table.body` the VSB axis.
 
-`at_gm_id(quantity, gm_id, L, VDS)` first finds VGS on the branch where gm/ID falls steadily up to 1.2 V. Below that branch gm/ID is flat in weak inversion, and near VGS = 0 at -20 C the first points are set by leakage, so one gm/ID there has several VGS. The top of the branch lies between 20.8 and 38.0 1/V over all tables.
+`at_gm_id(quantity, gm_id, L, VDS, vsb_v=0)` first finds VGS on the branch where gm/ID falls steadily up to 1.2 V. Below that branch gm/ID is flat in weak inversion, and near VGS = 0 at -20 C the first points are set by leakage, so one gm/ID there has several VGS. The top of the branch lies between 18.1 and 39.0 1/V over all tables (20.8 to 38.0 1/V at VSB = 0).
 
-`switching_point(nmos, pmos, Wn, Wp, L, VDD)` solves for the input at which both devices, each with VGS = VDS, carry the same current, and returns that voltage and the crowbar current.
+`switching_point(nmos, pmos, Wn, Wp, L, VDD)` solves for the input at which both devices, each with VGS = VDS and VSB = 0, carry the same current, and returns that voltage and the crowbar current.
+
+## Body bias
+
+At tt, L = 0.13 um and |VGS| = |VDS| = 0.5 V the tables read:
+
+| Device | VSB (V) | ID/W (uA/um) | gm/ID (1/V) | gm/gds |
+|---|---|---|---|---|
+| sg13_lv_pmos | -0.6 | 0.8879 | 21.47 | 17.57 |
+| sg13_lv_pmos | -0.4 | 1.478 | 19.05 | 17.96 |
+| sg13_lv_pmos | -0.2 | 2.393 | 16.61 | 18.27 |
+| sg13_lv_pmos | 0 | 3.784 | 14.33 | 18.57 |
+| sg13_lv_pmos | 0.2 | 5.894 | 12.30 | 18.89 |
+| sg13_lv_pmos | 0.4 | 9.192 | 10.49 | 19.23 |
+| sg13_lv_nmos | 0 | 4.811 | 15.43 | 15.06 |
+| sg13_lv_nmos | 0.2 | 3.334 | 16.99 | 13.91 |
+| sg13_lv_nmos | 0.4 | 2.321 | 18.79 | 13.29 |
+| sg13_lv_nmos | 0.6 | 1.607 | 20.81 | 13.10 |
+| sg13_lv_nmos | 0.8 | 1.102 | 22.83 | 13.14 |
+
+Over its axis the current at this bias changes by a factor of 10.4 for the PMOS and 4.4 for the NMOS. A PMOS with its well 0.4 V below its source carries 2.4 times the current of one with its well on its source. At |VGS| = 0.45 V that ratio is 3.05, and the NMOS at VSB = 0.4 V carries 0.39 times its current at VSB = 0.
+
+Between grid points the lookup holds against a direct operating point of one 1 um device with its bulk at VSB = 0.3 V (tt, L = 0.13 um, |VDS| = |VGS| = 0.5 V, `azomid.tables.device_point` with `vsb=0.3` as in the table tests, ngspice-45, tables of this commit):
+
+| Device | ID/W table (uA/um) | ID/W op (uA/um) | gm/ID table (1/V) | gm/ID op (1/V) |
+|---|---|---|---|---|
+| sg13_lv_nmos | 2.782 | 2.782 | 17.86 | 17.86 |
+| sg13_lv_pmos | 7.360 | 7.350 | 11.37 | 11.37 |
+
+The PMOS current differs by 0.13 % and the NMOS current by less than 0.01 %. The test allows 2 %.
+
+### Drain junction at forward bias
+
+Where the PMOS's VSB exceeds |VDS|, its drain-bulk junction is forward biased as well. On the grid these are VSB = 0.2 V at |VDS| = 0.05 V, and VSB = 0.4 V at |VDS| = 0.05 and 0.25 V. The junction current enters the drain, so in the ammeter it flows against the channel current. The NMOS has no such point, because its axis only reverse biases the bulk.
+
+We compared the ammeter with the PSP operating-point values ids (the channel current) and ijd (the drain junction current) at every point of a run of all 14 decks that saved both. No ammeter reading was zero or of the wrong sign in any table, but at the forward points it fell short of the channel current near VGS = 0. The largest junction share at VSB = 0.4 V and |VDS| = 0.05 V was:
+
+| Corner | ijd over the channel current |
+|---|---|
+| ss_hot | 67 % |
+| ff_hot | 6.0 % |
+| fs_room | 5.1 % |
+| tt | 2.5 % |
+| ss_cold, sf_room | 1.2 % |
+| ff_cold | 0.03 % |
+
+The worst point is ss_hot at L = 1 um and VGS = 0, where the ammeter read 61.5 pA, ijd 127 pA and ids 188.5 pA. At VSB = 0.2 V the share reached 11 % (ss_hot) and at |VDS| = 0.25 V it reached 1.8 %.
+
+At the forward points the tables therefore hold the ammeter reading plus ijd. That is the channel current together with the leakage that the ammeter reads everywhere else (gate current and GIDL). We kept the ammeter rather than ids because ids leaves that leakage out, and the columns at VSB = 0 would then change at the first points of the sweep. The two readings agree where the junction is off. In an op run at ss_hot, VSB = 0, L = 0.13 um, |VDS| = 0.5 V and |VGS| = 0.6 V the ammeter read 7.91406 uA and ids 7.914058 uA. At VSB = 0.4 V, |VDS| = 0.05 V and VGS = 0 on the same device the ammeter read 93.77 pA, ijd 126.97 pA and ids 220.73 pA, and the sum matches ids. Over all forward points of the sweeps the sum stays within 0.1 % of ids at |VGS| of 0.5 V and above. Below that it differs from ids by the gate current (up to 0.3 % at tt and 1.9 % at ff_cold), and at ss_cold by up to 5.4 % at a current of about 2 pA, which is close to ngspice's default current tolerance (abstol = 1 pA).
 
 ## Finger width
 
@@ -81,7 +139,22 @@ Two test cases ask for more than the tables give, and they are kept as listed mi
 - a device of 4 um in two fingers against the table, scaled, within 2 % (azomid:miss:table_scaling:sg13_lv_nmos and azomid:miss:table_scaling:sg13_lv_pmos)
 - the inverter of single 10/20 um fingers against the tables, within 5 mV and 10 % (azomid:miss:table_inverter_single_finger)
 
-The equations must therefore look up the current at the finger width that the sizing draws, and the gate capacitance at its finger count. Tables at the finger widths of the sizing, or a finger-width axis, would close both misses.
+The equations therefore take the current at the finger width that the sizing draws from the finger table below. The gate capacitance at the finger count is not corrected, and the two misses above stay, since they hold the device tables alone.
+
+### Finger table
+
+`azomid tables` also writes tables/fingers.csv: at each corner and length, the drain current per um of a single finger of 0.5, 1, 1.5, 2, 3, 4, 6, 8 and 16 um over that of the 1 um finger of the device tables, at |VDS| = 0.5 V and VSB = 0, against |VGS| from 0 to 1.2 V in 20 mV. The equations multiply a device's drawn width by this ratio at its finger width and |VGS|, and take the same ratio at any VDS and VSB. The ratio at L = 0.13 um (from the table of this commit):
+
+| Device | Corner | 0.5 um at 0.5 V | 2 um at 0.5 V | 4 um at 0.5 V | 16 um at 0.5 V | 4 um at 0.35 V |
+|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 0.85 | 1.20 | 1.45 | 2.24 | 1.71 |
+| sg13_lv_nmos | ss_cold | 0.70 | 1.38 | 1.93 | 3.90 | 2.21 |
+| sg13_lv_nmos | ff_hot | 0.93 | 1.12 | 1.28 | 1.74 | 1.40 |
+| sg13_lv_pmos | tt | 0.89 | 1.04 | 1.05 | 0.87 | 1.03 |
+| sg13_lv_pmos | ss_cold | 0.78 | 1.11 | 1.15 | 0.80 | 1.04 |
+| sg13_lv_pmos | ff_hot | 0.97 | 1.00 | 1.00 | 0.86 | 0.99 |
+
+A wide NMOS finger carries far more current per um than the 1 um finger, most of all in weak inversion and at the cold slow corner, so every NMOS of the sizing that is not drawn in 1 um fingers (MA2, MA3 and the buffer's NMOS, the sub amplifier's msn and its cut-offs) is predicted with the ratio. tests/test_equations.py holds the ratio of a 4 um finger at tt against a direct operating point, within 1 %.
 
 ## Passives
 
@@ -107,8 +180,8 @@ The mismatch coefficients and their check by a Monte Carlo of device pairs are i
 
 ## Plots
 
-`make figures` plots gm/ID against ID/W and gm/gds against gm/ID at |VDS| = 0.5 V, one curve for each L, for each device and corner, into doc/figures. Each plot names its generator and its table in a footer line and in the PNG metadata.
+`make figures` plots gm/ID against ID/W and gm/gds against gm/ID at |VDS| = 0.5 V and VSB = 0, one curve for each L, for each device and corner, into doc/figures. Each plot names its generator and its table in a footer line and in the PNG metadata.
 
 ## Run time
 
-`azomid tables` runs the 14 decks in 2.6 to 2.9 s on 2 cores (three runs under taskset, two decks at a time) and in about 1.4 s with eight at once on this 8-core machine.
+`azomid tables --jobs 2` under `taskset -c 6,7` (2 cores, two decks at a time) ran the 14 decks of the axis up to 0.6 V (NMOS) and down to -0.4 V (PMOS) and wrote the tables and passives.csv in 6.3 to 8.7 s, in 16 of 18 runs. The other two runs took 147 and 149 s, and we have not found why. With the present axes and the finger table, one run under `taskset -c 4,5` took 8.5 s.
