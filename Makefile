@@ -5,7 +5,7 @@ CELLS := bsamp_core bsamp_vgen bsamp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup lock netlist layout extract signoff test unit-time units tables figures mismatch finger-study second-cut crossings gain clean
+.PHONY: all setup lock netlist layout extract signoff test unit-time units tables figures mismatch finger-study second-cut crossings gain equations clean
 
 all: signoff
 
@@ -62,3 +62,6 @@ crossings: netlist
 
 gain: extract
 	$(PYTHON) -m azomid gain-study
+
+equations: setup
+	$(PYTHON) -m azomid equations

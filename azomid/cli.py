@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import mismatch, netlist, ngspice, passives, tables, unit, waves
+from . import equations, fingers, mismatch, netlist, ngspice, passives, tables, unit, waves
 from .design import SizingError
 
 
@@ -32,8 +32,8 @@ def main(argv=None):
     pairs = commands.add_parser("mismatch", help="hold the kit's lv MOS mismatch coefficients against a Monte Carlo of device pairs")
     pairs.add_argument("--folder", default="build/mismatch")
     pairs.add_argument("--jobs", type=int, default=3)
-    fingers = commands.add_parser("finger-study", help="hold devices of other finger widths and counts against the tables at tt")
-    fingers.add_argument("--folder", default="build/finger_study")
+    finger_study = commands.add_parser("finger-study", help="hold devices of other finger widths and counts against the tables at tt")
+    finger_study.add_argument("--folder", default="build/finger_study")
     second = commands.add_parser("second-cut", help="run the threshold bench on the schematic and on the extracted bsamp, and write the figures into the report")
     second.add_argument("--netlist", default="build/netlist")
     second.add_argument("--extracted", default="build/extracted/bsamp.spice")
@@ -50,6 +50,19 @@ def main(argv=None):
     gains.add_argument("--folder", default="build/gain_study")
     gains.add_argument("--report", default="doc/reports/gain.md")
     gains.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    forecast = commands.add_parser("predict", help="print the design equations' figures for the sizing at one corner, one line a figure")
+    forecast.add_argument("--corner", required=True, help="a corner of the specification")
+    forecast.add_argument("--vdd", type=float, help="supply in V, when not the corner's own")
+    forecast.add_argument("--code", type=int, default=1, help="SELV code, 0 to 3")
+    forecast.add_argument("--amplitude", type=float, default=60.0, help="carrier amplitude at VIN for the gain, mV")
+    forecast.add_argument("--frequency", type=float, default=433.0, help="carrier frequency, MHz")
+    forecast.add_argument("--sizing", default="design/bsamp.toml")
+    forecast.add_argument("--tables", default="tables")
+    held = commands.add_parser("equations", help="hold the equations against ngspice on the schematic at the five corners and write the comparison")
+    held.add_argument("--build", default="build/equations")
+    held.add_argument("--jobs", type=int, default=min(5, len(os.sched_getaffinity(0))))
+    held.add_argument("--report", default="doc/reports/equations.md")
+    held.add_argument("--figures", default="tests/cases/equations/ngspice.csv")
     args = parser.parse_args(argv)
 
     try:
@@ -83,6 +96,7 @@ def main(argv=None):
                 print(path)
             passives.write(os.path.join(args.out, "passives.csv"), kit=args.kit)
             print(os.path.join(args.out, "passives.csv"))
+            print(fingers.build(jobs=args.jobs, build_folder=os.path.join(args.build, "fingers"), path=os.path.join(args.out, "fingers.csv"), kit=args.kit))
         elif args.command == "mismatch":
             text = mismatch.study(args.folder, args.jobs, command=f"azomid mismatch --jobs {args.jobs}")
             print(text)
@@ -110,11 +124,25 @@ def main(argv=None):
             text = gain.report(found, crossings, "make gain", min(args.jobs, second_cut.cores()), args.extracted)
             print(text)
             second_cut.write(args.report, text, "gain")
+        elif args.command == "predict":
+            for figure in equations.predict(args.corner, args.vdd, args.sizing, args.tables, args.code, args.amplitude / 1e3, args.frequency * 1e6):
+                print(f"{figure.name} = {figure.value:.6g}")
+        elif args.command == "equations":
+            from . import comparison, second_cut
+            key, simulated = comparison.simulate(args.build, args.jobs)
+            comparison.write(args.figures, simulated, key)
+            rows = comparison.compare(comparison.predictions(jobs=args.jobs), simulated)
+            text = comparison.report(rows, key, "make equations", min(args.jobs, second_cut.cores()))
+            second_cut.write(args.report, text, "equations")
+            print(text)
+            for row in rows:
+                if not row.met:
+                    print(row.pending_line())
         elif args.command == "figures":
             from . import figures
             for path in figures.plot_all(args.tables, args.out):
                 print(path)
-    except (SizingError, waves.WaveError, ngspice.SimulationError, tables.TableError, unit.CountError) as error:
+    except (SizingError, waves.WaveError, ngspice.SimulationError, tables.TableError, unit.CountError, passives.PassivesError, equations.EquationError) as error:
         print(f"azomid: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,183 @@
+# Design equations of bsamp
+
+The equations in azomid/equations.py turn the device tables, the passives and the sizing into the figures that the BSAMP's rows depend on, at any corner of the specification and at another supply. `azomid predict --corner NAME [--vdd V]` prints them, one line a figure, in about 6 s a corner on one core. `make equations` holds them against ngspice on the schematic of bsamp at the five corners of the binding rows and at tt and 0.9 V, and writes the table at the end of this note.
+
+## Devices
+
+Every current comes from the device tables (Device tables of the lv MOS devices) at the device's own VSB, so the chain's and the replica's PMOS see their n-well on NW and the replica's NMOS its source resistor. For speed, each device kind and length is resampled once onto a grid of 10 mV in VDS and 50 mV in VSB by the tables' own pchip interpolation, and a lookup is then linear between grid points. tests/test_equations.py holds the resampled current against the table within 1 % at three points.
+
+- Below the tables' 50 mV of VDS, the current follows the EKV form F(xf) - F(xf - VDS/UT), with the forward inversion level from gm/ID in saturation, n UT from the greatest gm/ID, and the table's own drain-induced barrier lowering taken out. A direct operating point at 10 mV agrees within 15 % in weak and in strong inversion at ss_cold (the test's limit).
+- Below VGS = 0 the current falls on with the slope of its first 50 mV.
+- The drawn width is multiplied by the finger table's ratio at the device's finger width and VGS (Device tables of the lv MOS devices, Finger table). Without it, MA2's 3 um NMOS finger and the sub amplifier's 4.8 um msn are a third to a half too weak at ss_cold, and the low state's rest point there came out at -1.95 mV against ngspice's -4.63 mV.
+
+## Stages and rails
+
+Each inverter stage's switching point is the input at which both devices, each with VGS = VDS, carry the same current, on its rail (VX, or VDD for the buffer's second stage) with its PMOS well on NW or VDD. Its gain is (gm_n + gm_p)/(gds_n + gds_p) there, and its output pole takes its own drain capacitance, the gates of the next stage with their Miller capacitance at the carrier, or the gates of the sub amplifier and the buffer, or the 20 fF of VOUT.
+
+NW is VX times the lower leg of the rhigh divider over both legs. VX is VDD less the drop across MPH at the current that VX carries, found in each stable state together with the generator, since the chain's current and the replica's both follow VX. MPH's triode margin is its overdrive (threshold by linear extrapolation at the greatest gm, 50 mV of VDS, its well 0.2 V above its source) less its drop. The lesser margin over the states is printed, 408 mV at ss_cold and 584 mV at ff_hot, so MPH stays deep in triode at every corner.
+
+## Generator
+
+The replica's PMOS fingers hang on VX through rsp with their wells on NW, its NMOS fingers on VSS through rsn, and its gates on VM between the two RG. The equations solve for the current I_rep at which the PMOS side and the NMOS side agree on VM. Then VH = VM + I_rep RGH, VL = VM - I_rep RGL, and Va = I_rep RG. The code fingers are counted with their switches taken as wires. Va at the four codes is 40.9, 56.7, 66.4 and 73.5 mV at tt (high state's rails).
+
+The systematic offset is VM less MA1's switching point at each state's rails, 1.5 mV at tt and 3.0 mV at ff_hot. Its one-sigma comes from the sensitivity of that difference to each device's current (MA1's two devices and the replica's fingers of the code), found by moving each current by 0.1 %, and from the kit's four draws on each device. It is printed three ways: delvto alone (3.47 mV at tt and 0.9 V), all four draws with one draw a device as on the schematic (3.71 mV), and all four with one draw a finger as on the extracted netlist (3.55 mV). One draw a finger halves the spread of the length draw of MA1's six-finger NMOS, and a 2 nm length draw there moves its current by 3.6 %, half as much as its threshold draw.
+
+## Bias points
+
+The loop is the chain's DC transfer, the sub amplifier's, and the divider of RFB and RB between VS and VM. The sub amplifier is solved with its legs and cut-offs, loaded by RFB and RB. Its intersections with VI = VI are found on a scan between VL and VH and refined, and one is stable where the loop gain is below one. The real sizing gives two stable points and one unstable point near MA1's switching point. With VH shorted to VL it gives one, at VM. With RFB shorted, the stable points move out to VM + 31.4 and VM - 32.6 mV at tt, not to VM plus and minus Va (56.7 mV), because RB alone now loads VS and the sub amplifier's legs drop the rest. An ngspice operating point of the sub amplifier with RFB shorted gives +30.0 and -32.8 mV.
+
+## Threshold, release and gain
+
+- The share of the carrier at VI is found from the nodal equations of VI and VS at the carrier: CIN against MA1's gate with its Miller capacitance, RB to VM, and CFB and RFB to VS, which the sub amplifier holds only through its leg. It is 0.87 at ff_hot and 0.95 at ss_cold.
+- The threshold from rest is found in time, since at ss_cold the chain's stages sit far from their switching points at rest and the small-signal gain at 433 MHz does not say whether they come out in half a period. The chain's three nodes, each with a lumped capacitance (own drains, the next gates and twice their gate-drain capacitance), are stepped by implicit Euler at 64 steps a cycle under VI = rest + A sin(wt), VS following VO through its leg's time constant and CFB passing VS's steps to VI. The threshold at VI is the least A for which VO crosses the buffer's switching point both ways in the third cycle, and the threshold at VIN divides it by the share. The amplitude beyond the distance from rest to the switching point is printed as the speed term: 6.3 mV at ff_hot, 12 mV at tt and 26 mV at ss_cold.
+- While the loop toggles, VI's mean x (from MA1's switching point) obeys x = c + (2w/pi) asin(x/A), where c is the middle of the two rest points less the switching point and w half their distance, since VS spends a share 1/2 + asin(x/A)/pi of each period at its high level. The release is the least amplitude at which this has a stable root and the chain toggles about it.
+- The gain uses the specification's definition. For a rail-to-rail VOUT high for a share D of each period, pi/4 times its carrier component is (VDD/2) sin(pi D), and D comes from the chain's run about the mean. Below the threshold from rest the loop stays quiet, and the gain is printed at the gain bench's floor.
+
+## Current
+
+The active current is the sum of the chain's and the buffer's stage currents at each stable state's nodes, the replica's and the divider's, from VDD. The greater state is printed.
+
+## What the equations leave out
+
+- Wiring and junction capacitance of the extracted netlist. The comparison runs on the schematic only.
+- The lower gate capacitance of multi-finger devices (12 to 18 % in two to four fingers).
+- The drop across the code switches and the cut-offs of the generator.
+- The sub amplifier's rectification of VO's edges during a burst (design review 17). ngspice puts VI's mean 1.7 to 4.6 mV above VM at 60 mV at tt, the equations 0.3 mV. This is the likely cause of the release misses below.
+- Resistor mismatch, since the kit gives none.
+
+## Misses
+
+The equations stay within 25 % (3 dB for the gain) of ngspice in 104 of 108 figures. The four misses are the release at tt and at ff_cold in both states, 22.3 and 21.7 against 31 mV. The threshold bench steps from its threshold from rest (31 to 35 mV) to 28 mV, and the loop falls quiet there, so ngspice's release lies between 28 and 31 mV. The equations keep the mean of a toggling loop near the switching point down to 22 mV, and they see no drift of the mean away from it. Each miss is listed in signoff/pending as azomid:miss:FIGURE:CORNER with both values, and tests/test_comparison.py keeps it as a case that is expected to fail and fails the run once it passes.
+
+The thresholds from rest come out 8 to 18 % above ngspice at every corner, and the releases at the other corners 6 to 16 % below.
+
+## Tests
+
+tests/test_equations.py holds each equation at one point against a hand sum from the tables (a stage's gain, the current balance at a switching point, Va against I_rep times the rhigh formula, NW, the header's drop, the offset's sensitivity and its delvto sigma), and checks the cases at the limits: the header just inside and just past triode, an amplitude 3 % below and above the threshold from rest, one stable point with VH shorted to VL and wider points with RFB shorted, the greater and lesser state in both orders, and missing tables, a garbled sizing, an unknown corner and the kit name nokit. The planted fault tests/faults/gain_sign_flip.patch turns gm_n + gm_p into gm_n - gm_p, and the stage gain test must fail on a copy with it. tests/test_comparison.py holds every figure against tests/cases/equations/ngspice.csv, which `make equations` writes with the digest of the sizing and the benches, so a new sizing fails until the figures are made again.
+
+<!-- equations figures -->
+<!-- generated by `make equations` at commit a55b38f with uncommitted changes; do not edit by hand -->
+
+### Equations beside ngspice
+
+Run: `make equations`, `azomid predict` at each corner beside ngspice on the schematic netlists of bsamp, bsamp_core and bsamp_vgen written from the sizing (benches/threshold.sp, benches/gain.sp and a deck of the five stages with each input tied to its output on ngspice's own VX and NW of the high state), on 6 cores with one ngspice thread each, at the five corners of the binding rows and at tt and 0.9 V (tt_0v9, the supply of the detect row without its mismatch). ngspice's figures are cached under cfc33f0164f20903, the digest of the sizing and the benches. A gain more than 3 dB and any other figure more than 25 % from ngspice is a miss.
+
+| Corner | Figure | Equations | ngspice | Difference | Verdict |
+|---|---|---|---|---|---|
+| tt | switching point of MA1 | 549.7 mV | 549.1 mV | +0.1 % | within |
+| tt | switching point of MA2 | 540.3 mV | 539.7 mV | +0.1 % | within |
+| tt | switching point of MA3 | 546.6 mV | 545.9 mV | +0.1 % | within |
+| tt | switching point of the buffer's first stage | 549.7 mV | 549.1 mV | +0.1 % | within |
+| tt | switching point of the buffer's second stage | 510.2 mV | 510.2 mV | -0.0 % | within |
+| tt | NW | 598 mV | 598.1 mV | -0.0 % | within |
+| tt | VX, high state | 996.7 mV | 996.8 mV | -0.0 % | within |
+| tt | VX, low state | 996.6 mV | 996.7 mV | -0.0 % | within |
+| tt | Va | 56.65 mV | 54.12 mV | +4.7 % | within |
+| tt | stable point, VI - VM, high state | 20.38 mV | 18.92 mV | +7.7 % | within |
+| tt | stable point, VI - VM, low state | -21.06 mV | -19.91 mV | -5.7 % | within |
+| tt | threshold from rest, high state | 37.51 mV | 33 mV | +13.7 % | within |
+| tt | threshold from rest, low state | 34.5 mV | 31 mV | +11.3 % | within |
+| tt | release after a burst, high state | 22.3 mV | 31 mV | -28.1 % | **miss** |
+| tt | release after a burst, low state | 22.3 mV | 31 mV | -28.1 % | **miss** |
+| tt | active current with no input, greater state | 70.44 uA | 71.07 uA | -0.9 % | within |
+| tt | gain at 60 mV, high state | 18.41 dB | 18.33 dB | +0.08 dB | within |
+| tt | gain at 60 mV, low state | 18.41 dB | 18.38 dB | +0.03 dB | within |
+| ss_cold | switching point of MA1 | 537.7 mV | 537.6 mV | +0.0 % | within |
+| ss_cold | switching point of MA2 | 528.9 mV | 528.7 mV | +0.0 % | within |
+| ss_cold | switching point of MA3 | 534.8 mV | 534.6 mV | +0.0 % | within |
+| ss_cold | switching point of the buffer's first stage | 537.7 mV | 537.6 mV | +0.0 % | within |
+| ss_cold | switching point of the buffer's second stage | 499.8 mV | 499.8 mV | +0.0 % | within |
+| ss_cold | NW | 599.5 mV | 599.5 mV | -0.0 % | within |
+| ss_cold | VX, high state | 999.1 mV | 999.1 mV | -0.0 % | within |
+| ss_cold | VX, low state | 999.1 mV | 999.1 mV | -0.0 % | within |
+| ss_cold | Va | 22.63 mV | 22.1 mV | +2.4 % | within |
+| ss_cold | stable point, VI - VM, high state | 4.784 mV | 4.618 mV | +3.6 % | within |
+| ss_cold | stable point, VI - VM, low state | -4.136 mV | -4.633 mV | +10.7 % | within |
+| ss_cold | threshold from rest, high state | 32.74 mV | 28 mV | +16.9 % | within |
+| ss_cold | threshold from rest, low state | 31.33 mV | 28 mV | +11.9 % | within |
+| ss_cold | release after a burst, high state | 21.01 mV | 25 mV | -16.0 % | within |
+| ss_cold | release after a burst, low state | 21.01 mV | 25 mV | -16.0 % | within |
+| ss_cold | active current with no input, greater state | 16.85 uA | 16.65 uA | +1.2 % | within |
+| ss_cold | gain at 60 mV, high state | 18.38 dB | 18.36 dB | +0.02 dB | within |
+| ss_cold | gain at 60 mV, low state | 18.38 dB | 18.36 dB | +0.02 dB | within |
+| ss_hot | switching point of MA1 | 545.4 mV | 544.6 mV | +0.2 % | within |
+| ss_hot | switching point of MA2 | 534.7 mV | 533.8 mV | +0.2 % | within |
+| ss_hot | switching point of MA3 | 541.6 mV | 540.7 mV | +0.2 % | within |
+| ss_hot | switching point of the buffer's first stage | 545.4 mV | 544.6 mV | +0.2 % | within |
+| ss_hot | switching point of the buffer's second stage | 504.8 mV | 504.8 mV | -0.0 % | within |
+| ss_hot | NW | 598.2 mV | 601.7 mV | -0.6 % | within |
+| ss_hot | VX, high state | 997.1 mV | 997.3 mV | -0.0 % | within |
+| ss_hot | VX, low state | 996.9 mV | 997.1 mV | -0.0 % | within |
+| ss_hot | Va | 47.82 mV | 45.58 mV | +4.9 % | within |
+| ss_hot | stable point, VI - VM, high state | 16.11 mV | 14.95 mV | +7.7 % | within |
+| ss_hot | stable point, VI - VM, low state | -16.65 mV | -16.04 mV | -3.8 % | within |
+| ss_hot | threshold from rest, high state | 39.65 mV | 34 mV | +16.6 % | within |
+| ss_hot | threshold from rest, low state | 31.48 mV | 29 mV | +8.5 % | within |
+| ss_hot | release after a burst, high state | 27.37 mV | 31 mV | -11.7 % | within |
+| ss_hot | release after a burst, low state | 27.37 mV | 29 mV | -5.6 % | within |
+| ss_hot | active current with no input, greater state | 50.7 uA | 50.26 uA | +0.9 % | within |
+| ss_hot | gain at 60 mV, high state | 18.37 dB | 18.3 dB | +0.08 dB | within |
+| ss_hot | gain at 60 mV, low state | 18.37 dB | 18.36 dB | +0.01 dB | within |
+| ff_cold | switching point of MA1 | 554.1 mV | 553.5 mV | +0.1 % | within |
+| ff_cold | switching point of MA2 | 545.8 mV | 545.1 mV | +0.1 % | within |
+| ff_cold | switching point of MA3 | 551.5 mV | 550.7 mV | +0.1 % | within |
+| ff_cold | switching point of the buffer's first stage | 554.1 mV | 553.5 mV | +0.1 % | within |
+| ff_cold | switching point of the buffer's second stage | 515.5 mV | 515.5 mV | +0.0 % | within |
+| ff_cold | NW | 597.7 mV | 597.7 mV | -0.0 % | within |
+| ff_cold | VX, high state | 996.1 mV | 996.2 mV | -0.0 % | within |
+| ff_cold | VX, low state | 996.2 mV | 996.3 mV | -0.0 % | within |
+| ff_cold | Va | 66.41 mV | 63.39 mV | +4.8 % | within |
+| ff_cold | stable point, VI - VM, high state | 24.72 mV | 22.9 mV | +7.9 % | within |
+| ff_cold | stable point, VI - VM, low state | -25.82 mV | -24.07 mV | -7.3 % | within |
+| ff_cold | threshold from rest, high state | 37.81 mV | 35 mV | +8.0 % | within |
+| ff_cold | threshold from rest, low state | 39.08 mV | 35 mV | +11.7 % | within |
+| ff_cold | release after a burst, high state | 21.7 mV | 31 mV | -30.0 % | **miss** |
+| ff_cold | release after a burst, low state | 21.7 mV | 31 mV | -30.0 % | **miss** |
+| ff_cold | active current with no input, greater state | 105.1 uA | 107.4 uA | -2.1 % | within |
+| ff_cold | gain at 60 mV, high state | 18.42 dB | 18.37 dB | +0.04 dB | within |
+| ff_cold | gain at 60 mV, low state | 18.42 dB | 18.39 dB | +0.02 dB | within |
+| ff_hot | switching point of MA1 | 559.3 mV | 558.6 mV | +0.1 % | within |
+| ff_hot | switching point of MA2 | 549.3 mV | 548.6 mV | +0.1 % | within |
+| ff_hot | switching point of MA3 | 555.7 mV | 554.9 mV | +0.1 % | within |
+| ff_hot | switching point of the buffer's first stage | 559.3 mV | 558.6 mV | +0.1 % | within |
+| ff_hot | switching point of the buffer's second stage | 517.7 mV | 517.7 mV | -0.0 % | within |
+| ff_hot | NW | 595.7 mV | 597.7 mV | -0.3 % | within |
+| ff_hot | VX, high state | 992.9 mV | 993.2 mV | -0.0 % | within |
+| ff_hot | VX, low state | 992.7 mV | 993 mV | -0.0 % | within |
+| ff_hot | Va | 90.76 mV | 85.89 mV | +5.7 % | within |
+| ff_hot | stable point, VI - VM, high state | 33.86 mV | 31.29 mV | +8.2 % | within |
+| ff_hot | stable point, VI - VM, low state | -36.08 mV | -33.23 mV | -8.6 % | within |
+| ff_hot | threshold from rest, high state | 49.86 mV | 46 mV | +8.4 % | within |
+| ff_hot | threshold from rest, low state | 46.04 mV | 39 mV | +18.1 % | within |
+| ff_hot | release after a burst, high state | 32.25 mV | 35 mV | -7.8 % | within |
+| ff_hot | release after a burst, low state | 32.25 mV | 35 mV | -7.8 % | within |
+| ff_hot | active current with no input, greater state | 182.9 uA | 185.9 uA | -1.6 % | within |
+| ff_hot | gain at 60 mV, high state | 18.38 dB | 18.36 dB | +0.02 dB | within |
+| ff_hot | gain at 60 mV, low state | 18.38 dB | 18.38 dB | +0.00 dB | within |
+| tt_0v9 | switching point of MA1 | 495.4 mV | 494.9 mV | +0.1 % | within |
+| tt_0v9 | switching point of MA2 | 486.9 mV | 486.3 mV | +0.1 % | within |
+| tt_0v9 | switching point of MA3 | 492.5 mV | 492 mV | +0.1 % | within |
+| tt_0v9 | switching point of the buffer's first stage | 495.4 mV | 494.9 mV | +0.1 % | within |
+| tt_0v9 | switching point of the buffer's second stage | 459.5 mV | 459.4 mV | +0.0 % | within |
+| tt_0v9 | NW | 538.8 mV | 538.8 mV | -0.0 % | within |
+| tt_0v9 | VX, high state | 897.9 mV | 898 mV | -0.0 % | within |
+| tt_0v9 | VX, low state | 897.8 mV | 897.9 mV | -0.0 % | within |
+| tt_0v9 | Va | 34.59 mV | 33.14 mV | +4.4 % | within |
+| tt_0v9 | stable point, VI - VM, high state | 11.25 mV | 10.39 mV | +8.3 % | within |
+| tt_0v9 | stable point, VI - VM, low state | -10.1 mV | -9.968 mV | -1.3 % | within |
+| tt_0v9 | threshold from rest, high state | 34.19 mV | 29 mV | +17.9 % | within |
+| tt_0v9 | threshold from rest, low state | 26.99 mV | 25 mV | +8.0 % | within |
+| tt_0v9 | release after a burst, high state | 23.33 mV | 28 mV | -16.7 % | within |
+| tt_0v9 | release after a burst, low state | 23.33 mV | 28 mV | -16.7 % | within |
+| tt_0v9 | active current with no input, greater state | 36.31 uA | 36.04 uA | +0.7 % | within |
+| tt_0v9 | gain at 60 mV, high state | 17.48 dB | 17.4 dB | +0.08 dB | within |
+| tt_0v9 | gain at 60 mV, low state | 17.48 dB | 17.43 dB | +0.05 dB | within |
+
+4 of 108 figures miss. Each is listed in signoff/pending:
+
+- azomid:miss:vth_release_high_mv:tt
+- azomid:miss:vth_release_low_mv:tt
+- azomid:miss:vth_release_high_mv:ff_cold
+- azomid:miss:vth_release_low_mv:ff_cold
+
+<!-- end of equations figures -->
