@@ -280,6 +280,7 @@ class Block:
         self.ratios = _fingers(str(self.folder))
         self._widths = {}
         self._lookups = {}
+        self._branches = {}
 
     @staticmethod
     def _table_corner(corner):
@@ -489,40 +490,43 @@ class Block:
 
     # SUB AMPLIFIER
 
+    def branch_up(self, vs, vo, generator, rail):
+        """Current from VH into VS through the cut-off mshc, the leg rsu and msp, either way."""
+        rsu = self.resistance("rsu")
+
+        def balance(su):
+            through = self.pmos("msp", vo, vs, su, rail.vdd)
+            return self.nmos("mshc", STBY_N, generator.vh, su + through * rsu, 0.0) - through
+
+        low, high = min(vs, generator.vh), max(vs, generator.vh)
+        if high - low < 1e-9:
+            return 0.0
+        return self.pmos("msp", vo, vs, brentq(balance, low, high, xtol=1e-9), rail.vdd)
+
+    def branch_down(self, vs, vo, generator, rail):
+        """Current from VS into VL through msn, the leg rsd and the cut-off mslc, either way."""
+        rsd = self.resistance("rsd")
+
+        def balance(sd):
+            through = self.nmos("msn", vo, vs, sd, 0.0)
+            # at the bracket's ends a large current would put SL below VSS, where the sign is already plain
+            return through - self.nmos("mslc", STBY_N, max(sd - through * rsd, 0.0), generator.vl, 0.0)
+
+        low, high = min(vs, generator.vl), max(vs, generator.vl)
+        if high - low < 1e-9:
+            return 0.0
+        return self.nmos("msn", vo, vs, brentq(balance, low, high, xtol=1e-9), 0.0)
+
     def sub_output(self, vo, generator, rail, rfb=None):
         """DC level of VS for the sub amplifier's input at VO, with RFB and RB to VM as its load."""
-        vh, vl, vm = generator.vh, generator.vl, generator.vm
-        if vh - vl < 1e-6:
-            return vm
-        rfb = self.resistance("rfb") if rfb is None else rfb
-        rsu, rsd, load = self.resistance("rsu"), self.resistance("rsd"), rfb + self.resistance("rb")
-        vdd = rail.vdd
-
-        def up(vs):
-            def balance(su):
-                through = self.pmos("msp", vo, vs, su, vdd)
-                sh = su + through * rsu
-                return self.nmos("mshc", STBY_N, vh, sh, 0.0) - through
-            if balance(vs) <= 0:
-                return 0.0
-            su = brentq(balance, vs, vh, xtol=1e-8)
-            return self.pmos("msp", vo, vs, su, vdd)
-
-        def down(vs):
-            def balance(sd):
-                through = self.nmos("msn", vo, vs, sd, 0.0)
-                sl = sd - through * rsd
-                return through - self.nmos("mslc", STBY_N, sl, vl, 0.0)
-            if balance(vl) <= 0:
-                return 0.0
-            sd = brentq(balance, vl, vs, xtol=1e-8)
-            return self.nmos("msn", vo, vs, sd, 0.0)
+        if generator.vh - generator.vl < 1e-6:
+            return generator.vm
+        load = (self.resistance("rfb") if rfb is None else rfb) + self.resistance("rb")
 
         def balance(vs):
-            return up(vs) - down(vs) - (vs - vm) / load
+            return self.branch_up(vs, vo, generator, rail) - self.branch_down(vs, vo, generator, rail) - (vs - generator.vm) / load
 
-        low, high = vl + 1e-7, vh - 1e-7
-        return brentq(balance, low, high, xtol=1e-8)
+        return brentq(balance, generator.vl + 1e-7, generator.vh - 1e-7, xtol=1e-8)
 
     # LOOP
 
@@ -649,57 +653,95 @@ class Block:
             vout, value = following, residual(following)
         return vout
 
-    def kick(self, states, rail):
-        """The fast part of the loop: VS's two levels, the time constant with which it follows VO through the sub
-        amplifier's leg, the share of its step that CFB passes to VI, and the level of VO at which VS turns."""
-        levels = (states["high"].nodes["VS"], states["low"].nodes["VS"])
-        generator = states["high"].generator
-        trip = brentq(lambda vo: self.sub_output(vo, generator, rail) - generator.vm, 0.05, rail.vx - 0.05, xtol=1e-5)
-        cfb = self.capacitance("cfb")
-        own = sum(self._lookup(name)[0].at(quantity, rail.vx / 2, rail.vx / 2, 0.0) * self.sizes[name]["w"] * 1e-15
-                  for name in ("msp", "msn") for quantity in ("cgd_ff_um", "cdd_ff_um"))
-        leg = (self.resistance("rsu") + self.resistance("rsd")) / 2
-        gate = self.stages(rail)["ma1"]["cin"]
-        share = cfb / (self.capacitance("cin") + cfb + gate)
-        return {"levels": levels, "tau": leg * (cfb + own), "share": share, "trip": trip}
+    def branches(self, generator, rail):
+        """The sub amplifier's net current into VS on a grid of VS (a span of VH - VL beyond each) and VO, so that a
+        transient step reads it by bilinear interpolation."""
+        key = (generator.vh, generator.vl, rail.vx)
+        if key not in self._branches:
+            span = generator.vh - generator.vl
+            levels = np.linspace(generator.vl - span, generator.vh + span, 61)
+            inputs = np.linspace(0.0, rail.vx, 21)
+            net = [[self.branch_up(vs, vo, generator, rail) - self.branch_down(vs, vo, generator, rail) for vo in inputs] for vs in levels]
+            self._branches[key] = (levels[0], levels[1] - levels[0], inputs[1] - inputs[0], net)
+        return self._branches[key]
 
-    def chain_run(self, rail, mean, amplitude, frequency=CARRIER, loop=None, start=None, cycles=3, steps=64):
-        """VO over the last cycle of a transient of the chain under VI = MEAN + AMPLITUDE sin(wt), from the chain's DC
-        state at MEAN. With LOOP (from kick) VS follows VO with its time constant and CFB passes its steps to VI, with
-        VS starting at START; VI's mean itself stays where it is."""
+    @staticmethod
+    def _net(branches, vs, vo):
+        origin, step, vo_step, net = branches
+        position = min(max((vs - origin) / step, 0.0), len(net) - 1.000001)
+        row = int(position)
+        fraction = position - row
+        column_position = min(max(vo / vo_step, 0.0), len(net[0]) - 1.000001)
+        column = int(column_position)
+        across = column_position - column
+        low, high = net[row], net[row + 1]
+        return ((1 - fraction) * (low[column] + across * (low[column + 1] - low[column]))
+                + fraction * (high[column] + across * (high[column + 1] - high[column])))
+
+    def loop_run(self, rail, generator, mean, amplitude, vs_start=None, frequency=CARRIER, cycles=3, steps=64):
+        """VO and VS over the last cycle of a transient of the loop's fast part under a carrier of AMPLITUDE at VI,
+        with VI's slow mean held at MEAN: the chain's three nodes, and VS as a node of its own driven by the sub
+        amplifier's branches, RFB, CFB from VI and the gate-drain overlap of msp and msn from VO. VI takes CFB's
+        share of VS's swing. The chain starts at its DC state at MEAN, and VS at VS_START or at its DC level."""
         capacitances = self.node_capacitances(rail)
+        branches = self.branches(generator, rail)
+        half = rail.vx / 2
+
+        def device(name, quantity):
+            table, size = self._lookup(name)
+            return table.at(quantity, half, half, 0.0) * size["w"] * 1e-15
+
+        overlap = sum(device(name, "cgd_ff_um") for name in ("msp", "msn"))
+        node = self.capacitance("cfb") + sum(device(name, "cdd_ff_um") for name in ("msp", "msn"))
+        cfb, rfb = self.capacitance("cfb"), self.resistance("rfb")
+        kick = cfb / (self.capacitance("cin") + cfb + sum(device(name, "cgg_ff_um") for name in ("ma1n", "ma1p")))
+        rest = generator.vm + (mean - generator.vm) / self.divide()
+        vs = rest if vs_start is None else vs_start
+
         levels = list(self.chain(mean, rail).values())
         dt = 1 / (frequency * steps)
-        if loop:
-            high, low = loop["levels"]
-            vs = start if start is not None else (high + low) / 2
-            reference, decay = vs, 1 - math.exp(-dt / loop["tau"])
-        last = []
+        vi_before, vo_before = mean, levels[-1]
+        outputs, nodes = [], []
         for index in range(1, cycles * steps + 1):
-            level = mean + amplitude * math.sin(2 * math.pi * index / steps)
-            if loop:
-                level += loop["share"] * (vs - reference)
+            vi = mean + amplitude * math.sin(2 * math.pi * index / steps) + kick * (vs - rest)
+            level = vi
             for number, stage in enumerate(CHAIN):
                 levels[number] = self._step(stage, level, levels[number], capacitances[number], dt, rail)
                 level = levels[number]
-            if loop:
-                vs += ((low if level > loop["trip"] else high) - vs) * decay
-            if index > (cycles - 1) * steps:
-                last.append(level)
-        return last
+            vo = level
 
-    def toggles(self, rail, mean, amplitude, trip, frequency=CARRIER, loop=None, start=None):
-        """Whether VO crosses TRIP both ways in the last cycle, and the share of that cycle with VO above it."""
-        last = self.chain_run(rail, mean, amplitude, frequency, loop, start)
+            # VS by implicit Euler, Newton on its one equation
+            drive = cfb * (vi - vi_before) / dt + overlap * (vo - vo_before) / dt
+
+            def residual(value):
+                return node * (value - vs) / dt - self._net(branches, value, vo) + (value - vi) / rfb - drive
+
+            guess, value = vs, residual(vs)
+            for _ in range(20):
+                slope = (residual(guess + 1e-5) - value) / 1e-5
+                following = guess - value / slope
+                if abs(following - guess) < 1e-8:
+                    guess = following
+                    break
+                guess, value = following, residual(following)
+            vs, vi_before, vo_before = guess, vi, vo
+            if index > (cycles - 1) * steps:
+                outputs.append(vo)
+                nodes.append(vs)
+        return outputs, nodes
+
+    @staticmethod
+    def toggling(outputs, trip):
+        """Whether VO crosses TRIP both ways in the run's last cycle, and the share of that cycle with VO above it."""
         crossings, share = 0, 0.0
-        for first, second in zip(last, last[1:] + last[:1]):
+        for first, second in zip(outputs, outputs[1:] + outputs[:1]):
             if (first > trip) != (second > trip):
                 crossings += 1
                 part = (first - trip) / (first - second)
                 share += part if first > trip else 1 - part
             elif first > trip:
                 share += 1
-        return crossings >= 2, share / len(last)
+        return crossings >= 2, share / len(outputs)
 
     # THRESHOLD
 
@@ -739,55 +781,38 @@ class Block:
                 low = middle
         return high
 
-    def threshold_from_rest(self, state, trip, loop, frequency=CARRIER):
-        """Least amplitude at VI that toggles the chain from the state's rest point, VS starting at its rest."""
+    def threshold_from_rest(self, state, trip, frequency=CARRIER):
+        """Least amplitude at VI that toggles the loop's fast part from the state's rest point."""
         distance = abs(state.vi - self.switching_point(STAGES[0], state.rail)[0])
-        start = state.nodes["VS"]
-        return self.least_amplitude(lambda amplitude: self.toggles(state.rail, state.vi, amplitude, trip, frequency, loop, start)[0], distance + 2e-3)
 
-    @staticmethod
-    def mean_root(amplitude, centre, half):
-        """VI's mean less MA1's switching point in a toggling loop, x = c + (2w/pi) asin(x/A): VS spends a share
-        1/2 + asin(x/A)/pi of each period at its high level, c is the middle of the two rests less the switching point
-        and w half their distance. The stable root nearest the switching point, or None."""
-        if amplitude <= 0:
-            return None
-        grid = np.linspace(-amplitude, amplitude, 2001)[1:-1]
-        residual = centre + (2 * half / math.pi) * np.arcsin(grid / amplitude) - grid
-        slope = (2 * half / math.pi) / np.sqrt(amplitude ** 2 - grid ** 2) - 1
-        roots = []
-        for index in np.where(np.sign(residual[:-1]) != np.sign(residual[1:]))[0]:
-            if slope[index] < 0 or slope[index + 1] < 0:
-                x0, x1, r0, r1 = grid[index], grid[index + 1], residual[index], residual[index + 1]
-                roots.append(x0 - r0 * (x1 - x0) / (r1 - r0))
-        return min(roots, key=abs) if roots else None
+        def test(amplitude):
+            outputs, _ = self.loop_run(state.rail, state.generator, state.vi, amplitude, state.nodes["VS"], frequency)
+            return self.toggling(outputs, trip)[0]
 
-    def release(self, states, trip, loop, frequency=CARRIER):
-        """Least amplitude at VI at which a toggling loop keeps toggling, with VI's mean where the loop puts it."""
-        return self.least_amplitude(lambda amplitude: self.burst(states, amplitude, trip, loop, frequency) is not None, 2e-3)
+        return self.least_amplitude(test, distance + 2e-3)
 
-    def burst(self, states, amplitude, trip, loop, frequency=CARRIER):
-        """VI's mean less VM and the share of each period with VOUT high while the loop toggles at AMPLITUDE at VI.
-        The share of VS at its high level is taken from the open chain's own run and fed back to the mean."""
-        rail = states["high"].rail
-        switching = self.switching_point(STAGES[0], rail)[0]
-        centre = (states["high"].vi + states["low"].vi) / 2 - switching
-        half = (states["high"].vi - states["low"].vi) / 2
-        mean = self.mean_root(amplitude, centre, half)
-        if mean is None:
-            return None
-        duty = 0.5
-        for _ in range(6):
-            toggling, duty = self.toggles(rail, switching + mean, amplitude, trip, frequency, loop)
+    def burst(self, states, amplitude, trip, frequency=CARRIER, iterations=16):
+        """VI's mean less VM and the share of each period with VOUT high while the loop toggles at AMPLITUDE at VI,
+        or None where it can't keep toggling. VI's mean follows VS's mean through RB and RFB, so it is iterated
+        from VM with the loop's fast part run at each mean."""
+        rail, generator = states["high"].rail, states["high"].generator
+        share = self.divide()
+        mean = generator.vm
+        for _ in range(iterations):
+            outputs, nodes = self.loop_run(rail, generator, mean, amplitude, None, frequency)
+            toggling, duty = self.toggling(outputs, trip)
             if not toggling:
                 return None
-            following = centre + half * (2 * (1 - duty) - 1)
-            following = min(max(following, -0.999 * amplitude), 0.999 * amplitude)
+            following = generator.vm + share * (sum(nodes) / len(nodes) - generator.vm)
             if abs(following - mean) < 2e-5:
                 mean = following
                 break
-            mean = (mean + following) / 2
-        return mean + switching - states["high"].generator.vm, duty
+            mean += 0.5 * (following - mean)
+        return mean - generator.vm, duty
+
+    def release(self, states, trip, frequency=CARRIER):
+        """Least amplitude at VI at which a toggling loop keeps toggling, with VI's mean where the loop puts it."""
+        return self.least_amplitude(lambda amplitude: self.burst(states, amplitude, trip, frequency) is not None, 5e-3, resolution=2.5e-4)
 
 
 NMOS_NAMES = frozenset(("mvpd", "ma1n", "ma2n", "ma3n", "mshc", "msn", "mslc", "mb1n", "mb2n", "mb2f",
@@ -953,17 +978,16 @@ def predict(corner_name, vdd=None, sizing=SIZING, folder=tables.TABLES, code=DEF
 
     # thresholds
     trip = stages["high"]["mb1"]["vm"]
-    loop = block.kick(states, rails["high"])
     shares = {name: block.input_share(states[name], frequency, stages[name]) for name in STATES}
     rest = {}
     for name in STATES:
         distance = abs(states[name].vi - stages[name]["ma1"]["vm"])
-        rest[name] = block.threshold_from_rest(states[name], trip, loop, frequency)
+        rest[name] = block.threshold_from_rest(states[name], trip, frequency)
         add(f"share_{name}", shares[name], "", f"VI over VIN at {frequency / 1e6:g} MHz")
         add(f"speed_{name}_mv", 1e3 * (rest[name] - distance), "mV", "amplitude at VI beyond the distance from rest to MA1's switching point that the chain needs to flip")
         add(f"vth_rest_{name}_mv", 1e3 * rest[name] / shares[name], "mV", f"threshold at VIN from rest in the {name} state")
     share = min(shares.values())
-    release = block.release(states, trip, loop, frequency) / share
+    release = block.release(states, trip, frequency) / share
     add("vth_release_mv", 1e3 * release, "mV", "release amplitude at VIN after a burst")
     add("vth_mv", 1e3 * min(lesser({name: rest[name] / shares[name] for name in STATES}), release), "mV", "least of the thresholds from rest and the release")
 
@@ -977,7 +1001,7 @@ def predict(corner_name, vdd=None, sizing=SIZING, folder=tables.TABLES, code=DEF
     gains = {}
     for name in STATES:
         on_vi = amplitude * shares[name]
-        found = block.burst(states, on_vi, trip, loop, frequency) if on_vi >= rest[name] else None
+        found = block.burst(states, on_vi, trip, frequency) if on_vi >= rest[name] else None
         if found is None:
             gain, duty = 20 * math.log10(FLOOR_V / amplitude), 0.0
         else:

@@ -163,11 +163,25 @@ def test_the_two_states_sit_on_either_side_of_vm(high, low):
 
 def test_amplitude_just_below_and_just_above_the_threshold(block, high):
     trip = block.stages(high.rail)["mb1"]["vm"]
-    states = {"high": high, "low": block.rest("low")}
-    loop = block.kick(states, high.rail)
-    threshold = block.threshold_from_rest(high, trip, loop)
-    assert not block.toggles(high.rail, high.vi, 0.97 * threshold, trip, loop=loop, start=high.nodes["VS"])[0]
-    assert block.toggles(high.rail, high.vi, 1.03 * threshold, trip, loop=loop, start=high.nodes["VS"])[0]
+    threshold = block.threshold_from_rest(high, trip)
+    for factor, toggles in ((0.97, False), (1.03, True)):
+        outputs, _ = block.loop_run(high.rail, high.generator, high.vi, factor * threshold, high.nodes["VS"])
+        assert block.toggling(outputs, trip)[0] is toggles
+
+
+def test_toggling_reads_the_crossings_and_the_share_above():
+    square = [1.0] * 16 + [0.0] * 48
+    assert equations.Block.toggling(square, 0.5) == (True, pytest.approx(16 / 64))
+    assert equations.Block.toggling([0.2] * 64, 0.5) == (False, 0.0)
+    assert equations.Block.toggling([0.8] * 64, 0.5) == (False, 1.0)
+
+
+def test_release_lies_where_the_burst_stops(block, high, low):
+    states = {"high": high, "low": low}
+    trip = block.stages(high.rail)["mb1"]["vm"]
+    release = block.release(states, trip)
+    assert block.burst(states, release * 1.02, trip) is not None
+    assert block.burst(states, release * 0.95, trip) is None
 
 
 def test_input_share_by_hand_at_low_frequency(block, high):
@@ -175,13 +189,6 @@ def test_input_share_by_hand_at_low_frequency(block, high):
     rb, to_vs = block.resistance("rb"), block.resistance("rfb") + block.resistance("rsu")
     resistance = rb * to_vs / (rb + to_vs)
     assert share == pytest.approx(1 / abs(1 + 1 / (2j * math.pi * 1e6 * block.capacitance("cin") * resistance)), rel=0.02)
-
-
-def test_mean_of_a_toggling_loop():
-    assert equations.Block.mean_root(0.04, 0.0, 0.01) == pytest.approx(0.0, abs=1e-4)
-    shifted = equations.Block.mean_root(0.04, 0.003, 0.01)
-    assert shifted == pytest.approx(0.003 + 2 * 0.01 / math.pi * math.asin(shifted / 0.04), abs=1e-4) and shifted > 0.003
-    assert equations.Block.mean_root(0.01, 0.0, 0.02) is None
 
 
 # PICKING THE WORSE

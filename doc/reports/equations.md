@@ -29,9 +29,9 @@ The loop is the chain's DC transfer, the sub amplifier's, and the divider of RFB
 ## Threshold, release and gain
 
 - The share of the carrier at VI is found from the nodal equations of VI and VS at the carrier: CIN against MA1's gate with its Miller capacitance, RB to VM, and CFB and RFB to VS, which the sub amplifier holds only through its leg. It is 0.87 at ff_hot and 0.95 at ss_cold.
-- The threshold from rest is found in time, since at ss_cold the chain's stages sit far from their switching points at rest and the small-signal gain at 433 MHz does not say whether they come out in half a period. The chain's three nodes, each with a lumped capacitance (own drains, the next gates and twice their gate-drain capacitance), are stepped by implicit Euler at 64 steps a cycle under VI = rest + A sin(wt), VS following VO through its leg's time constant and CFB passing VS's steps to VI. The threshold at VI is the least A for which VO crosses the buffer's switching point both ways in the third cycle, and the threshold at VIN divides it by the share. The amplitude beyond the distance from rest to the switching point is printed as the speed term: 6.3 mV at ff_hot, 12 mV at tt and 26 mV at ss_cold.
-- While the loop toggles, VI's mean x (from MA1's switching point) obeys x = c + (2w/pi) asin(x/A), where c is the middle of the two rest points less the switching point and w half their distance, since VS spends a share 1/2 + asin(x/A)/pi of each period at its high level. The release is the least amplitude at which this has a stable root and the chain toggles about it.
-- The gain uses the specification's definition. For a rail-to-rail VOUT high for a share D of each period, pi/4 times its carrier component is (VDD/2) sin(pi D), and D comes from the chain's run about the mean. Below the threshold from rest the loop stays quiet, and the gain is printed at the gain bench's floor.
+- The threshold from rest is found in time, since at ss_cold the chain's stages sit far from their switching points at rest and the small-signal gain at 433 MHz does not say whether they come out in half a period. The loop's fast part is stepped by implicit Euler at 64 steps a cycle under a carrier of amplitude A at VI. The chain's three nodes each have a lumped capacitance (own drains, the next gates and twice their gate-drain capacitance). VS is a node of its own, driven by the sub amplifier's two branches (tabulated once on a grid of VS and VO), by RFB from VI, by CFB from VI and by the gate-drain overlap of msp and msn from VO, and VI takes CFB's share of VS's swing. VI's slow mean stays at the rest point. The threshold at VI is the least A for which VO crosses the buffer's switching point both ways in the third cycle, and the threshold at VIN divides it by the share. The amplitude beyond the distance from rest to the switching point is printed as the speed term: about 4 mV at ff_hot, 10 mV at tt and 24 mV at ss_cold.
+- While the loop toggles, VI's mean follows VS's mean through RB and RFB, and VS's mean is not the middle of its two levels. Each edge of VO kicks VS through the overlap of msp and msn, and the two branches, which differ in strength, do not take those kicks back equally. The equations therefore iterate VI's mean from VM, running the fast part at each mean and moving the mean halfway toward VM plus the divider's share of VS's mean, until it settles. At 60 mV at tt they put VI's mean 4.1 mV above VM, where ngspice's gain bench settles at 4.3 mV after 60 cycles from either state. The release is the least amplitude at which the iterated loop still toggles.
+- The gain uses the specification's definition. For a rail-to-rail VOUT high for a share D of each period, pi/4 times its carrier component is (VDD/2) sin(pi D), and D is the share of the settled run's last cycle with VO above the buffer's switching point. Below the threshold from rest the loop stays quiet, and the gain is printed at the gain bench's floor.
 
 ## Current
 
@@ -42,21 +42,23 @@ The active current is the sum of the chain's and the buffer's stage currents at 
 - Wiring and junction capacitance of the extracted netlist. The comparison runs on the schematic only.
 - The lower gate capacitance of multi-finger devices (12 to 18 % in two to four fingers).
 - The drop across the code switches and the cut-offs of the generator.
-- The sub amplifier's rectification of VO's edges during a burst (design review 17). ngspice puts VI's mean 1.7 to 4.6 mV above VM at 60 mV at tt, the equations 0.3 mV. This is the likely cause of the release misses below.
+- Capacitance at VS beyond CFB and the sub amplifier's own drains, and the change of msp's and msn's gate-drain capacitance over VO's swing (the equations take it at mid supply).
 - Resistor mismatch, since the kit gives none.
 
 ## Misses
 
-The equations stay within 25 % (3 dB for the gain) of ngspice in 104 of 108 figures. The four misses are the release at tt and at ff_cold in both states, 22.3 and 21.7 against 31 mV. The threshold bench steps from its threshold from rest (31 to 35 mV) to 28 mV, and the loop falls quiet there, so ngspice's release lies between 28 and 31 mV. The equations keep the mean of a toggling loop near the switching point down to 22 mV, and they see no drift of the mean away from it. Each miss is listed in signoff/pending as azomid:miss:FIGURE:CORNER with both values, and tests/test_comparison.py keeps it as a case that is expected to fail and fails the run once it passes.
+The equations stay within 25 % (3 dB for the gain) of ngspice in 106 of 108 figures. The two misses are the release at ss_cold in both states, 35.2 mV against 25 mV. At 60 mV the equations put VI's mean 6.7 mV above VM at ss_cold and VOUT high for 40 % of each period, where ngspice's gain bench holds the mean 1.8 to 2.5 mV above VM between 48 and 25 mV. So the equations' kicks of VS by VO's edges are too strong, or its branches too weak, at the slow cold corner, and the loop in the equations drifts out of toggling at a larger amplitude. The same drift costs 0.4 dB of the gain at 60 mV there (17.97 against 18.36 dB). Each miss is listed in signoff/pending as azomid:miss:FIGURE:CORNER with both values, and tests/test_comparison.py keeps it as a case that is expected to fail and fails the run once it passes.
 
-The thresholds from rest come out 8 to 18 % above ngspice at every corner, and the releases at the other corners 6 to 16 % below.
+The thresholds from rest come out 1 to 12 % above ngspice at every corner. The releases at the other corners lie between 8.5 % below and 20 % above, with ff_hot's -24.2 % (26.5 against 35 mV) nearest the limit.
+
+A first form of the equations (commit 9aaedf9, `make equations`) held VS at its two static levels and took VI's mean from the share of each period that VI spent above the switching point. It kept VI's mean within 1.5 mV of VM at 60 mV, and its releases missed at tt and at ff_cold (22.3 and 21.7 against 31 mV) while ss_cold's came out at 21.0 mV, inside the limit.
 
 ## Tests
 
-tests/test_equations.py holds each equation at one point against a hand sum from the tables (a stage's gain, the current balance at a switching point, Va against I_rep times the rhigh formula, NW, the header's drop, the offset's sensitivity and its delvto sigma), and checks the cases at the limits: the header just inside and just past triode, an amplitude 3 % below and above the threshold from rest, one stable point with VH shorted to VL and wider points with RFB shorted, the greater and lesser state in both orders, and missing tables, a garbled sizing, an unknown corner and the kit name nokit. The planted fault tests/faults/gain_sign_flip.patch turns gm_n + gm_p into gm_n - gm_p, and the stage gain test must fail on a copy with it. tests/test_comparison.py holds every figure against tests/cases/equations/ngspice.csv, which `make equations` writes with the digest of the sizing and the benches, so a new sizing fails until the figures are made again.
+tests/test_equations.py holds each equation at one point against a hand sum from the tables (a stage's gain, the current balance at a switching point, Va against I_rep times the rhigh formula, NW, the header's drop, the offset's sensitivity and its delvto sigma), and checks the cases at the limits: the header just inside and just past triode, an amplitude 3 % below and above the threshold from rest and 5 % below and 2 % above the release, one stable point with VH shorted to VL and wider points with RFB shorted, the greater and lesser state in both orders, and missing tables, a garbled sizing, an unknown corner and the kit name nokit. The planted fault tests/faults/gain_sign_flip.patch turns gm_n + gm_p into gm_n - gm_p, and the stage gain test must fail on a copy with it. tests/test_comparison.py holds every figure against tests/cases/equations/ngspice.csv, which `make equations` writes with the digest of the sizing and the benches, so a new sizing fails until the figures are made again.
 
 <!-- equations figures -->
-<!-- generated by `make equations` at commit a55b38f with uncommitted changes; do not edit by hand -->
+<!-- generated by `make equations` at commit 9aaedf9 with uncommitted changes; do not edit by hand -->
 
 ### Equations beside ngspice
 
@@ -75,13 +77,13 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | tt | Va | 56.65 mV | 54.12 mV | +4.7 % | within |
 | tt | stable point, VI - VM, high state | 20.38 mV | 18.92 mV | +7.7 % | within |
 | tt | stable point, VI - VM, low state | -21.06 mV | -19.91 mV | -5.7 % | within |
-| tt | threshold from rest, high state | 37.51 mV | 33 mV | +13.7 % | within |
-| tt | threshold from rest, low state | 34.5 mV | 31 mV | +11.3 % | within |
-| tt | release after a burst, high state | 22.3 mV | 31 mV | -28.1 % | **miss** |
-| tt | release after a burst, low state | 22.3 mV | 31 mV | -28.1 % | **miss** |
+| tt | threshold from rest, high state | 35.14 mV | 33 mV | +6.5 % | within |
+| tt | threshold from rest, low state | 32.36 mV | 31 mV | +4.4 % | within |
+| tt | release after a burst, high state | 31.93 mV | 31 mV | +3.0 % | within |
+| tt | release after a burst, low state | 31.93 mV | 31 mV | +3.0 % | within |
 | tt | active current with no input, greater state | 70.44 uA | 71.07 uA | -0.9 % | within |
-| tt | gain at 60 mV, high state | 18.41 dB | 18.33 dB | +0.08 dB | within |
-| tt | gain at 60 mV, low state | 18.41 dB | 18.38 dB | +0.03 dB | within |
+| tt | gain at 60 mV, high state | 18.35 dB | 18.33 dB | +0.02 dB | within |
+| tt | gain at 60 mV, low state | 18.35 dB | 18.38 dB | -0.03 dB | within |
 | ss_cold | switching point of MA1 | 537.7 mV | 537.6 mV | +0.0 % | within |
 | ss_cold | switching point of MA2 | 528.9 mV | 528.7 mV | +0.0 % | within |
 | ss_cold | switching point of MA3 | 534.8 mV | 534.6 mV | +0.0 % | within |
@@ -93,13 +95,13 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | ss_cold | Va | 22.63 mV | 22.1 mV | +2.4 % | within |
 | ss_cold | stable point, VI - VM, high state | 4.784 mV | 4.618 mV | +3.6 % | within |
 | ss_cold | stable point, VI - VM, low state | -4.136 mV | -4.633 mV | +10.7 % | within |
-| ss_cold | threshold from rest, high state | 32.74 mV | 28 mV | +16.9 % | within |
-| ss_cold | threshold from rest, low state | 31.33 mV | 28 mV | +11.9 % | within |
-| ss_cold | release after a burst, high state | 21.01 mV | 25 mV | -16.0 % | within |
-| ss_cold | release after a burst, low state | 21.01 mV | 25 mV | -16.0 % | within |
+| ss_cold | threshold from rest, high state | 30.41 mV | 28 mV | +8.6 % | within |
+| ss_cold | threshold from rest, low state | 29.82 mV | 28 mV | +6.5 % | within |
+| ss_cold | release after a burst, high state | 35.18 mV | 25 mV | +40.7 % | **miss** |
+| ss_cold | release after a burst, low state | 35.18 mV | 25 mV | +40.7 % | **miss** |
 | ss_cold | active current with no input, greater state | 16.85 uA | 16.65 uA | +1.2 % | within |
-| ss_cold | gain at 60 mV, high state | 18.38 dB | 18.36 dB | +0.02 dB | within |
-| ss_cold | gain at 60 mV, low state | 18.38 dB | 18.36 dB | +0.02 dB | within |
+| ss_cold | gain at 60 mV, high state | 17.97 dB | 18.36 dB | -0.40 dB | within |
+| ss_cold | gain at 60 mV, low state | 17.97 dB | 18.36 dB | -0.40 dB | within |
 | ss_hot | switching point of MA1 | 545.4 mV | 544.6 mV | +0.2 % | within |
 | ss_hot | switching point of MA2 | 534.7 mV | 533.8 mV | +0.2 % | within |
 | ss_hot | switching point of MA3 | 541.6 mV | 540.7 mV | +0.2 % | within |
@@ -111,13 +113,13 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | ss_hot | Va | 47.82 mV | 45.58 mV | +4.9 % | within |
 | ss_hot | stable point, VI - VM, high state | 16.11 mV | 14.95 mV | +7.7 % | within |
 | ss_hot | stable point, VI - VM, low state | -16.65 mV | -16.04 mV | -3.8 % | within |
-| ss_hot | threshold from rest, high state | 39.65 mV | 34 mV | +16.6 % | within |
-| ss_hot | threshold from rest, low state | 31.48 mV | 29 mV | +8.5 % | within |
-| ss_hot | release after a burst, high state | 27.37 mV | 31 mV | -11.7 % | within |
-| ss_hot | release after a burst, low state | 27.37 mV | 29 mV | -5.6 % | within |
+| ss_hot | threshold from rest, high state | 37 mV | 34 mV | +8.8 % | within |
+| ss_hot | threshold from rest, low state | 29.68 mV | 29 mV | +2.4 % | within |
+| ss_hot | release after a burst, high state | 34.88 mV | 31 mV | +12.5 % | within |
+| ss_hot | release after a burst, low state | 34.88 mV | 29 mV | +20.3 % | within |
 | ss_hot | active current with no input, greater state | 50.7 uA | 50.26 uA | +0.9 % | within |
-| ss_hot | gain at 60 mV, high state | 18.37 dB | 18.3 dB | +0.08 dB | within |
-| ss_hot | gain at 60 mV, low state | 18.37 dB | 18.36 dB | +0.01 dB | within |
+| ss_hot | gain at 60 mV, high state | 18.27 dB | 18.3 dB | -0.03 dB | within |
+| ss_hot | gain at 60 mV, low state | 18.27 dB | 18.36 dB | -0.10 dB | within |
 | ff_cold | switching point of MA1 | 554.1 mV | 553.5 mV | +0.1 % | within |
 | ff_cold | switching point of MA2 | 545.8 mV | 545.1 mV | +0.1 % | within |
 | ff_cold | switching point of MA3 | 551.5 mV | 550.7 mV | +0.1 % | within |
@@ -129,13 +131,13 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | ff_cold | Va | 66.41 mV | 63.39 mV | +4.8 % | within |
 | ff_cold | stable point, VI - VM, high state | 24.72 mV | 22.9 mV | +7.9 % | within |
 | ff_cold | stable point, VI - VM, low state | -25.82 mV | -24.07 mV | -7.3 % | within |
-| ff_cold | threshold from rest, high state | 37.81 mV | 35 mV | +8.0 % | within |
-| ff_cold | threshold from rest, low state | 39.08 mV | 35 mV | +11.7 % | within |
-| ff_cold | release after a burst, high state | 21.7 mV | 31 mV | -30.0 % | **miss** |
-| ff_cold | release after a burst, low state | 21.7 mV | 31 mV | -30.0 % | **miss** |
+| ff_cold | threshold from rest, high state | 35.59 mV | 35 mV | +1.7 % | within |
+| ff_cold | threshold from rest, low state | 36.86 mV | 35 mV | +5.3 % | within |
+| ff_cold | release after a burst, high state | 28.38 mV | 31 mV | -8.5 % | within |
+| ff_cold | release after a burst, low state | 28.38 mV | 31 mV | -8.5 % | within |
 | ff_cold | active current with no input, greater state | 105.1 uA | 107.4 uA | -2.1 % | within |
-| ff_cold | gain at 60 mV, high state | 18.42 dB | 18.37 dB | +0.04 dB | within |
-| ff_cold | gain at 60 mV, low state | 18.42 dB | 18.39 dB | +0.02 dB | within |
+| ff_cold | gain at 60 mV, high state | 18.41 dB | 18.37 dB | +0.04 dB | within |
+| ff_cold | gain at 60 mV, low state | 18.41 dB | 18.39 dB | +0.02 dB | within |
 | ff_hot | switching point of MA1 | 559.3 mV | 558.6 mV | +0.1 % | within |
 | ff_hot | switching point of MA2 | 549.3 mV | 548.6 mV | +0.1 % | within |
 | ff_hot | switching point of MA3 | 555.7 mV | 554.9 mV | +0.1 % | within |
@@ -147,13 +149,13 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | ff_hot | Va | 90.76 mV | 85.89 mV | +5.7 % | within |
 | ff_hot | stable point, VI - VM, high state | 33.86 mV | 31.29 mV | +8.2 % | within |
 | ff_hot | stable point, VI - VM, low state | -36.08 mV | -33.23 mV | -8.6 % | within |
-| ff_hot | threshold from rest, high state | 49.86 mV | 46 mV | +8.4 % | within |
-| ff_hot | threshold from rest, low state | 46.04 mV | 39 mV | +18.1 % | within |
-| ff_hot | release after a burst, high state | 32.25 mV | 35 mV | -7.8 % | within |
-| ff_hot | release after a burst, low state | 32.25 mV | 35 mV | -7.8 % | within |
+| ff_hot | threshold from rest, high state | 47.23 mV | 46 mV | +2.7 % | within |
+| ff_hot | threshold from rest, low state | 43.67 mV | 39 mV | +12.0 % | within |
+| ff_hot | release after a burst, high state | 26.52 mV | 35 mV | -24.2 % | within |
+| ff_hot | release after a burst, low state | 26.52 mV | 35 mV | -24.2 % | within |
 | ff_hot | active current with no input, greater state | 182.9 uA | 185.9 uA | -1.6 % | within |
-| ff_hot | gain at 60 mV, high state | 18.38 dB | 18.36 dB | +0.02 dB | within |
-| ff_hot | gain at 60 mV, low state | 18.38 dB | 18.38 dB | +0.00 dB | within |
+| ff_hot | gain at 60 mV, high state | 18.42 dB | 18.36 dB | +0.06 dB | within |
+| ff_hot | gain at 60 mV, low state | 18.42 dB | 18.38 dB | +0.04 dB | within |
 | tt_0v9 | switching point of MA1 | 495.4 mV | 494.9 mV | +0.1 % | within |
 | tt_0v9 | switching point of MA2 | 486.9 mV | 486.3 mV | +0.1 % | within |
 | tt_0v9 | switching point of MA3 | 492.5 mV | 492 mV | +0.1 % | within |
@@ -165,19 +167,17 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | tt_0v9 | Va | 34.59 mV | 33.14 mV | +4.4 % | within |
 | tt_0v9 | stable point, VI - VM, high state | 11.25 mV | 10.39 mV | +8.3 % | within |
 | tt_0v9 | stable point, VI - VM, low state | -10.1 mV | -9.968 mV | -1.3 % | within |
-| tt_0v9 | threshold from rest, high state | 34.19 mV | 29 mV | +17.9 % | within |
-| tt_0v9 | threshold from rest, low state | 26.99 mV | 25 mV | +8.0 % | within |
-| tt_0v9 | release after a burst, high state | 23.33 mV | 28 mV | -16.7 % | within |
-| tt_0v9 | release after a burst, low state | 23.33 mV | 28 mV | -16.7 % | within |
+| tt_0v9 | threshold from rest, high state | 31.87 mV | 29 mV | +9.9 % | within |
+| tt_0v9 | threshold from rest, low state | 25.24 mV | 25 mV | +1.0 % | within |
+| tt_0v9 | release after a burst, high state | 31.78 mV | 28 mV | +13.5 % | within |
+| tt_0v9 | release after a burst, low state | 31.78 mV | 28 mV | +13.5 % | within |
 | tt_0v9 | active current with no input, greater state | 36.31 uA | 36.04 uA | +0.7 % | within |
-| tt_0v9 | gain at 60 mV, high state | 17.48 dB | 17.4 dB | +0.08 dB | within |
-| tt_0v9 | gain at 60 mV, low state | 17.48 dB | 17.43 dB | +0.05 dB | within |
+| tt_0v9 | gain at 60 mV, high state | 17.34 dB | 17.4 dB | -0.06 dB | within |
+| tt_0v9 | gain at 60 mV, low state | 17.34 dB | 17.43 dB | -0.09 dB | within |
 
-4 of 108 figures miss. Each is listed in signoff/pending:
+2 of 108 figures miss. Each is listed in signoff/pending:
 
-- azomid:miss:vth_release_high_mv:tt
-- azomid:miss:vth_release_low_mv:tt
-- azomid:miss:vth_release_high_mv:ff_cold
-- azomid:miss:vth_release_low_mv:ff_cold
+- azomid:miss:vth_release_high_mv:ss_cold
+- azomid:miss:vth_release_low_mv:ss_cold
 
 <!-- end of equations figures -->
