@@ -25,6 +25,7 @@ VDS_LOW, VDS_SECOND, VDS_THIRD, VDS_TOP = tables.VDS[0], tables.VDS[1], tables.V
 VDS_POINTS = int(round((VDS_TOP - VDS_LOW) / VDS_STEP)) + 1
 VGS_POINTS = int(round(tables.VGS_MAX / tables.VGS_STEP)) + 1
 KELVIN = 1.380649e-23 / 1.602176634e-19     # k/q, V/K
+MARGIN_VS = 0.15        # V, beyond VH and VL on the sub amplifier's grid
 
 
 class EquationError(Exception):
@@ -654,12 +655,12 @@ class Block:
         return vout
 
     def branches(self, generator, rail):
-        """The sub amplifier's net current into VS on a grid of VS (a span of VH - VL beyond each) and VO, so that a
-        transient step reads it by bilinear interpolation."""
+        """The sub amplifier's net current into VS on a grid of VS (from 150 mV below VL to 150 mV above VH) and VO,
+        so that a transient step reads it by bilinear interpolation."""
         key = (generator.vh, generator.vl, rail.vx)
         if key not in self._branches:
-            span = generator.vh - generator.vl
-            levels = np.linspace(generator.vl - span, generator.vh + span, 61)
+            # VO's edges throw VS past VH and VL, by about 35 mV at ss_cold
+            levels = np.linspace(generator.vl - MARGIN_VS, generator.vh + MARGIN_VS, 81)
             inputs = np.linspace(0.0, rail.vx, 21)
             net = [[self.branch_up(vs, vo, generator, rail) - self.branch_down(vs, vo, generator, rail) for vo in inputs] for vs in levels]
             self._branches[key] = (levels[0], levels[1] - levels[0], inputs[1] - inputs[0], net)
