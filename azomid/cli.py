@@ -131,8 +131,10 @@ def main(argv=None):
             from . import comparison, second_cut
             key, simulated = comparison.simulate(args.build, args.jobs)
             comparison.write(args.figures, simulated, key)
-            rows = comparison.compare(comparison.predictions(jobs=args.jobs), simulated)
-            text = comparison.report(rows, key, "make equations", min(args.jobs, second_cut.cores()))
+            held = comparison.hold(args.build, args.jobs)
+            predicted = comparison.predictions(jobs=args.jobs)
+            rows = comparison.compare(predicted, simulated)
+            text = comparison.report(rows, key, "make equations", min(args.jobs, second_cut.cores()), held, predicted)
             second_cut.write(args.report, text, "equations")
             print(text)
             for row in rows:

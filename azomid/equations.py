@@ -433,7 +433,7 @@ class Block:
         """VX behind MPH at LOAD amperes: the drop, and the margin by which MPH stays in triode (its overdrive less
         the drop; negative once it has left triode)."""
         table, _ = self._lookup("mph")
-        well = self.vdd - VDDH
+        body = self.vdd - VDDH
 
         def balance(drop):
             return self.pmos("mph", 0.0, self.vdd - drop, self.vdd, VDDH) - load
@@ -445,7 +445,7 @@ class Block:
             if balance(high) < 0:
                 raise EquationError(f"MPH can't carry {load * 1e6:.1f} uA from {self.vdd:g} V at {self.corner.name}")
             drop = brentq(balance, 0.0, high, xtol=1e-9)
-        overdrive = self.vdd - table.threshold(well)
+        overdrive = self.vdd - table.threshold(body)
         return self.vdd - drop, drop, overdrive - drop
 
     # GENERATOR
@@ -590,6 +590,8 @@ class Block:
                     vi = following
                     break
                 vi = following
+            else:
+                raise EquationError(f"the {name} state's VI does not settle at {self.corner.name}")
             nodes = self.chain(vi, rail)
             nodes["VS"] = self.sub_output(nodes["VO"], generator, rail)
             nodes["VB1"] = self.stage_output(STAGES[3], nodes["VO"], rail)
@@ -604,9 +606,10 @@ class Block:
             on_vx = sum(value for key, value in currents.items() if key != "mb2")
             vx_new, drop, margin = self.header(on_vx)
             if abs(vx_new - vx) < 1e-7:
-                vx = vx_new
                 break
             vx = vx_new
+        else:
+            raise EquationError(f"VX of the {name} state does not settle at {self.corner.name}")
         return State(name, vi, rail, generator, nodes, currents, drop, margin)
 
     # CHAIN IN TIME
@@ -792,24 +795,47 @@ class Block:
 
         return self.least_amplitude(test, distance + 2e-3)
 
-    def burst(self, states, amplitude, trip, frequency=CARRIER, iterations=16):
+    def burst(self, states, amplitude, trip, frequency=CARRIER):
         """VI's mean less VM and the share of each period with VOUT high while the loop toggles at AMPLITUDE at VI,
-        or None where it can't keep toggling. VI's mean follows VS's mean through RB and RFB, so it is iterated
-        from VM with the loop's fast part run at each mean."""
+        or None where it can't keep toggling. VI's mean follows VS's mean through RB and RFB, so a mean holds where
+        the divider's share of VS's mean, run at that mean, gives it back. From VM the mean drifts toward the first
+        such point on the side where the run pushes it, which is stable, and the loop falls quiet if it stops toggling
+        on the way."""
         rail, generator = states["high"].rail, states["high"].generator
         share = self.divide()
-        mean = generator.vm
-        for _ in range(iterations):
-            outputs, nodes = self.loop_run(rail, generator, mean, amplitude, None, frequency)
+
+        def run(offset):
+            outputs, nodes = self.loop_run(rail, generator, generator.vm + offset, amplitude, None, frequency)
             toggling, duty = self.toggling(outputs, trip)
             if not toggling:
                 return None
-            following = generator.vm + share * (sum(nodes) / len(nodes) - generator.vm)
-            if abs(following - mean) < 2e-5:
-                mean = following
+            return share * (sum(nodes) / len(nodes) - generator.vm) - offset, duty
+
+        inside, found = 0.0, run(0.0)
+        if found is None:
+            return None
+        push = 1 if found[0] > 0 else -1
+        step = 1e-3
+        while True:
+            outside = inside + push * step
+            if abs(outside) > amplitude:
+                return None
+            trial = run(outside)
+            if trial is None:
+                return None
+            if (trial[0] > 0) != (push > 0):
                 break
-            mean += 0.5 * (following - mean)
-        return mean - generator.vm, duty
+            inside, found, step = outside, trial, 1.5 * step
+        while abs(outside - inside) > 5e-5:
+            middle = (inside + outside) / 2
+            trial = run(middle)
+            if trial is None:
+                return None
+            if (trial[0] > 0) == (push > 0):
+                inside, found = middle, trial
+            else:
+                outside = middle
+        return inside, found[1]
 
     def release(self, states, trip, frequency=CARRIER):
         """Least amplitude at VI at which a toggling loop keeps toggling, with VI's mean where the loop puts it."""

@@ -88,3 +88,25 @@ def test_garbled_figures_file_fails(tmp_path, simulated, change, message):
 def test_missing_pending_list_fails(tmp_path):
     with pytest.raises(comparison.ComparisonError, match="no pending list"):
         comparison.listed(tmp_path / "pending")
+
+
+# RELEASE HELD
+
+FAKE = comparison.ROOT / "tests/cases/threshold_fake.spice"
+
+
+@pytest.mark.parametrize("amplitude, toggles", [(34, 1.0), (33, 0.0)])
+def test_release_hold_on_a_trigger_of_known_hysteresis(tmp_path, amplitude, toggles):
+    cells = tmp_path / "fake.spice"
+    cells.write_text(FAKE.read_text())      # hysteresis 33.4 mV
+    log = comparison.ngspice.run(comparison.HOLD, [cells], comparison.ngspice.corner("tt"), tmp_path / "run", params={"hold": amplitude})
+    assert comparison.ngspice.read_printed(log, ["toggles"]) == [toggles]
+
+
+@pytest.mark.parametrize("printed, error", [("toggles = 0.5\nvi_shift_mv = 1", comparison.ComparisonError),
+                                            ("vi_shift_mv = 1", comparison.ngspice.SimulationError)])
+def test_release_hold_that_prints_no_verdict_fails(tmp_path, monkeypatch, printed, error):
+    monkeypatch.setattr(comparison.ngspice, "run", lambda *args, **kwargs: printed)
+    monkeypatch.setattr(comparison, "HOLDS", (("tt", (30,)),))
+    with pytest.raises(error):
+        comparison.hold(tmp_path, jobs=1)
