@@ -30,7 +30,7 @@ The loop is the chain's DC transfer, the sub amplifier's, and the divider of RFB
 
 - The share of the carrier at VI is found from the nodal equations of VI and VS at the carrier: CIN against MA1's gate with its Miller capacitance, RB to VM, and CFB and RFB to VS, which the sub amplifier holds only through its leg. It is 0.87 at ff_hot and 0.95 at ss_cold.
 - The threshold from rest is found in time, since at ss_cold the chain's stages sit far from their switching points at rest and the small-signal gain at 433 MHz does not say whether they come out in half a period. The loop's fast part is stepped by implicit Euler at 64 steps a cycle under a carrier of amplitude A at VI. The chain's three nodes each have a lumped capacitance (own drains, the next gates and twice their gate-drain capacitance). VS is a node of its own, driven by the sub amplifier's two branches (tabulated once on a grid of VS and VO), by RFB from VI, by CFB from VI and by the gate-drain overlap of msp and msn from VO, and VI takes CFB's share of VS's swing. VI's slow mean stays at the rest point. The threshold at VI is the least A for which VO crosses the buffer's switching point both ways in the third cycle, and the threshold at VIN divides it by the share. The amplitude beyond the distance from rest to the switching point is printed as the speed term: about 4 mV at ff_hot, 10 mV at tt and 24 mV at ss_cold.
-- While the loop toggles, VI's mean follows VS's mean through RB and RFB, and VS's mean is not the middle of its two levels. Each edge of VO kicks VS through the overlap of msp and msn, and the two branches, which differ in strength, do not take those kicks back equally. The equations therefore iterate VI's mean from VM, running the fast part at each mean and moving the mean halfway toward VM plus the divider's share of VS's mean, until it settles. At 60 mV at tt they put VI's mean 4.1 mV above VM, where ngspice's gain bench settles at 4.3 mV after 60 cycles from either state. The release is the least amplitude at which the iterated loop still toggles.
+- While the loop toggles, VI's mean follows VS's mean through RB and RFB, and VS's mean is not the middle of its two levels. Each edge of VO kicks VS through the overlap of msp and msn, and the two branches, which differ in strength, do not take those kicks back equally. A mean holds where the divider's share of VS's mean, with the fast part run at that mean, gives it back. From VM the mean drifts toward the first such point on the side where the run pushes it, which is stable, and the equations find it by stepping out from VM and bisecting. The loop has released where it stops toggling on the way. At 60 mV at tt they put VI's mean 4.2 mV above VM, where ngspice's gain bench reads 4.6 mV from the high state and 1.7 mV from the low state over its judged cycles, the two still moving toward each other. The release is the least amplitude at which the loop still toggles at its settled mean, so it is the release for good, after any time.
 - The gain uses the specification's definition. For a rail-to-rail VOUT high for a share D of each period, pi/4 times its carrier component is (VDD/2) sin(pi D), and D is the share of the settled run's last cycle with VO above the buffer's switching point. Below the threshold from rest the loop stays quiet, and the gain is printed at the gain bench's floor.
 
 ## Current
@@ -47,22 +47,26 @@ The active current is the sum of the chain's and the buffer's stage currents at 
 
 ## Misses
 
-The equations stay within 25 % (3 dB for the gain) of ngspice in 106 of 108 figures. The two misses are the release at ss_cold in both states, 35.2 mV against 25 mV. At 60 mV the equations put VI's mean 6.7 mV above VM at ss_cold and VOUT high for 40 % of each period, where ngspice's gain bench holds the mean 1.8 to 2.5 mV above VM between 48 and 25 mV. So the equations' kicks of VS by VO's edges are too strong, or its branches too weak, at the slow cold corner, and the loop in the equations drifts out of toggling at a larger amplitude. The same drift costs 0.4 dB of the gain at 60 mV there (17.97 against 18.36 dB). Each miss is listed in signoff/pending as azomid:miss:FIGURE:CORNER with both values, and tests/test_comparison.py keeps it as a case that is expected to fail and fails the run once it passes.
+The equations stay within 25 % (3 dB for the gain) of ngspice in 103 of 108 figures. All five misses are releases: ss_cold in both states (41.3 against 25 mV), ss_hot in the low state (37.2 against 29 mV) and tt at 0.9 V in both states (35.2 against 28 mV).
 
-The thresholds from rest come out 1 to 12 % above ngspice at every corner. The releases at the other corners lie between 8.5 % below and 20 % above, with ff_hot's -24.2 % (26.5 against 35 mV) nearest the limit.
+The threshold bench's release is the last step of 40 cycles that still toggles, and near the release VI's mean is still drifting at the end of a step. The section Release held below holds each amplitude for 250 cycles instead. There the loop still toggles after 250 cycles at 33 mV at tt, 28 mV at ss_cold, 34 mV at ss_hot and 30 mV at tt and 0.9 V, and is quiet by then at 31, 25, 31 and 28 mV, with VI's mean back at its high rest. So the bench reads the release up to 5 mV below the amplitude at which the loop stops for good. The equations' release, which is the latter, lies 8 to 15 % above the bracket that the held runs give at tt, 9 to 20 % at ss_hot and 17 to 26 % at tt and 0.9 V.
 
-A first form of the equations (commit 9aaedf9, `make equations`) held VS at its two static levels and took VI's mean from the share of each period that VI spent above the switching point. It kept VI's mean within 1.5 mV of VM at 60 mV, and its releases missed at tt and at ff_cold (22.3 and 21.7 against 31 mV) while ss_cold's came out at 21.0 mV, inside the limit.
+ss_cold is a miss on either reading (41.3 mV against 25 to 28 mV). At 60 mV the equations put VI's mean 6.7 mV above VM there and VOUT high for 40 % of each period, where the held runs leave the mean 3.2 and 4.4 mV above VM at 30 and 28 mV. The likely cause is that the sub amplifier's branches in the equations take VO's kicks back more unevenly than in ngspice at the slow cold corner, so the loop drifts out of toggling at a larger amplitude. This was not run down further. The same drift costs 0.4 dB of the gain at 60 mV there (17.97 against 18.36 dB). Each miss is listed in signoff/pending as azomid:miss:FIGURE:CORNER with both values, and tests/test_comparison.py keeps it as a case that is expected to fail and fails the run once it passes.
+
+The thresholds from rest come out 1 to 12 % above ngspice at every corner.
+
+Two earlier forms of the equations were run with `make equations`. The first (commit 9aaedf9) held VS at its two static levels and took VI's mean from the share of each period that VI spent above the switching point. It kept VI's mean within 1.5 mV of VM at 60 mV, and its releases missed at tt and at ff_cold (22.3 and 21.7 against 31 mV). The second (commit 05e3ee7) had VS as a node as now but moved the mean by a fixed number of halving steps toward its target, which left it short of settled near the release, and missed only at ss_cold (35.2 against 25 mV).
 
 ## Tests
 
 tests/test_equations.py holds each equation at one point against a hand sum from the tables (a stage's gain, the current balance at a switching point, Va against I_rep times the rhigh formula, NW, the header's drop, the offset's sensitivity and its delvto sigma), and checks the cases at the limits: the header just inside and just past triode, an amplitude 3 % below and above the threshold from rest and 5 % below and 2 % above the release, one stable point with VH shorted to VL and wider points with RFB shorted, the greater and lesser state in both orders, and missing tables, a garbled sizing, an unknown corner and the kit name nokit. The planted fault tests/faults/gain_sign_flip.patch turns gm_n + gm_p into gm_n - gm_p, and the stage gain test must fail on a copy with it. tests/test_comparison.py holds every figure against tests/cases/equations/ngspice.csv, which `make equations` writes with the digest of the sizing and the benches, so a new sizing fails until the figures are made again.
 
 <!-- equations figures -->
-<!-- generated by `make equations` at commit 05e3ee7; do not edit by hand -->
+<!-- generated by `make equations` at commit 489692b with uncommitted changes; do not edit by hand -->
 
 ### Equations beside ngspice
 
-Run: `make equations`, `azomid predict` at each corner beside ngspice on the schematic netlists of bsamp, bsamp_core and bsamp_vgen written from the sizing (benches/threshold.sp, benches/gain.sp and a deck of the five stages with each input tied to its output on ngspice's own VX and NW of the high state), on 6 cores with one ngspice thread each, at the five corners of the binding rows and at tt and 0.9 V (tt_0v9, the supply of the detect row without its mismatch). ngspice's figures are cached under cfc33f0164f20903, the digest of the sizing and the benches. A gain more than 3 dB and any other figure more than 25 % from ngspice is a miss.
+Run: `make equations`, `azomid predict` at each corner beside ngspice on the schematic netlists of bsamp, bsamp_core and bsamp_vgen written from the sizing (benches/threshold.sp, benches/gain.sp and a deck of the five stages with each input tied to its output on ngspice's own VX and NW of the high state), on 6 cores with one ngspice thread each, at the five corners of the binding rows and at tt and 0.9 V (tt_0v9, the supply of the detect row without its mismatch). ngspice's figures are cached under 8b23e5fcfbab5ced, the digest of the sizing and the benches. A gain more than 3 dB and any other figure more than 25 % from ngspice is a miss.
 
 | Corner | Figure | Equations | ngspice | Difference | Verdict |
 |---|---|---|---|---|---|
@@ -79,11 +83,11 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | tt | stable point, VI - VM, low state | -21.06 mV | -19.91 mV | -5.7 % | within |
 | tt | threshold from rest, high state | 35.14 mV | 33 mV | +6.5 % | within |
 | tt | threshold from rest, low state | 32.36 mV | 31 mV | +4.4 % | within |
-| tt | release after a burst, high state | 31.93 mV | 31 mV | +3.0 % | within |
-| tt | release after a burst, low state | 31.93 mV | 31 mV | +3.0 % | within |
+| tt | release after a burst, high state | 35.55 mV | 31 mV | +14.7 % | within |
+| tt | release after a burst, low state | 35.55 mV | 31 mV | +14.7 % | within |
 | tt | active current with no input, greater state | 70.44 uA | 71.07 uA | -0.9 % | within |
-| tt | gain at 60 mV, high state | 18.35 dB | 18.33 dB | +0.02 dB | within |
-| tt | gain at 60 mV, low state | 18.35 dB | 18.38 dB | -0.03 dB | within |
+| tt | gain at 60 mV, high state | 18.34 dB | 18.33 dB | +0.02 dB | within |
+| tt | gain at 60 mV, low state | 18.34 dB | 18.38 dB | -0.03 dB | within |
 | ss_cold | switching point of MA1 | 537.7 mV | 537.6 mV | +0.0 % | within |
 | ss_cold | switching point of MA2 | 528.9 mV | 528.7 mV | +0.0 % | within |
 | ss_cold | switching point of MA3 | 534.8 mV | 534.6 mV | +0.0 % | within |
@@ -97,8 +101,8 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | ss_cold | stable point, VI - VM, low state | -4.136 mV | -4.633 mV | +10.7 % | within |
 | ss_cold | threshold from rest, high state | 30.41 mV | 28 mV | +8.6 % | within |
 | ss_cold | threshold from rest, low state | 29.82 mV | 28 mV | +6.5 % | within |
-| ss_cold | release after a burst, high state | 35.18 mV | 25 mV | +40.7 % | **miss** |
-| ss_cold | release after a burst, low state | 35.18 mV | 25 mV | +40.7 % | **miss** |
+| ss_cold | release after a burst, high state | 41.29 mV | 25 mV | +65.2 % | **miss** |
+| ss_cold | release after a burst, low state | 41.29 mV | 25 mV | +65.2 % | **miss** |
 | ss_cold | active current with no input, greater state | 16.85 uA | 16.65 uA | +1.2 % | within |
 | ss_cold | gain at 60 mV, high state | 17.97 dB | 18.36 dB | -0.39 dB | within |
 | ss_cold | gain at 60 mV, low state | 17.97 dB | 18.36 dB | -0.39 dB | within |
@@ -115,8 +119,8 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | ss_hot | stable point, VI - VM, low state | -16.65 mV | -16.04 mV | -3.8 % | within |
 | ss_hot | threshold from rest, high state | 37 mV | 34 mV | +8.8 % | within |
 | ss_hot | threshold from rest, low state | 29.68 mV | 29 mV | +2.4 % | within |
-| ss_hot | release after a burst, high state | 34.88 mV | 31 mV | +12.5 % | within |
-| ss_hot | release after a burst, low state | 34.88 mV | 29 mV | +20.3 % | within |
+| ss_hot | release after a burst, high state | 37.24 mV | 31 mV | +20.1 % | within |
+| ss_hot | release after a burst, low state | 37.24 mV | 29 mV | +28.4 % | **miss** |
 | ss_hot | active current with no input, greater state | 50.7 uA | 50.26 uA | +0.9 % | within |
 | ss_hot | gain at 60 mV, high state | 18.27 dB | 18.3 dB | -0.03 dB | within |
 | ss_hot | gain at 60 mV, low state | 18.27 dB | 18.36 dB | -0.10 dB | within |
@@ -133,8 +137,8 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | ff_cold | stable point, VI - VM, low state | -25.82 mV | -24.07 mV | -7.3 % | within |
 | ff_cold | threshold from rest, high state | 35.59 mV | 35 mV | +1.7 % | within |
 | ff_cold | threshold from rest, low state | 36.86 mV | 35 mV | +5.3 % | within |
-| ff_cold | release after a burst, high state | 28.38 mV | 31 mV | -8.5 % | within |
-| ff_cold | release after a burst, low state | 28.38 mV | 31 mV | -8.5 % | within |
+| ff_cold | release after a burst, high state | 34.09 mV | 31 mV | +10.0 % | within |
+| ff_cold | release after a burst, low state | 34.09 mV | 31 mV | +10.0 % | within |
 | ff_cold | active current with no input, greater state | 105.1 uA | 107.4 uA | -2.1 % | within |
 | ff_cold | gain at 60 mV, high state | 18.41 dB | 18.37 dB | +0.04 dB | within |
 | ff_cold | gain at 60 mV, low state | 18.41 dB | 18.39 dB | +0.02 dB | within |
@@ -151,8 +155,8 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | ff_hot | stable point, VI - VM, low state | -36.08 mV | -33.23 mV | -8.6 % | within |
 | ff_hot | threshold from rest, high state | 47.23 mV | 46 mV | +2.7 % | within |
 | ff_hot | threshold from rest, low state | 43.67 mV | 39 mV | +12.0 % | within |
-| ff_hot | release after a burst, high state | 26.52 mV | 35 mV | -24.2 % | within |
-| ff_hot | release after a burst, low state | 26.52 mV | 35 mV | -24.2 % | within |
+| ff_hot | release after a burst, high state | 37.52 mV | 35 mV | +7.2 % | within |
+| ff_hot | release after a burst, low state | 37.52 mV | 35 mV | +7.2 % | within |
 | ff_hot | active current with no input, greater state | 182.9 uA | 185.9 uA | -1.6 % | within |
 | ff_hot | gain at 60 mV, high state | 18.42 dB | 18.36 dB | +0.06 dB | within |
 | ff_hot | gain at 60 mV, low state | 18.42 dB | 18.38 dB | +0.04 dB | within |
@@ -169,15 +173,37 @@ Run: `make equations`, `azomid predict` at each corner beside ngspice on the sch
 | tt_0v9 | stable point, VI - VM, low state | -10.1 mV | -9.968 mV | -1.3 % | within |
 | tt_0v9 | threshold from rest, high state | 31.87 mV | 29 mV | +9.9 % | within |
 | tt_0v9 | threshold from rest, low state | 25.24 mV | 25 mV | +1.0 % | within |
-| tt_0v9 | release after a burst, high state | 31.78 mV | 28 mV | +13.5 % | within |
-| tt_0v9 | release after a burst, low state | 31.78 mV | 28 mV | +13.5 % | within |
+| tt_0v9 | release after a burst, high state | 35.16 mV | 28 mV | +25.6 % | **miss** |
+| tt_0v9 | release after a burst, low state | 35.16 mV | 28 mV | +25.6 % | **miss** |
 | tt_0v9 | active current with no input, greater state | 36.31 uA | 36.04 uA | +0.7 % | within |
 | tt_0v9 | gain at 60 mV, high state | 17.34 dB | 17.4 dB | -0.06 dB | within |
 | tt_0v9 | gain at 60 mV, low state | 17.34 dB | 17.43 dB | -0.09 dB | within |
 
-2 of 108 figures miss. Each is listed in signoff/pending:
+5 of 108 figures miss. Each is listed in signoff/pending:
 
 - azomid:miss:vth_release_high_mv:ss_cold
 - azomid:miss:vth_release_low_mv:ss_cold
+- azomid:miss:vth_release_low_mv:ss_hot
+- azomid:miss:vth_release_high_mv:tt_0v9
+- azomid:miss:vth_release_low_mv:tt_0v9
+
+### Release held
+
+Run: the same command, benches/release_hold.sp on the same netlists: 60 mV for 50 cycles from the high state, then one amplitude for 250 cycles, judged over the last 20 (VOUT crossing VDD/2 both ways) with VI's mean over the same 20 cycles.
+
+| Corner | Amplitude held (mV) | Toggles after 250 cycles | VI - VM then (mV) | Release of the equations (mV) |
+|---|---|---|---|---|
+| tt | 31 | no | +18.4 | 35.5 |
+| tt | 33 | yes | +12.1 | 35.5 |
+| tt | 36 | yes | +8.5 | 35.5 |
+| ss_cold | 25 | no | +4.3 | 41.3 |
+| ss_cold | 28 | yes | +4.4 | 41.3 |
+| ss_cold | 30 | yes | +3.2 | 41.3 |
+| ss_hot | 31 | no | +13.9 | 37.2 |
+| ss_hot | 34 | yes | +8.5 | 37.2 |
+| ss_hot | 37 | yes | +6.2 | 37.2 |
+| tt_0v9 | 26 | no | +9.8 | 35.2 |
+| tt_0v9 | 28 | no | +10.1 | 35.2 |
+| tt_0v9 | 30 | yes | +9.2 | 35.2 |
 
 <!-- end of equations figures -->
