@@ -303,40 +303,46 @@ class Block:
             found = self._lookups[name] = (lookup(device, self.table_corner, float(size["l"]), str(self.folder)), size)
         return found
 
-    def width(self, name, vgs):
+    def width(self, name, vgs, vsb):
         """Effective width in um: the drawn width times the finger table's ratio for the device's finger width at
-        |VGS|, since the tables hold a 1 um finger and wider fingers carry more current per um."""
-        curve = self._widths.get(name)
-        if curve is None:
+        |VGS| and VSB, since the tables hold a 1 um finger and wider fingers carry more current per um."""
+        grid = self._widths.get(name)
+        if grid is None:
             size = self.sizes[name]
             device = tables.DEVICES[0] if name in NMOS_NAMES else tables.DEVICES[1]
             ratios = self.ratios[(device, self.table_corner)]
-            curve = [size["w"] * ratios.at(size["l"], size["w"] / size["ng"], vgs_point) for vgs_point in ratios.vgs]
-            self._widths[name] = curve
-        position = min(max(vgs, 0.0), tables.VGS_MAX) / fingers.VGS_STEP
-        index = min(int(position), len(curve) - 2)
-        fraction = position - index
-        return (1 - fraction) * curve[index] + fraction * curve[index + 1]
+            grid = self._widths[name] = (ratios.body[0], ratios.body[1] - ratios.body[0],
+                                         (size["w"] * ratios.curve(size["l"], size["w"] / size["ng"])).tolist())
+        origin, step, rows = grid
+        position = min(max((vsb - origin) / step, 0.0), len(rows) - 1.000001)
+        row = int(position)
+        across = position - row
+        point = min(max(vgs, 0.0), tables.VGS_MAX) / fingers.VGS_STEP
+        index = min(int(point), len(rows[0]) - 2)
+        fraction = point - index
+        low, high = rows[row], rows[row + 1]
+        return ((1 - across) * (low[index] + fraction * (low[index + 1] - low[index]))
+                + across * (high[index] + fraction * (high[index + 1] - high[index])))
 
     def nmos(self, name, vg, vd, vs, vb=0.0):
         """Current into the drain of an NMOS, A; negative when it flows the other way."""
         if vd < vs:
             return -self.nmos(name, vg, vs, vd, vb)
         table, _ = self._lookup(name)
-        return table.current(vg - vs, vd - vs, vs - vb) * self.width(name, vg - vs) * 1e-6 * self.factors.get(name, 1.0)
+        return table.current(vg - vs, vd - vs, vs - vb) * self.width(name, vg - vs, vs - vb) * 1e-6 * self.factors.get(name, 1.0)
 
     def pmos(self, name, vg, vd, vs, vb):
         """Current out of the drain of a PMOS, A; negative when it flows the other way."""
         if vd > vs:
             return -self.pmos(name, vg, vs, vd, vb)
         table, _ = self._lookup(name)
-        return table.current(vs - vg, vs - vd, vs - vb) * self.width(name, vs - vg) * 1e-6 * self.factors.get(name, 1.0)
+        return table.current(vs - vg, vs - vd, vs - vb) * self.width(name, vs - vg, vs - vb) * 1e-6 * self.factors.get(name, 1.0)
 
     def small_signal(self, name, vgs, vds, vsb):
         """gm, gds (S) and Cgg, Cgd, Cdd (F) of a device at magnitudes |VGS|, |VDS| and its VSB."""
         table, size = self._lookup(name)
         width = size["w"]
-        current = table.current(vgs, vds, vsb) * self.width(name, vgs) * 1e-6 * self.factors.get(name, 1.0)
+        current = table.current(vgs, vds, vsb) * self.width(name, vgs, vsb) * 1e-6 * self.factors.get(name, 1.0)
         gm = table.at("gm_id_v", vgs, vds, vsb) * current
         gds = gm / table.at("gm_gds", vgs, vds, vsb)
         caps = [table.at(quantity, vgs, vds, vsb) * width * 1e-15 for quantity in ("cgg_ff_um", "cgd_ff_um", "cdd_ff_um")]

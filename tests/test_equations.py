@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from azomid import design, equations, fingers, passives, tables
+from azomid import design, equations, fingers, ngspice, passives, tables
 
 NMOS, PMOS = tables.DEVICES
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,7 +41,7 @@ def hand_gain(corner, name, rail):
     for device, table, vgs, vsb in ((stage.nmos, NMOS, vm, 0.0), (stage.pmos, PMOS, top - vm, top - well)):
         size = sizes[device]
         data = tables.load(table, corner)
-        current = data.at("id_ua_um", size["l"], vgs, vgs, vsb) * size["w"] * ratios[(table, corner)].at(size["l"], size["w"] / size["ng"], vgs)
+        current = data.at("id_ua_um", size["l"], vgs, vgs, vsb) * size["w"] * ratios[(table, corner)].at(size["l"], size["w"] / size["ng"], vgs, vsb)
         gm = data.at("gm_id_v", size["l"], vgs, vgs, vsb) * current
         found[device] = (gm, gm / data.at("gm_gds", size["l"], vgs, vgs, vsb))
     (gm_n, gds_n), (gm_p, gds_p) = found[stage.nmos], found[stage.pmos]
@@ -78,7 +78,8 @@ def test_switching_point_balances_the_two_currents_by_hand(block, high):
     ratios = fingers.load()
     pull_down = tables.load(NMOS, "tt").at("id_ua_um", 0.13, vm, vm) * sizes["ma1n"]["w"] * ratios[(NMOS, "tt")].at(0.13, 1.0, vm)
     top = high.rail.vx - vm
-    pull_up = tables.load(PMOS, "tt").at("id_ua_um", 0.13, top, top, high.rail.vx - high.rail.nw) * sizes["ma1p"]["w"] * ratios[(PMOS, "tt")].at(0.13, 2.0, top)
+    body = high.rail.vx - high.rail.nw
+    pull_up = tables.load(PMOS, "tt").at("id_ua_um", 0.13, top, top, body) * sizes["ma1p"]["w"] * ratios[(PMOS, "tt")].at(0.13, 2.0, top, body)
     assert pull_down == pytest.approx(pull_up, rel=0.01)
 
 
@@ -118,7 +119,7 @@ def test_header_drop_by_hand(block, high):
     vx, drop, margin = block.header(100e-6)
     table = tables.load(PMOS, "tt")
     size = design.load(equations.SIZING, "bsamp_core")["mph"]
-    ratio = fingers.load()[(PMOS, "tt")].at(0.13, size["w"] / size["ng"], 1.0)
+    ratio = fingers.load()[(PMOS, "tt")].at(0.13, size["w"] / size["ng"], 1.0, 1.0 - 1.2)
     conductance = table.at("id_ua_um", 0.13, 0.05, 1.0, 1.0 - 1.2) * 1e-6 * size["w"] * ratio / 0.05
     assert drop == pytest.approx(100e-6 / conductance, rel=0.15)
     assert vx == pytest.approx(1.0 - drop) and margin > 0
@@ -157,6 +158,33 @@ def test_rfb_of_zero_puts_the_stable_points_near_vm_plus_minus_va(block, high):
 def test_the_two_states_sit_on_either_side_of_vm(high, low):
     assert high.vi > high.generator.vm > low.vi
     assert high.nodes["VO"] < 0.1 < 0.9 < low.nodes["VO"]
+
+
+@pytest.mark.parametrize("low, shift", [(False, -0.03), (False, 0.03), (True, 0.03), (True, -0.03)])
+def test_sub_amplifier_branches_against_ngspice(tmp_path, low, shift):
+    block = equations.Block("ss_cold")
+    state = block.rest("high")
+    generator, rail = state.generator, state.rail
+    vo = rail.vx if low else 0.0
+    vs = (generator.vl if low else generator.vh) + shift
+    sizes = design.load(equations.SIZING, "bsamp_core")
+
+    def device(name, nets, model):
+        return f"x{name} {nets} {model} w={sizes[name]['w']}u l={sizes[name]['l']}u ng={sizes[name]['ng']}"
+
+    def resistor(name, ends):
+        return f"x{name} {ends} 0 rhigh w={sizes[name]['w']}u l={sizes[name]['l']}u"
+
+    circuit = "\n".join([
+        "* sub amplifier's branches", ".lib cornerMOSlv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".temp -20",
+        f"vh vh 0 {generator.vh}", f"vl vl 0 {generator.vl}", "vdd vdd 0 1.0", "vsn stby_n 0 1.2", f"vo vo 0 {vo}", f"vs vs 0 {vs}",
+        device("mshc", "vh stby_n sh 0", NMOS), resistor("rsu", "sh su"), device("msp", "vs vo su vdd", PMOS),
+        device("msn", "vs vo sd 0", NMOS), resistor("rsd", "sd sl"), device("mslc", "sl stby_n vl 0", NMOS)])
+    # ngspice's current of a source flows into its positive node, here the branches' net current into VS
+    text = ngspice.run_control(tmp_path / "run", circuit, "op\nlet into = i(vs)\nprint into")
+    simulated = ngspice.read_printed(text, ["into"])[0]
+    predicted = block.branch_up(vs, vo, generator, rail) - block.branch_down(vs, vo, generator, rail)
+    assert predicted == pytest.approx(simulated, rel=0.1)
 
 
 # THRESHOLD
@@ -263,11 +291,14 @@ def test_current_below_fifty_mv_against_ngspice(tmp_path):
         assert fast.current(vgs, 0.01) == pytest.approx(direct["id_ua_um"], rel=0.15)
 
 
-def test_finger_ratio_against_the_finger_study(tmp_path):
-    ratio = fingers.load()[(NMOS, "tt")].at(0.13, 4.0, 0.6)
-    direct = tables.device_point(NMOS, "tt", 4.0, 1, folder=tmp_path)["id_ua_um"]
-    assert ratio == pytest.approx(direct / tables.load(NMOS, "tt").at("id_ua_um", 0.13, 0.5, 0.6), rel=0.01)
-    assert fingers.load()[(PMOS, "ss_cold")].at(0.13, 1.0, 0.4) == pytest.approx(1.0)
+@pytest.mark.parametrize("corner, width, vsb", [("tt", 4.0, 0.0), ("ss_cold", 4.8, 0.5)])
+def test_finger_ratio_against_a_direct_operating_point(tmp_path, corner, width, vsb):
+    # 4.8 um lies between the table's widths and 0.5 V between its VSB points
+    ratio = fingers.load()[(NMOS, corner)].at(0.13, width, 0.6, vsb)
+    direct = tables.device_point(NMOS, corner, width, 1, vsb=vsb, folder=tmp_path / "wide")["id_ua_um"]
+    unit = tables.device_point(NMOS, corner, 1.0, 1, vsb=vsb, folder=tmp_path / "unit")["id_ua_um"]
+    assert ratio == pytest.approx(direct / unit, rel=0.03)
+    assert fingers.load()[(PMOS, "ss_cold")].at(0.13, 1.0, 0.4, 0.4) == pytest.approx(1.0)
 
 
 # BAD INPUTS

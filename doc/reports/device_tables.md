@@ -143,18 +143,18 @@ The equations therefore take the current at the finger width that the sizing dra
 
 ### Finger table
 
-`azomid tables` also writes tables/fingers.csv: at each corner and length, the drain current per um of a single finger of 0.5, 1, 1.5, 2, 3, 4, 6, 8 and 16 um over that of the 1 um finger of the device tables, at |VDS| = 0.5 V and VSB = 0, against |VGS| from 0 to 1.2 V in 20 mV. The equations multiply a device's drawn width by this ratio at its finger width and |VGS|, and take the same ratio at any VDS and VSB. The ratio at L = 0.13 um (from the table of this commit):
+`azomid tables` also writes tables/fingers.csv: at each corner, VSB of the device tables' axis and length, the drain current per um of a single finger of 0.5, 1, 2, 4, 8 and 16 um over that of the 1 um finger, at |VDS| = 0.5 V, against |VGS| from 0 to 1.2 V in 40 mV. The equations multiply a device's drawn width by this ratio at its finger width (linear in the logarithm of the width between table points), |VGS| and VSB, and take the same ratio at any VDS. The ratio at L = 0.13 um (from the table of this commit):
 
-| Device | Corner | 0.5 um at 0.5 V | 2 um at 0.5 V | 4 um at 0.5 V | 16 um at 0.5 V | 4 um at 0.35 V |
-|---|---|---|---|---|---|---|
-| sg13_lv_nmos | tt | 0.85 | 1.20 | 1.45 | 2.24 | 1.71 |
-| sg13_lv_nmos | ss_cold | 0.70 | 1.38 | 1.93 | 3.90 | 2.21 |
-| sg13_lv_nmos | ff_hot | 0.93 | 1.12 | 1.28 | 1.74 | 1.40 |
-| sg13_lv_pmos | tt | 0.89 | 1.04 | 1.05 | 0.87 | 1.03 |
-| sg13_lv_pmos | ss_cold | 0.78 | 1.11 | 1.15 | 0.80 | 1.04 |
-| sg13_lv_pmos | ff_hot | 0.97 | 1.00 | 1.00 | 0.86 | 0.99 |
+| Device | Corner | 0.5 um | 2 um | 4 um | 16 um | 4 um at 0.36 V | 4 um at VSB = 0.4 V |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | tt | 0.86 | 1.19 | 1.42 | 2.15 | 1.71 | 1.55 |
+| sg13_lv_nmos | ss_cold | 0.72 | 1.35 | 1.82 | 3.43 | 2.22 | 2.22 |
+| sg13_lv_nmos | ff_hot | 0.93 | 1.12 | 1.27 | 1.70 | 1.39 | 1.33 |
+| sg13_lv_pmos | tt | 0.90 | 1.04 | 1.05 | 0.87 | 1.04 | 1.03 |
+| sg13_lv_pmos | ss_cold | 0.78 | 1.10 | 1.14 | 0.82 | 1.05 | 1.10 |
+| sg13_lv_pmos | ff_hot | 0.97 | 1.00 | 0.99 | 0.87 | 0.99 | 0.98 |
 
-A wide NMOS finger carries far more current per um than the 1 um finger, most of all in weak inversion and at the cold slow corner, so every NMOS of the sizing that is not drawn in 1 um fingers (MA2, MA3 and the buffer's NMOS, the sub amplifier's msn and its cut-offs) is predicted with the ratio. tests/test_equations.py holds the ratio of a 4 um finger at tt against a direct operating point, within 1 %.
+The columns are at |VGS| = 0.52 V and VSB = 0 unless the heading says otherwise. A wide NMOS finger carries far more current per um than the 1 um finger, most of all in weak inversion, at the cold slow corner and with its source above its bulk, so every NMOS of the sizing that is not drawn in 1 um fingers (MA2, MA3 and the buffer's NMOS, the sub amplifier's msn and its cut-offs, whose sources sit near VH and VL) is predicted with the ratio. tests/test_equations.py holds the ratio of a 4 um finger at tt and of a 4.8 um finger at ss_cold with VSB = 0.5 V, both between table points in one or two axes, against direct operating points, within 3 %.
 
 ## Passives
 
@@ -184,4 +184,4 @@ The mismatch coefficients and their check by a Monte Carlo of device pairs are i
 
 ## Run time
 
-`azomid tables --jobs 2` under `taskset -c 6,7` (2 cores, two decks at a time) ran the 14 decks of the axis up to 0.6 V (NMOS) and down to -0.4 V (PMOS) and wrote the tables and passives.csv in 6.3 to 8.7 s, in 16 of 18 runs. The other two runs took 147 and 149 s, and we have not found why. With the present axes and the finger table, one run under `taskset -c 4,5` took 8.5 s.
+`azomid tables --jobs 2` under `taskset -c 6,7` (2 cores, two decks at a time) ran the 14 decks of the axis up to 0.6 V (NMOS) and down to -0.4 V (PMOS) and wrote the tables and passives.csv in 6.3 to 8.7 s, in 16 of 18 runs. The other two runs took 147 and 149 s, and we have not found why. With the present axes and the finger table, one run under `taskset -c 4,5,6,7` (`--jobs 4`) took 6.8 s.
