@@ -160,6 +160,21 @@ def test_the_two_states_sit_on_either_side_of_vm(high, low):
     assert high.nodes["VO"] < 0.1 < 0.9 < low.nodes["VO"]
 
 
+def sub_amplifier(corner, generator, vo, sizes, load):
+    """The sub amplifier's devices between VH and VL with VO driven, and LOAD on VS."""
+    def device(name, nets, model):
+        return f"x{name} {nets} {model} w={sizes[name]['w']}u l={sizes[name]['l']}u ng={sizes[name]['ng']}"
+
+    def resistor(name, ends):
+        return f"x{name} {ends} 0 rhigh w={sizes[name]['w']}u l={sizes[name]['l']}u"
+
+    return "\n".join([
+        "* sub amplifier", f".lib cornerMOSlv.lib mos_{corner.process}", f".lib cornerRES.lib res_{corner.res}", f".temp {corner.temp:g}",
+        f"vh vh 0 {generator.vh}", f"vl vl 0 {generator.vl}", f"vm vm 0 {generator.vm}", f"vdd vdd 0 {corner.vdd}", "vsn stby_n 0 1.2",
+        f"vo vo 0 {vo}", device("mshc", "vh stby_n sh 0", NMOS), resistor("rsu", "sh su"), device("msp", "vs vo su vdd", PMOS),
+        device("msn", "vs vo sd 0", NMOS), resistor("rsd", "sd sl"), device("mslc", "sl stby_n vl 0", NMOS), load])
+
+
 @pytest.mark.parametrize("low, shift", [(False, -0.03), (False, 0.03), (True, 0.03), (True, -0.03)])
 def test_sub_amplifier_branches_against_ngspice(tmp_path, low, shift):
     block = equations.Block("ss_cold")
@@ -167,23 +182,21 @@ def test_sub_amplifier_branches_against_ngspice(tmp_path, low, shift):
     generator, rail = state.generator, state.rail
     vo = rail.vx if low else 0.0
     vs = (generator.vl if low else generator.vh) + shift
-    sizes = design.load(equations.SIZING, "bsamp_core")
-
-    def device(name, nets, model):
-        return f"x{name} {nets} {model} w={sizes[name]['w']}u l={sizes[name]['l']}u ng={sizes[name]['ng']}"
-
-    def resistor(name, ends):
-        return f"x{name} {ends} 0 rhigh w={sizes[name]['w']}u l={sizes[name]['l']}u"
-
-    circuit = "\n".join([
-        "* sub amplifier's branches", ".lib cornerMOSlv.lib mos_ss", ".lib cornerRES.lib res_wcs", ".temp -20",
-        f"vh vh 0 {generator.vh}", f"vl vl 0 {generator.vl}", "vdd vdd 0 1.0", "vsn stby_n 0 1.2", f"vo vo 0 {vo}", f"vs vs 0 {vs}",
-        device("mshc", "vh stby_n sh 0", NMOS), resistor("rsu", "sh su"), device("msp", "vs vo su vdd", PMOS),
-        device("msn", "vs vo sd 0", NMOS), resistor("rsd", "sd sl"), device("mslc", "sl stby_n vl 0", NMOS)])
+    circuit = sub_amplifier(block.corner, generator, vo, design.load(equations.SIZING, "bsamp_core"), f"vs vs 0 {vs}")
     # ngspice's current of a source flows into its positive node, here the branches' net current into VS
     text = ngspice.run_control(tmp_path / "run", circuit, "op\nlet into = i(vs)\nprint into")
     simulated = ngspice.read_printed(text, ["into"])[0]
     predicted = block.branch_up(vs, vo, generator, rail) - block.branch_down(vs, vo, generator, rail)
+    assert predicted == pytest.approx(simulated, rel=0.1)
+
+
+@pytest.mark.parametrize("vo", [0.0, 1.0])
+def test_sub_amplifier_with_rfb_shorted_against_ngspice(tmp_path, block, high, vo):
+    sizes = design.load(equations.SIZING, "bsamp_core")
+    rb = f"xrb vs vm 0 rhigh w={sizes['rb']['w']}u l={sizes['rb']['l']}u"
+    text = ngspice.run_control(tmp_path / "run", sub_amplifier(block.corner, high.generator, vo, sizes, rb), "op\nlet level = v(vs) - v(vm)\nprint level")
+    simulated = ngspice.read_printed(text, ["level"])[0]
+    predicted = block.sub_output(vo, high.generator, high.rail, rfb=1e-3) - high.generator.vm
     assert predicted == pytest.approx(simulated, rel=0.1)
 
 

@@ -14,7 +14,7 @@ Every current comes from the device tables (Device tables of the lv MOS devices)
 
 Each inverter stage's switching point is the input at which both devices, each with VGS = VDS, carry the same current, on its rail (VX, or VDD for the buffer's second stage) with its PMOS well on NW or VDD. Its gain is (gm_n + gm_p)/(gds_n + gds_p) there, and its output pole takes its own drain capacitance, the gates of the next stage with their Miller capacitance at the carrier, or the gates of the sub amplifier and the buffer, or the 20 fF of VOUT.
 
-NW is VX times the lower leg of the rhigh divider over both legs. VX is VDD less the drop across MPH at the current that VX carries, found in each stable state together with the generator, since the chain's current and the replica's both follow VX. MPH's triode margin is its overdrive (threshold by linear extrapolation at the greatest gm, 50 mV of VDS, its well 0.2 V above its source) less its drop. The lesser margin over the states is printed, 408 mV at ss_cold and 584 mV at ff_hot, so MPH stays deep in triode at every corner.
+NW is VX times the lower leg of the rhigh divider over both legs. VX is VDD less the drop across MPH at the current that VX carries, found in each stable state together with the generator, since the chain's current and the replica's both follow VX. MPH's triode margin is its overdrive (threshold by linear extrapolation at the greatest gm, 50 mV of VDS, its well 0.2 V above its source) less its drop. The lesser margin over the states is printed, from 408 mV at ss_cold to 584 mV at ff_hot over the five corners, so MPH stays deep in triode at every one of them.
 
 ## Generator
 
@@ -24,7 +24,7 @@ The systematic offset is VM less MA1's switching point at each state's rails, 1.
 
 ## Bias points
 
-The loop is the chain's DC transfer, the sub amplifier's, and the divider of RFB and RB between VS and VM. The sub amplifier is solved with its legs and cut-offs, loaded by RFB and RB. Its intersections with VI = VI are found on a scan between VL and VH and refined, and one is stable where the loop gain is below one. The real sizing gives two stable points and one unstable point near MA1's switching point. With VH shorted to VL it gives one, at VM. With RFB shorted, the stable points move out to VM + 31.5 and VM - 33.6 mV at tt, not to VM plus and minus Va (56.6 mV), because RB alone now loads VS and the sub amplifier's legs drop the rest. An ngspice operating point of the sub amplifier with RFB shorted gives +30.0 and -32.8 mV.
+The loop is the chain's DC transfer, the sub amplifier's, and the divider of RFB and RB between VS and VM. The sub amplifier is solved with its legs and cut-offs, loaded by RFB and RB. Its intersections with VI = VI are found on a scan between VL and VH and refined, and one is stable where the loop gain is below one. The real sizing gives two stable points and one unstable point near MA1's switching point. With VH shorted to VL it gives one, at VM. With RFB shorted, the stable points move out to VM + 31.5 and VM - 33.6 mV at tt, not to VM plus and minus Va (56.6 mV), because RB alone now loads VS and the sub amplifier's legs drop the rest. tests/test_equations.py holds VS with RFB shorted at tt against an ngspice operating point of the sub amplifier's devices loaded by RB, within 10 %.
 
 ## Threshold, release and gain
 
@@ -55,11 +55,11 @@ ss_cold is a miss on either reading (48.7 mV against 25 to 28 mV). At 60 mV the 
 
 The thresholds from rest come out 4 to 15 % above ngspice at every corner.
 
-Two earlier forms of the equations were run with `make equations`. The first (commit 9aaedf9) held VS at its two static levels and took VI's mean from the share of each period that VI spent above the switching point. It kept VI's mean within 1.5 mV of VM at 60 mV, and its releases missed at tt and at ff_cold (22.3 and 21.7 against 31 mV). The second (commit 05e3ee7) had VS as a node as now but moved the mean by a fixed number of halving steps toward its target, which left it short of settled near the release, and took the finger table at VSB = 0. It missed only at ss_cold (35.2 against 25 mV). The third (commit 9069b93) found the settled mean as now, still with the finger table at VSB = 0, and missed at the same five places, with ss_cold at 41.3 mV.
+Three earlier forms of the equations were run with `make equations`. The first (commit 9aaedf9) held VS at its two static levels and took VI's mean from the share of each period that VI spent above the switching point. It kept VI's mean within 1.5 mV of VM at 60 mV, and its releases missed at tt and at ff_cold (22.3 and 21.7 against 31 mV). The second (commit 05e3ee7) had VS as a node as now but moved the mean by a fixed number of halving steps toward its target, which left it short of settled near the release, and took the finger table at VSB = 0. It missed only at ss_cold (35.2 against 25 mV). The third (commit 9069b93) found the settled mean as now, still with the finger table at VSB = 0, and missed at the same five places, with ss_cold at 41.3 mV.
 
 ## Tests
 
-tests/test_equations.py holds each equation at one point against a hand sum from the tables (a stage's gain, the current balance at a switching point, Va against I_rep times the rhigh formula, NW, the header's drop, the offset's sensitivity and its delvto sigma), and checks the cases at the limits: the header just inside and just past triode, an amplitude 3 % below and above the threshold from rest and 5 % below and 2 % above the release, one stable point with VH shorted to VL and wider points with RFB shorted, the greater and lesser state in both orders, and missing tables, a garbled sizing, an unknown corner and the kit name nokit. The planted fault tests/faults/gain_sign_flip.patch turns gm_n + gm_p into gm_n - gm_p, and the stage gain test must fail on a copy with it. tests/test_comparison.py holds every figure against tests/cases/equations/ngspice.csv, which `make equations` writes with the digest of the sizing and the benches, so a new sizing fails until the figures are made again.
+tests/test_equations.py holds each equation at one point against a hand sum from the tables (a stage's gain, the current balance at a switching point, Va against I_rep times the rhigh formula, NW, the header's drop, the share at VI at 1 MHz, the offset's sensitivity and its delvto sigma) or against an ngspice operating point (the current below 50 mV of VDS, the finger ratio, the sub amplifier's branches and VS with RFB shorted), and checks the cases at the limits: the header just inside and just past triode, an amplitude 3 % below and above the threshold from rest and 5 % below and 2 % above the release, one stable point with VH shorted to VL and wider points with RFB shorted, the greater and lesser state in both orders, and missing tables, a garbled sizing, an unknown corner and the kit name nokit. The planted fault tests/faults/gain_sign_flip.patch turns gm_n + gm_p into gm_n - gm_p, and the stage gain test must fail on a copy with it. tests/test_comparison.py holds every figure against tests/cases/equations/ngspice.csv, which `make equations` writes with the digest of the sizing and the benches, so a new sizing fails until the figures are made again.
 
 <!-- equations figures -->
 <!-- generated by `make equations` at commit 45d222f; do not edit by hand -->
