@@ -1,6 +1,8 @@
 import math
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,7 +18,16 @@ os.environ.setdefault("KLAYOUT_PATH", str(KIT))
 
 import klayout.db as db
 import pya  # the kit library imports it by this name
-import sg13g2_pycell_lib  # registers SG13_dev
+
+# The kit's library writes its preprocessed PCell code under one fixed name in the temp folder and deletes it once
+# loaded, so two layouts built at once (signoff builds its faults side by side) can delete each other's file. It is
+# loaded with a temp folder of this process's own.
+_shared_temp, tempfile.tempdir = tempfile.tempdir, tempfile.mkdtemp(prefix="layout-")
+try:
+    import sg13g2_pycell_lib  # registers SG13_dev
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = _shared_temp
 
 from azomid.design import load
 from azomid.topology import CELLS, CMIM, NMOS, PMOS, RHIGH

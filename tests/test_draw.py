@@ -195,3 +195,15 @@ def test_generator_keeps_its_nw_well_apart_and_ringed():
     holes = [db.Polygon(list(polygon.each_point_hole(index))).bbox()
              for polygon in shapes(layout, top, "Activ").each() for index in range(polygon.holes())]
     assert any(hole.contains(nw.p1) and hole.contains(nw.p2) for hole in holes), "no substrate ring around the NW well"
+
+
+def test_kit_library_loads_in_a_temp_folder_of_its_own(tmp_path):
+    import os
+    import subprocess
+    # a folder where the kit would write its preprocessed file makes that write fail in the shared temp folder
+    (tmp_path / "via_stack_code_pre.py").mkdir()
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    done = subprocess.run([sys.executable, "-c", f"import sys; sys.path.insert(0, {str(ROOT / 'layout')!r}); import draw"],
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["via_stack_code_pre.py"]

@@ -18,6 +18,8 @@ Sizes are from `make layout` and the areas from signoff's lvs check, which gives
 - In bsamp_vgen the replica uses MA1's finger widths (1 um NMOS, 2 um PMOS), L of 0.13 um and orientation. No dummies stand beside MA1 or the replica yet.
 - bsamp places bsamp_vgen left of bsamp_core with the row bases level, so that the replica's NMOS faces MA1's NMOS 10.3 um away. The generator is raised by 0.32 um to bring its tracks onto the core's track grid. The nine joined nets cross the gap on Metal4 stubs, each to a Metal3 column of its own, and a stub never reaches a column where another net's stub starts at nearly the same height. Every port of bsamp and the inner nets VI, VO, VH, VL, VM and VX are labelled in the top cell.
 
+layout/draw.py loads the kit's PCell library with a temp folder of its own. The library writes its preprocessed PCell code under one fixed name in the temp folder and deletes it once loaded, and in a CI run at af0cad2 the rfb_short fault's build failed on the missing file while signoff built both faults side by side. tests/test_draw.py checks that the library loads with a folder of that name standing in the shared temp folder.
+
 tests/test_draw.py holds a placed device's box, strips and pins against its PCell, joins two pins through the router and checks by connectivity that the route ends on both (and that the check sees a break when the track is removed), and checks that the generator's NW well stands apart from the VDD well inside a ring of substrate ties.
 
 ## Threshold bench
