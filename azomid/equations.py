@@ -267,9 +267,9 @@ class Block:
             corner = ngspice.corner(corner_name)
         except ngspice.SimulationError as error:
             raise EquationError(str(error)) from None
-        if corner.process not in ("tt", "ss", "ff", "sf", "fs"):
-            raise EquationError(f"corner {corner_name}: no tables for process {corner.process!r}")
-        self.table_corner = self._table_corner(corner)
+        if corner_name not in tables.CORNERS:
+            raise EquationError(f"corner {corner_name}: no device tables; the tables hold {', '.join(tables.CORNERS)}")
+        self.table_corner = corner_name
         self.corner = replace(corner, vdd=corner.vdd if vdd is None else float(vdd))
         self.vdd = self.corner.vdd
         self.folder = Path(folder)
@@ -282,16 +282,6 @@ class Block:
         self._widths = {}
         self._lookups = {}
         self._branches = {}
-
-    @staticmethod
-    def _table_corner(corner):
-        """The table of the corner's MOS section and temperature."""
-        named = {("tt", 27.0): "tt", ("ss", -20.0): "ss_cold", ("ss", 85.0): "ss_hot", ("ff", -20.0): "ff_cold",
-                 ("ff", 85.0): "ff_hot", ("sf", 27.0): "sf_room", ("fs", 27.0): "fs_room"}
-        key = (corner.process, float(corner.temp))
-        if key not in named:
-            raise EquationError(f"corner {corner.name}: no device tables for {corner.process} at {corner.temp:g} C")
-        return named[key]
 
     # DEVICES
 

@@ -41,7 +41,7 @@ The active current is the sum of the chain's and the buffer's stage currents at 
 
 - Wiring and junction capacitance of the extracted netlist. The comparison runs on the schematic only.
 - The lower gate capacitance of multi-finger devices (12 to 18 % in two to four fingers).
-- The drop across the code switches and the cut-offs of the generator.
+- The drop across the code switches and the cut-offs of the generator, and the footer mb2f of the buffer's second stage, all taken as wires.
 - Capacitance at VS beyond CFB and the sub amplifier's own drains, and the change of msp's and msn's gate-drain capacitance over VO's swing (the equations take it at mid supply).
 - Resistor mismatch, since the kit gives none.
 
