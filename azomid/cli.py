@@ -63,6 +63,11 @@ def main(argv=None):
     held.add_argument("--jobs", type=int, default=min(5, len(os.sched_getaffinity(0))))
     held.add_argument("--report", default="doc/reports/equations.md")
     held.add_argument("--figures", default="tests/cases/equations/ngspice.csv")
+    carlo = commands.add_parser("mc200", help="run the detect bench through signoff sim for 200 samples at tt and 0.9 V on the extracted bsamp and on the schematic, and write the detect report")
+    carlo.add_argument("--samples", type=int, default=200)
+    carlo.add_argument("--jobs", type=int, default=min(6, len(os.sched_getaffinity(0))))
+    carlo.add_argument("--netlist", nargs="+", choices=("extracted", "schematic"), default=["extracted", "schematic"])
+    carlo.add_argument("--signoff", default="build/signoff/bsamp/spec/detect", help="a signoff run's folder of the detect row, whose 40 samples are held against the first 40 of the extracted run")
     args = parser.parse_args(argv)
 
     try:
@@ -127,6 +132,11 @@ def main(argv=None):
         elif args.command == "predict":
             for figure in equations.predict(args.corner, args.vdd, args.sizing, args.tables, args.code, args.amplitude / 1e3, args.frequency * 1e6):
                 print(f"{figure.name} = {figure.value:.6g}")
+        elif args.command == "mc200":
+            from . import detect_mc
+            found = detect_mc.run(args.netlist, args.samples, args.jobs, args.signoff)
+            for netlist, samples in found.items():
+                print(f"mc200: {netlist}, {detect_mc.yield_line(samples)[1]}")
         elif args.command == "equations":
             from . import comparison, second_cut
             key, simulated = comparison.simulate(args.build, args.jobs)
