@@ -281,7 +281,7 @@ def header(path):
     return match[1], match[2]
 
 
-def run(netlists=NETLISTS, count=SAMPLES, jobs=6, signoff_folder=SIGNOFF_FOLDER, report_path=REPORT, cases=CASES):
+def run(netlists=NETLISTS, count=SAMPLES, jobs=6, signoff_folder=SIGNOFF_FOLDER, report_path=REPORT, cases=CASES, signoff_commit=None):
     """Simulates NETLISTS, writes their tables of samples, and writes the report from the tables of both netlists."""
     cases = Path(cases)
     commit = second_cut.commit()
@@ -290,7 +290,7 @@ def run(netlists=NETLISTS, count=SAMPLES, jobs=6, signoff_folder=SIGNOFF_FOLDER,
         if signoff_folder is None:
             raise ngspice.SimulationError("the extracted run needs a signoff run's folder of the detect row to hold its first 40 samples against")
         signoff = read_run(signoff_folder, ROW_SAMPLES)
-        write_samples(cases / "signoff40.csv", signoff, "signoff run signoff/bsamp.toml", commit)
+        write_samples(cases / "signoff40.csv", signoff, "signoff run signoff/bsamp.toml", signoff_commit or commit)
     for netlist in netlists:
         samples, command = simulate(netlist, count, jobs)
         write_samples(cases / f"mc200_{netlist}.csv", samples, command, commit)
