@@ -136,8 +136,8 @@ def main(argv=None):
         elif args.command == "mc200":
             from . import detect_mc
             found = detect_mc.run(args.netlist, args.samples, args.jobs, args.signoff, signoff_commit=args.signoff_commit)
-            for netlist, samples in found.items():
-                print(f"mc200: {netlist}, {detect_mc.yield_line(samples)[1]}")
+            for kind, samples in found.items():
+                print(f"mc200: {kind}, {detect_mc.yield_line(samples)[1]}")
         elif args.command == "equations":
             from . import comparison, second_cut
             key, simulated = comparison.simulate(args.build, args.jobs)
