@@ -145,3 +145,15 @@ def test_garbled_waveform_fails(tmp_path):
     log = (tmp_path / "run/run.log").read_text()
     assert "VOUT or VI is not a number" in log
     assert not re.search(r"(?m)^pass = ", log)
+
+
+# The bench starts each state at a share of Va from VM, which must be the nominal extracted block's own rest
+def test_rest_shares_are_those_of_the_extracted_block():
+    extracted = ROOT / "build/extracted/bsamp.spice"
+    if not extracted.is_file():
+        pytest.fail(f"{extracted}: missing, so `make extract` must run first")
+    log = ngspice.run(ROOT / "tests/cases/detect/detect_rest.sp", [extracted], AT_0V9, ROOT / "build/tests/detect_rest", flat=True)
+    found = ngspice.read_printed(log, ["share_high", "share_low"])
+    text = BENCH.read_text()
+    used = [float(re.search(rf"(?m)^set share_{state} = (\S+)$", text)[1]) for state in STATES]
+    assert found[0] == pytest.approx(used[0], abs=0.01) and -found[1] == pytest.approx(used[1], abs=0.01)
