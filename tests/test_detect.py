@@ -153,7 +153,9 @@ def test_rest_shares_are_those_of_the_extracted_block():
     if not extracted.is_file():
         pytest.fail(f"{extracted}: missing, so `make extract` must run first")
     log = ngspice.run(ROOT / "tests/cases/detect/detect_rest.sp", [extracted], AT_0V9, ROOT / "build/tests/detect_rest", flat=True)
-    found = ngspice.read_printed(log, ["share_high", "share_low"])
+    found = ngspice.read_printed(log, ["share_high", "share_low", "settling_high_ns", "settling_low_ns"])
     text = BENCH.read_text()
     used = [float(re.search(rf"(?m)^set share_{state} = (\S+)$", text)[1]) for state in STATES]
     assert found[0] == pytest.approx(used[0], abs=0.01) and -found[1] == pytest.approx(used[1], abs=0.01)
+    # 10 cycles of settling (23 ns) take about half of a start's offset away only while the time constant stays near 35 ns
+    assert 25 < found[2] < 45 and 25 < found[3] < 45

@@ -31,5 +31,11 @@ foreach state high low
   meas tran vl_end find v(xdut.vl) at=600n
   let x = 2 * (vi_end - vm_end) / (vh_end - vl_end)
   echo "share_{$state} = $&x"
+
+  * Time constant of the last approach to the rest, from VI's distance to it at 50 and 100 ns
+  meas tran vi_50 find v(xdut.xcore.vi) at=50n
+  meas tran vi_100 find v(xdut.xcore.vi) at=100n
+  let x = 50 / ln((vi_50 - vi_end) / (vi_100 - vi_end))
+  echo "settling_{$state}_ns = $&x"
 end
 .endc
