@@ -110,7 +110,10 @@ def simulate(netlist, count=SAMPLES, jobs=6, config=CONFIG):
     elif netlist != "extracted":
         raise ngspice.SimulationError(f"netlist {netlist!r} is neither extracted nor schematic")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0:
+    # signoff sim exits 1 on a missed row as well as on a failure, so a missed row must say that it was measured
+    verdict = re.search(r"(?m)^row detect_mc, (.*)$", done.stdout)
+    measured = verdict is not None and not verdict[1].startswith("not measured")
+    if done.returncode not in (0, 1) or not measured or (done.returncode == 1 and "missed" not in verdict[1]):
         raise ngspice.SimulationError(f"{' '.join(command)} failed (exit {done.returncode}): {done.stdout[-400:]}{done.stderr[-400:]}")
     return read_run(SIM_FOLDER, count), " ".join(command)
 
