@@ -66,8 +66,8 @@ def main(argv=None):
     carlo = commands.add_parser("mc200", help="run the detect bench through signoff sim for 200 samples at tt and 0.9 V on the extracted bsamp and on the schematic, and write the detect report")
     carlo.add_argument("--samples", type=int, default=200)
     carlo.add_argument("--jobs", type=int, default=min(6, len(os.sched_getaffinity(0))))
-    carlo.add_argument("--netlist", nargs="+", choices=("extracted", "schematic"), default=["extracted", "schematic"])
-    carlo.add_argument("--signoff", default="build/signoff/bsamp/spec/detect", help="a signoff run's folder of the detect row, whose 40 samples are held against the first 40 of the extracted run")
+    carlo.add_argument("--netlist", nargs="*", choices=("extracted", "schematic"), default=["extracted", "schematic"], help="the netlists to simulate; none writes the report from the tables already written")
+    carlo.add_argument("--signoff", default="build/signoff/bsamp/spec/detect", help="a signoff run's folder of the detect row, whose 40 samples are held against the first 40 of the extracted run; 'none' keeps the table already written")
     carlo.add_argument("--signoff-commit", help="the commit at which that signoff run was made, when not the present one")
     args = parser.parse_args(argv)
 
@@ -135,7 +135,7 @@ def main(argv=None):
                 print(f"{figure.name} = {figure.value:.6g}")
         elif args.command == "mc200":
             from . import detect_mc
-            found = detect_mc.run(args.netlist, args.samples, args.jobs, args.signoff, signoff_commit=args.signoff_commit)
+            found = detect_mc.run(args.netlist, args.samples, args.jobs, None if args.signoff == "none" else args.signoff, signoff_commit=args.signoff_commit)
             for kind, samples in found.items():
                 print(f"mc200: {kind}, {detect_mc.yield_line(samples)[1]}")
         elif args.command == "equations":

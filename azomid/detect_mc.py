@@ -104,7 +104,8 @@ def simulate(netlist, count=SAMPLES, jobs=6, config=CONFIG):
     """Runs the detect bench through signoff sim for COUNT samples at tt and 0.9 V."""
     if shutil.which("signoff") is None:
         raise ngspice.SimulationError("signoff is not on PATH")
-    command = ["signoff", "sim", str(config), "detect", "--corner", "tt", "--at", "vdd=0.9", "--samples", str(count), "-j", str(jobs)]
+    shown = Path(config).relative_to(ROOT) if Path(config).is_relative_to(ROOT) else config
+    command = ["signoff", "sim", str(shown), "detect", "--corner", "tt", "--at", "vdd=0.9", "--samples", str(count), "-j", str(jobs)]
     if netlist == "schematic":
         command.append("--schematic")
     elif netlist != "extracted":
@@ -285,18 +286,16 @@ def header(path):
 
 
 def run(netlists=NETLISTS, count=SAMPLES, jobs=6, signoff_folder=SIGNOFF_FOLDER, report_path=REPORT, cases=CASES, signoff_commit=None):
-    """Simulates NETLISTS, writes their tables of samples, and writes the report from the tables of both netlists."""
+    """Simulates NETLISTS and writes their tables of samples, reads the signoff run's 40 samples, and writes the report
+    from the tables of both netlists. With no NETLISTS it writes the report from the tables already there."""
     cases = Path(cases)
     commit = second_cut.commit()
-    # The signoff run is read first, since the Monte Carlo takes an hour and its first 40 samples are held against it
-    if "extracted" in netlists:
-        if signoff_folder is None:
-            raise ngspice.SimulationError("the extracted run needs a signoff run's folder of the detect row to hold its first 40 samples against")
-        signoff = read_run(signoff_folder, ROW_SAMPLES)
-        write_samples(cases / "signoff40.csv", signoff, "signoff run signoff/bsamp.toml", signoff_commit or commit)
     for netlist in netlists:
         samples, command = simulate(netlist, count, jobs)
         write_samples(cases / f"mc200_{netlist}.csv", samples, command, commit)
+    if signoff_folder is not None:
+        signoff = read_run(signoff_folder, ROW_SAMPLES)
+        write_samples(cases / "signoff40.csv", signoff, "signoff run signoff/bsamp.toml", signoff_commit or commit)
 
     found, made = {}, []
     for netlist in NETLISTS:
