@@ -1,6 +1,6 @@
 bsamp detect: a 15 mV carrier leaves VOUT quiet and an 80 mV carrier toggles it, from each stable state, for one sample
-* Each state is set with .ic on VI (no uic) at VM plus or minus a share of Va, the share being the nominal
-* block's own rest at tt and 0.9 V, so that a sample starts within a fraction of a mV of its own rest. Each
+* Each state is set with .ic on VI (no uic) at VM plus or minus a share of Va in that state, the share being the
+* nominal block's own rest at tt and 0.9 V, so that a sample starts within a fraction of a mV of its own rest. Each
 * run settles for 10 cycles with no carrier, holds 15 mV for 80 cycles and then 80 mV until VOUT has toggled
 * in each of 20 cycles in a row, judged after every cycle from the 20th, for at most 100 cycles. The sample passes
 * when the two rests differ in VOUT's level and in the sign of VI - VM, no crossing of VDD/2 by VOUT follows
@@ -44,7 +44,7 @@ set tmean = "$&x"
 set share_high = 0.310
 set share_low = 0.296
 
-* Starting points at each state's share of Va from VM
+* First starting points at each state's share of Va from VM, from whichever state the operating point found
 op
 let x = v(vdd) / 2
 set half = "$&x"
@@ -62,6 +62,19 @@ foreach state high low
   else
     alterparam vi0=$start_high
   end
+
+  * The state's own VM, VH and VL, from the operating point with VI held at the first start. VX and VM follow the
+  * chain's current, which differs by state, so a start taken from the other state's operating point lies about
+  * half a mV off, and which state the first operating point finds depends on the netlist's order.
+  reset
+  tran 1p 1p
+  if $is_low = 0
+    let x = v(xdut.vm)[0] - $share_low * (v(xdut.vh)[0] - v(xdut.vl)[0]) / 2
+  else
+    let x = v(xdut.vm)[0] + $share_high * (v(xdut.vh)[0] - v(xdut.vl)[0]) / 2
+  end
+  alterparam vi0=$&x
+
   reset
   delete all
   stop when time > $tfirst
