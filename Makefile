@@ -5,7 +5,7 @@ CELLS := bsamp_core bsamp_vgen bsamp
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all setup lock netlist layout extract signoff test unit-time units tables figures mismatch finger-study second-cut crossings gain equations mc200 clean
+.PHONY: all setup lock netlist layout extract signoff test unit-time units tables figures mismatch finger-study second-cut crossings gain equations detect-study mc200 clean
 
 all: signoff
 
@@ -65,6 +65,9 @@ gain: extract
 
 equations: setup
 	$(PYTHON) -m azomid equations
+
+detect-study: extract
+	$(PYTHON) -m azomid detect-study --jobs 3
 
 mc200: extract
 	$(PYTHON) -m azomid mc200 --jobs 6

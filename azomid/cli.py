@@ -69,6 +69,13 @@ def main(argv=None):
     carlo.add_argument("--netlist", nargs="*", choices=("extracted", "schematic"), default=["extracted", "schematic"], help="the netlists to simulate; none writes the report from the tables already written")
     carlo.add_argument("--signoff", default="build/signoff/bsamp/spec/detect", help="a signoff run's folder of the detect row, whose 40 samples are held against the first 40 of the extracted run; 'none' keeps the table already written")
     carlo.add_argument("--signoff-commit", help="the commit at which that signoff run was made, when not the present one")
+    where = commands.add_parser("detect-study", help="each state's threshold from rest and rest distance on the extracted bsamp at tt and 0.9 V, nominal and with one mismatch draw at a time")
+    where.add_argument("--jobs", type=int, default=3)
+    where.add_argument("--extracted", default="build/extracted/bsamp.spice")
+    where.add_argument("--sizing", default="design/bsamp.toml")
+    where.add_argument("--only", nargs="+", metavar="ROW", help="rows by key (ma1n_delvto_device_p1); the nominal row is always run")
+    where.add_argument("--from-cache", action="store_true", help="simulate nothing, and list the rows that have no cached result as not run")
+    where.add_argument("--scratch", nargs=2, metavar=("LABEL", "CHANGE"), help="write tests/cases/detect/where_LABEL.csv for a changed sizing, and leave the report alone")
     args = parser.parse_args(argv)
 
     try:
@@ -151,6 +158,14 @@ def main(argv=None):
             for row in rows:
                 if not row.met:
                     print(row.pending_line())
+        elif args.command == "detect-study":
+            from . import detect_study
+            scratch = {"label": args.scratch[0], "change": args.scratch[1]} if args.scratch else None
+            missing = detect_study.command(args.jobs, Path(args.extracted).resolve(), Path(args.sizing).resolve(), only=args.only,
+                                           cached_only=args.from_cache, scratch=scratch)
+            if missing:
+                print(f"azomid: not run: {', '.join(missing)}", file=sys.stderr)
+                return 1
         elif args.command == "figures":
             from . import figures
             for path in figures.plot_all(args.tables, args.out):

@@ -1,0 +1,9 @@
+stand-in deck that prints a figure that is not a number
+VDD vdd 0 {vdd}
+RLOAD vdd 0 1k
+
+.control
+op
+echo "toggles = nan"
+echo "simulated: end"
+.endc
