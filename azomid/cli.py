@@ -69,6 +69,7 @@ def main(argv=None):
     carlo.add_argument("--netlist", nargs="*", choices=("extracted", "schematic"), default=["extracted", "schematic"], help="the netlists to simulate; none writes the report from the tables already written")
     carlo.add_argument("--signoff", default="build/signoff/bsamp/spec/detect", help="a signoff run's folder of the detect row, whose 40 samples are held against the first 40 of the extracted run; 'none' keeps the table already written")
     carlo.add_argument("--signoff-commit", help="the commit at which that signoff run was made, when not the present one")
+    carlo.add_argument("--signoff-command", default="signoff run signoff/bsamp.toml", help="the command of that signoff run, for the report")
     where = commands.add_parser("detect-study", help="each state's threshold from rest and rest distance on the extracted bsamp at tt and 0.9 V, nominal and with one mismatch draw at a time")
     where.add_argument("--jobs", type=int, default=3)
     where.add_argument("--extracted", default="build/extracted/bsamp.spice")
@@ -142,7 +143,7 @@ def main(argv=None):
                 print(f"{figure.name} = {figure.value:.6g}")
         elif args.command == "mc200":
             from . import detect_mc
-            found = detect_mc.run(args.netlist, args.samples, args.jobs, None if args.signoff == "none" else args.signoff, signoff_commit=args.signoff_commit)
+            found = detect_mc.run(args.netlist, args.samples, args.jobs, None if args.signoff == "none" else args.signoff, signoff_commit=args.signoff_commit, signoff_command=args.signoff_command)
             for kind, samples in found.items():
                 print(f"mc200: {kind}, {detect_mc.yield_line(samples)[1]}")
         elif args.command == "equations":
