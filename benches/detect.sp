@@ -63,17 +63,23 @@ foreach state high low
     alterparam vi0=$start_high
   end
 
-  * The state's own VM, VH and VL, from the operating point with VI held at the first start. VX and VM follow the
-  * chain's current, which differs by state, so a start taken from the other state's operating point lies about
-  * half a mV off, and which state the first operating point finds depends on the netlist's order.
-  reset
-  tran 1p 1p
-  if $is_low = 0
-    let x = v(xdut.vm)[0] - $share_low * (v(xdut.vh)[0] - v(xdut.vl)[0]) / 2
-  else
-    let x = v(xdut.vm)[0] + $share_high * (v(xdut.vh)[0] - v(xdut.vl)[0]) / 2
+  * The state's own VM, VH and VL, from the operating point with VI held at the start, three times over. VX and
+  * VM follow the chain's current, which differs by state and with VI, so a start taken from the other state's
+  * operating point lies about half a mV off, and which state the first operating point finds depends on the
+  * netlist's order and the solver's threads. Each pass brings the start nearer the state's own point.
+  set pass = 0
+  while $pass < 3
+    reset
+    tran 1p 1p
+    if $is_low = 0
+      let x = v(xdut.vm)[0] - $share_low * (v(xdut.vh)[0] - v(xdut.vl)[0]) / 2
+    else
+      let x = v(xdut.vm)[0] + $share_high * (v(xdut.vh)[0] - v(xdut.vl)[0]) / 2
+    end
+    alterparam vi0=$&x
+    let x = $pass + 1
+    set pass = "$&x"
   end
-  alterparam vi0=$&x
 
   reset
   delete all

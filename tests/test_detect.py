@@ -42,9 +42,9 @@ def test_clean_stand_in_passes(tmp_path):
     assert (found["judged_cycle_80mv_high"], found["judged_cycle_80mv_low"]) == (21, 20)
     assert found["vi_rest_high_mv"] == pytest.approx(20, abs=0.5)
     assert found["vi_rest_low_mv"] == pytest.approx(-20, abs=0.5)
-    # An operating point of 1 ps for each state's own VM, then runs of 10 + 80 + 21 and 10 + 80 + 20 cycles
+    # Three operating points of 1 ps for each state's own VM, then runs of 10 + 80 + 21 and 10 + 80 + 20 cycles
     times = [float(value) for value in re.findall(r"(?m)^simulated: tran\d+ (\S+) ns$", log)]
-    assert times == pytest.approx([0.001, 111 * PERIOD_NS, 0.001, 110 * PERIOD_NS], rel=1e-3)
+    assert times == pytest.approx([0.001] * 3 + [111 * PERIOD_NS] + [0.001] * 3 + [110 * PERIOD_NS], rel=1e-3)
 
 
 # LIMITS: the hysteresis just above and just below each amplitude
