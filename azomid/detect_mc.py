@@ -199,7 +199,7 @@ def plot(found, path=FIGURE, commit=""):
     import matplotlib.pyplot as plt
 
     figure, panels = plt.subplots(1, len(found), figsize=(7.0, 2.6), dpi=80, sharey=True)
-    edges = np.arange(-16, 16.5, 0.5)
+    edges = np.arange(-16, 16.25, 0.25)
     for axes, (netlist, samples) in zip(np.atleast_1d(panels), found.items()):
         for state, colour in zip(STATES, ("tab:blue", "tab:orange")):
             values = [getattr(sample, f"vi_rest_{state}_mv") for sample in samples]
