@@ -65,8 +65,8 @@ foreach state high low
 
   * The state's own VM, VH and VL, from the operating point with VI held at the start, three times over. VX and
   * VM follow the chain's current, which differs by state and with VI, so a start taken from the other state's
-  * operating point lies about half a mV off, and which state the first operating point finds depends on the
-  * netlist's order and the solver's threads. Each pass brings the start nearer the state's own point.
+  * operating point lies about half a mV off, and which state the first operating point finds is not fixed. With one
+  * pass, two runs of one sample on one netlist rested 0.1 mV apart. Each pass brings the start nearer its point.
   set pass = 0
   while $pass < 3
     reset
