@@ -325,4 +325,4 @@ With the bracket, the flag and the new benches settling in 30 cycles the count c
 
 The detect bench (Detect Monte Carlo of bsamp, The detect bench) starts each state within a fraction of a mV of its own rest, so it settles for 10 cycles, not 400 ns, and it ends its 80 mV phase once VOUT has toggled for 20 cycles in a row. A clean sample counts 3.7 units, against 3.0 in the plan's table and 7.8 with the present 400 ns rest, and the row's 40 samples 148.4 units. The 80 cycles at 15 mV that every crossing is counted over are 72 % of it.
 
-`bash .ci/run` on a clean clone of commit 8acddaf, held to 2 cores by taskset with an empty HOME, while a 200-sample run of the same bench on 4 other cores and a study on 3 more shared the 8-core machine, counted 465 units (threshold 106.7, gain 72.1, vgen 0.5, detect 148.4, rfb_short 95.7, main_nmos_half 40.7). signoff took 3491 s (spec check 2353 s, faults check 1137 s), and the unit took 16.69 s against 9.51 s for the reference deck, a ratio of 1.76 where the run at 00a8a7f gave 1.68. The whole run took 67 minutes. Both the seconds and the ratio are high because the run shared the machine, so they say nothing of the 60 minutes that .ci/run must hold on 2 cores of its own. The count lies above the target of 450 and below the gate of 600, so signoff/pending lists azomid:miss:ci_count with it. Since commit 15534cd each state takes its own VM from three operating points of 1 ps before its run, and its samples end their 80 mV phase a cycle sooner or later than before in a few samples. `signoff run signoff/bsamp.toml --only spec -j 2` at that commit counted 148.3 units for the row and 179.4 for the other spec rows, so with the faults' 136.4 units of the run above the count stays at 465.
+`bash .ci/run` on a clean clone of commit 8acddaf, held to 2 cores by taskset with an empty HOME, while a 200-sample run of the same bench on 4 other cores and a study on 3 more shared the 8-core machine, counted 465 units (threshold 106.7, gain 72.1, vgen 0.5, detect 148.4, rfb_short 95.7, main_nmos_half 40.7). signoff took 3491 s (spec check 2353 s, faults check 1137 s), and the unit took 16.69 s against 9.51 s for the reference deck, a ratio of 1.76 where the run at 00a8a7f gave 1.68. The whole run took 67 minutes. Both the seconds and the ratio are high because the run shared the machine, so they say nothing of the 60 minutes that .ci/run must hold on 2 cores of its own. The count lies above the target of 450 and below the gate of 600, so signoff/pending lists azomid:miss:ci_count with it. Since commit 15534cd each state takes its own VM from three operating points of 1 ps before its run. `signoff run signoff/bsamp.toml --only spec -j 2` at that commit counted 148.3 units for the row and 179.4 for the other spec rows, so with the faults' 136.4 units of the run above the count stays at 465.
