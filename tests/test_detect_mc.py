@@ -136,6 +136,8 @@ def test_first_forty_samples_of_the_target_agree_with_signoff():
     signoff = detect_mc.read_samples(CASES / "signoff40.csv")
     assert len(target) == detect_mc.SAMPLES and len(signoff) == detect_mc.ROW_SAMPLES
     assert detect_mc.agreement(target[:detect_mc.ROW_SAMPLES], signoff) == []
+    # The two runs were made on two extractions of one layout, which Magic writes with the wire pieces in another
+    # order, so the rests agree to a few hundredths of a mV, against a spread of 0.4 mV between samples
     for one, other in zip(target, signoff):
         for state in detect_mc.STATES:
-            assert getattr(one, f"vi_rest_{state}_mv") == pytest.approx(getattr(other, f"vi_rest_{state}_mv"), abs=0.01)
+            assert getattr(one, f"vi_rest_{state}_mv") == pytest.approx(getattr(other, f"vi_rest_{state}_mv"), abs=0.05)
