@@ -766,7 +766,8 @@ def block(lines, commit, command, not_run, scratch=(), sizes=None):
     follows = float(np.mean([(line.vsw1_mv - nominal.vsw1_mv) / line.sigmas for line in offsets]))
     hand = hand_check(lines, sizes)
     worst, loss = largest_loss(lines)
-    out = [f"Made at {commit} by `{command}` on the flat extracted bsamp at tt and 0.9 V with the kit's nominal models "
+    cached = " from runs cached under build/detect_study by the digest of each deck, edited netlist, parameters and corner" if "--from-cache" in command else ""
+    out = [f"Made at {commit} by `{command}`{cached} on the flat extracted bsamp at tt and 0.9 V with the kit's nominal models "
            f"(mos_tt, res_typ, cap_typ). Thresholds are from rest at 433 MHz, by bisection to 0.25 mV, and the rest distance "
            f"is VI at rest less MA1's switching point (the VI at which V(N1) = VI in a DC sweep with VI forced).",
            "",
@@ -893,7 +894,7 @@ def command(jobs=3, extracted=EXTRACTED, sizing=SIZING, build=BUILD, table=TABLE
     """Runs the study and writes its table and, unless it is a scratch run, the report's block. Returns the rows
     that have no result."""
     runner = Runner(extracted, sizing, build, WORK / scratch["label"] if scratch else WORK, jobs, log, cached_only)
-    words = ["azomid detect-study", f"--jobs {jobs}"] + ([f"--only {' '.join(only)}"] if only else [])
+    words = ["azomid detect-study", f"--jobs {jobs}"] + ([f"--only {' '.join(only)}"] if only else []) + (["--from-cache"] if cached_only else [])
     results, missing = study(runner, only)
     commit = second_cut.commit()
     if scratch:
