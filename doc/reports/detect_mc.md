@@ -121,7 +121,7 @@ The seeds of `signoff sim` and of `signoff run` are the same, the sample's numbe
 ## Where the yield goes
 
 <!-- where the yield goes -->
-Made at c32021b with uncommitted changes by `azomid detect-study --jobs 3` on the flat extracted bsamp at tt and 0.9 V with the kit's nominal models (mos_tt, res_typ, cap_typ). Thresholds are from rest at 433 MHz, by bisection to 0.25 mV, and the rest distance is VI at rest less MA1's switching point (the VI at which V(N1) = VI in a DC sweep with VI forced).
+Made at a56f3cd by `azomid detect-study --jobs 3 --from-cache` from runs cached under build/detect_study by the digest of each deck, edited netlist, parameters and corner on the flat extracted bsamp at tt and 0.9 V with the kit's nominal models (mos_tt, res_typ, cap_typ). Thresholds are from rest at 433 MHz, by bisection to 0.25 mV, and the rest distance is VI at rest less MA1's switching point (the VI at which V(N1) = VI in a DC sweep with VI forced).
 
 Each row moves one draw of one device, on one finger (its own sigma) or on every finger of the device (each by the finger's sigma, in one direction, which is the worst case of a correlated move). delvto is planted as a source in series with the finger's gate. In PSP a positive delvto raises |VT| of either type (the study's tests hold this for the PMOS with a one-device operating point), so an NMOS gate sees VG - delvto and a PMOS gate VG + delvto. dw and dl are moved on the finger's w= and l=, and a resistor is raised by a resistor in series and lowered by one in parallel, by the sigma of rhigh's sheet, width and length terms in res_typ_mismatch.
 
