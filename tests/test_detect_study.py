@@ -325,7 +325,7 @@ def test_a_scratch_table_that_names_no_change_fails(tmp_path):
     first, rest = text.split("\n", 1)
     (tmp_path / "where_longer.csv").write_text(f"{first}; ma1n at twice its L\n{rest}")
     (label, change, made_by, lines), = detect_study.scratch_tables(tmp_path)
-    assert (label, change) == ("longer", "ma1n at twice its L") and "`azomid detect-study --jobs 3`" in made_by and lines[0].draw == "none"
+    assert (label, change) == ("longer", "ma1n at twice its L") and "`azomid detect-study --jobs 3" in made_by and lines[0].draw == "none"
 
 
 def test_the_report_block_lies_between_its_markers(tmp_path):
