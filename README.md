@@ -4,6 +4,23 @@ Azomid sizes inverter-type RF amplifiers on IHP SG13G2 (sg13_lv_nmos, sg13_lv_pm
 
 The specification is signoff/bsamp.limits.toml, a locked copy that `make lock` refreshes. What is not met yet is listed in signoff/pending, one row each.
 
+## The block
+
+The top cell bsamp holds the amplifier core (bsamp_core) and the generator of VH, VM and VL (bsamp_vgen).
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | amplifier rail, 0.9 to 1.0 V |
+| VDDH | supply | always-on 1.2 V rail, n-well of the header switch MPH |
+| VSS | ground | substrate and ground |
+| VIN | input | RF input at 433 MHz, AC coupled on chip through CIN |
+| VOUT | output | rail to rail, toggles at the carrier above the threshold (20 fF load in the benches) |
+| STBY | input | standby, 1.2 V logic from the always-on domain, high in standby |
+| STBY_N | input | complement of STBY, 1.2 V logic from the always-on domain |
+| SELV0, SELV1 | input | threshold code in VDD logic, code 1 (SELV0 high, SELV1 low) is the default |
+
+STBY_N must be at 1.2 V while the block is active, and every bench drives it there. It gates the cut-off devices that pass VH and VL to the sub amplifier, so its level sets how firmly the sub amplifier's output VS holds VI at its rest. With STBY_N at the amplifier rail the threshold row fails at ss_cold, because a carrier below the row's 25 mV already toggles VOUT. The level shifters from the always-on logic belong to the next release.
+
 ## Set-up and use
 
 On a fresh machine, from the repository's root:
